@@ -39,9 +39,15 @@ VREF_MAX_V = 1.0
 OP_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500"
 RETRY_OPTIONS = ("reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500",
                  "reltol=1e-5 vntol=1e-8 abstol=1e-15 itl1=500",
-                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 gmin=1e-14",
+                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13",
                  "reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=500",
-                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13")
+                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-11",
+                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 gmin=1e-14")
+# last resort of a command bench: a transient from the nodesets into the
+# running point, judged settled when VREF moves less than SETTLED_V over its
+# last fifth
+SETTLE_TRAN = ("0.5u", "1m", "0.8m")
+SETTLED_V = 20e-6
 
 # SIGNOFF_RES (or a plain name) -> the kit's parameters_res_<x>.spice
 RES_FILES = {"typ": "nom", "typical": "nom", "nom": "nom", "nominal": "nom",
@@ -642,28 +648,68 @@ def _point_fields():
     return [(n.split(".")[-1], n.replace(".", "_"), n) for n in nets]
 
 
-def op_lines(key, k, setup):
-    """setup (the control lines that put the circuit at this point), then
-    op, then echo one point line; 'destroy all' first so that a failed op
-    leaves no stale vectors (the echo then fails to parse).
+def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
+              transient=False, keep=()):
+    """Control lines that bring the circuit to its running operating point,
+    shared by every deck and command bench.
 
-    The kit's behavioural poly resistor now and then lets an op converge to
-    a false point (VREF below zero, or vb and vbe far apart), and a second op
-    starts from that point and stays there. Such an op is run again after a
-    reset, which drops both the solution and the alters, so setup (the
-    control lines that put the circuit at this point) is replayed, with each
-    of RETRY_OPTIONS in turn; check_op still judges what is left."""
-    fields = _point_fields()
-    lets = ["let pv_%s = v(%s)" % (var, net) for _, var, net in fields]
-    echo = " ".join("%s $&pv_%s" % (name, var) for name, var, _ in fields)
-    bad = ("abs(v(xdut.vb) - v(xdut.vbe)) > %g or v(vref) < %g or v(vref) > %g"
+    setup: the control lines that put the circuit at this point (alters,
+    temperature).  The kit's behavioural poly resistor now and then lets an
+    op converge to a false point (VREF below zero, or vb and vbe far apart),
+    and a second op starts from that point and stays there.  Such an op is
+    run again after a reset, which drops both the solution and the alters,
+    so setup is replayed, with each of RETRY_OPTIONS in turn.  With
+    transient, a last try runs a transient from the nodesets (uic) into the
+    running point; its last point then stands for the op, once VREF has
+    moved less than SETTLED_V over the last fifth.  The final gate echoes
+    what failed and quits with 1 unless VREF lies within VREF_MIN_V to
+    VREF_MAX_V and vb within REGULATION_V of vbe.
+
+    After every try the vectors opv_vref and opv_error (vb - vbe), and each
+    (name, net) of keep as a vector of that name, hold the try's values, so
+    that a transient's last point reads like an op."""
+    values = [("opv_vref", "vref"), ("opv_b", vb), ("opv_be", vbe)] + list(keep)
+
+    def take(index):
+        form = "v(%s)[length(v(%s))-1]" if index else "v(%s)"
+        lets = ["let %s = %s" % (name, form % ((net, net) if index else net))
+                for name, net in values]
+        return lets + ["let opv_error = opv_b - opv_be"]
+
+    bad = ("abs(opv_error) > %g or opv_vref < %g or opv_vref > %g"
            % (REGULATION_V, VREF_MIN_V, VREF_MAX_V))
-    lines = list(setup) + ["destroy all", "op"]
+    lines = list(setup) + ["option %s" % OP_OPTIONS, "destroy all", "op"] + take(False)
     for options in RETRY_OPTIONS:
         lines += ["if %s" % bad, "reset"] + list(setup) + [
-            "option %s" % options, "destroy all", "op", "end"]
-    lines += ["option %s" % OP_OPTIONS]
-    return lines + lets + ['echo "pt %s %s %s"' % (key, k, echo)]
+            "option %s" % options, "destroy all", "op"] + take(False) + ["end"]
+    if transient:
+        step, stop, check = SETTLE_TRAN
+        lines += ["if %s" % bad, "reset"] + list(setup) + [
+            "option %s" % OP_OPTIONS, "destroy all",
+            "tran %s %s uic" % (step, stop),
+            "meas tran opv_check find v(vref) at=%s" % check] + take(True) + [
+            "if abs(opv_vref - opv_check) > %g" % SETTLED_V,
+            "let opv_vref = -1",
+            "end",
+            "end"]
+    lines += ["option %s" % OP_OPTIONS,
+              "if %s" % bad,
+              'echo "%s failed: vref $&opv_vref V, vb - vbe $&opv_error V"' % what,
+              "quit 1",
+              "end"]
+    return lines
+
+
+def op_lines(key, k, setup):
+    """setup (the control lines that put the circuit at this point), then
+    the op ladder with its transient fallback, then echo one point line;
+    'destroy all' ahead of each try leaves no stale vectors (the echo then
+    fails to parse).  check_op still judges the printed point."""
+    fields = _point_fields()
+    keep = [("pv_%s" % var, net) for _, var, net in fields]
+    echo = " ".join("%s $&pv_%s" % (name, var) for name, var, _ in fields)
+    lines = op_ladder(setup, what="%s %s" % (key, k), transient=True, keep=keep)
+    return lines + ['echo "pt %s %s %s"' % (key, k, echo)]
 
 
 def temp_lines(temp):

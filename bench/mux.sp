@@ -27,100 +27,20 @@ set num_threads=1
 set filetype=ascii
 
 * unloaded: mux idle, nothing on the pin
+op_setup
 alter Vtsel1 dc = 0
 alter Vtsel0 dc = 0
 alter Rtester = 1e18
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
-op
-* The kit's behavioural poly resistor can let an op converge to a false point.
-* A second op would start from that point, so each retry resets first (which
-* drops the alters and options, replayed here) and uses other tolerances.
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  alter Vtsel1 dc = 0
-  alter Vtsel0 dc = 0
-  alter Rtester = 1e18
-  option reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  alter Vtsel1 dc = 0
-  alter Vtsel0 dc = 0
-  alter Rtester = 1e18
-  option reltol=1e-5 vntol=1e-8 abstol=1e-15 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  alter Vtsel1 dc = 0
-  alter Vtsel0 dc = 0
-  alter Rtester = 1e18
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  alter Vtsel1 dc = 0
-  alter Vtsel0 dc = 0
-  alter Rtester = 1e18
-  option reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  alter Vtsel1 dc = 0
-  alter Vtsel0 dc = 0
-  alter Rtester = 1e18
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-11
-  op
-end
+checked_op xdut.vb xdut.vbe
 let vref_unloaded = v(vref)
-if vref_unloaded < 0.54 or vref_unloaded > 0.66
-  echo "mux bench: unloaded operating point not running, vref $&vref_unloaded V"
-  quit 1
-end
 * each analysis starts a new plot, so results are carried on as variables
 set vref_unloaded = "$&vref_unloaded"
 
 * settled state under test with the tester
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
-op
-* The kit's behavioural poly resistor can let an op converge to a false point.
-* A second op would start from that point, so each retry resets first (which
-* drops the alters and options, replayed here) and uses other tolerances.
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  option reltol=1e-5 vntol=1e-8 abstol=1e-15 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(xdut.vb) - v(xdut.vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-11
-  op
-end
+checked_op xdut.vb xdut.vbe
 let state = v(state)
 let vref_loaded = v(vref)
-if vref_loaded < 0.54 or vref_loaded > 0.66
-  echo "mux bench: loaded operating point not running, vref $&vref_loaded V"
-  quit 1
-end
 set vref_loaded = "$&vref_loaded"
 let dvref_mv = abs(vref_loaded - $vref_unloaded)*1e3
 echo "dvref_mv = $&dvref_mv"

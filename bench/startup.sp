@@ -31,41 +31,10 @@ set num_threads=1
 set filetype=ascii
 
 * running operating point: the final value and the residual
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500
-op
-* The kit's behavioural poly resistor can let an op converge to a false point.
-* A second op would start from that point, so each retry resets first (which
-* drops the alters and options, replayed here) and uses other tolerances.
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(inp) - v(vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(inp) - v(vbe)) > 25m
-  reset
-  option reltol=1e-5 vntol=1e-8 abstol=1e-15 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(inp) - v(vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(inp) - v(vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=500
-  op
-end
-if v(vref) < 0.54 or v(vref) > 0.66 or abs(v(inp) - v(vbe)) > 25m
-  reset
-  option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-11
-  op
-end
+checked_op inp vbe
 let vref_op = v(vref)
-if vref_op < 0.54 or vref_op > 0.66
-  echo "startup bench: operating point not running, vref $&vref_op V"
-  quit 1
-end
+let vref_op_mv = vref_op*1e3
+echo "vref_op_mv = $&vref_op_mv"
 let branch = i(Vcorebat)/3
 let residual_pct = abs(i(Vsense))/branch*100
 echo "residual_pct = $&residual_pct"

@@ -232,10 +232,11 @@ def worst_stress(devices, waves, times):
     return worst
 
 
-def measure(folder, start=0.0):
-    """Worst stress over the points at or after start (seconds)."""
+def measure(folder, start=0.0, raw=None):
+    """Worst stress over the points at or after start (seconds); raw is
+    read_raw's result where the caller has read stress.raw already."""
     cells, top, globals_ = parse_deck(read_lines(os.path.join(folder, "run.sp"), title=True))
-    waves, times = read_raw(os.path.join(folder, "stress.raw"))
+    waves, times = raw if raw is not None else read_raw(os.path.join(folder, "stress.raw"))
     keep = [i for i, t in enumerate(times) if t >= start]
     if not keep:
         raise StressError("no point at or after %g s" % start)

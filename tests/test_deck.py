@@ -1,0 +1,127 @@
+"""Tests of bench/deck.py and of the shared op ladder; the ladder tests run
+ngspice on a case circuit and fail, not skip, without it."""
+
+import os
+import subprocess
+import sys
+import types
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import deck  # noqa: E402
+import lauvref_measure as lm  # noqa: E402
+
+
+@pytest.fixture
+def env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n.param vdd=2.2\n.param vdd18=1.62\n.param ramp_us=1000\n")
+    return types.SimpleNamespace(header=str(header), root="/project",
+                                 top="/project/ip/lauvref.spice")
+
+
+DECK = """lauvref case: a deck as the benches write it
+.include /project/ip/lauvref.spice
+.include $ROOT/bench/fixture.spice
+.param ramp_us=10
+.param offset_mv=0
+VBAT vbat 0 {vdd}
+.control
+op_setup
+alter vtsel1 dc = 1.8
+checked_op inp vbe
+echo "vref_mv = 600"
+.endc
+.end
+"""
+
+
+def test_param_names():
+    text = ".param a=1 b={a*2}\n.PARAM c = 'b+1'\n* .param d=1\nR1 a b 1k\n"
+    assert deck.param_names(text) == {"a", "b", "c"}
+
+
+def test_assemble_takes_the_header_and_the_cells(env):
+    text = deck.assemble(DECK, env, "/run/cells.spice", "case.sp")
+    lines = text.splitlines()
+    assert lines[0] == "lauvref case: a deck as the benches write it"
+    assert lines[1:4] == [".include %s" % env.header, ".include /run/cells.spice",
+                          ".include /project/ip/lauvref.spice"]
+    assert text.count("ip/lauvref.spice") == 1
+    assert ".include /project/bench/fixture.spice" in lines
+    # the header's ramp_us wins; the deck's own offset_mv stays
+    assert ".param ramp_us=10" not in lines
+    assert ".param offset_mv=0" in lines
+
+
+def test_assemble_expands_the_checked_op(env):
+    text = deck.assemble(DECK, env, "/run/cells.spice", "case.sp")
+    assert "checked_op" not in text and "op_setup" not in text
+    # the setup is replayed ahead of the first op and of every retry
+    assert text.count("alter vtsel1 dc = 1.8") == 1 + len(lm.RETRY_OPTIONS)
+    assert "let opv_be = v(vbe)" in text and "let opv_b = v(inp)" in text
+    assert "quit 1" in text
+
+
+@pytest.mark.parametrize("body, why", [
+    (".param vdd=3 offset_mv=1", "mixes"),
+    (".control\nop_setup\n.endc", "no checked_op"),
+    (".control\nchecked_op vb\n.endc", "vb and vbe"),
+    (".control\nop_setup\nop_setup\nchecked_op a b\n.endc", "twice"),
+    (".control\necho x", "no .endc"),
+])
+def test_assemble_refuses(env, body, why):
+    with pytest.raises(deck.DeckError, match=why):
+        deck.assemble("title\n" + body + "\n.end\n", env, "/c.spice", "case.sp")
+
+
+@pytest.mark.parametrize("first", ["", ".include x.spice", "   "])
+def test_assemble_needs_a_title(env, first):
+    with pytest.raises(deck.DeckError, match="title"):
+        deck.assemble(first + "\nR1 a 0 1k\n", env, "/c.spice", "case.sp")
+
+
+def test_figures_in_order():
+    out = "noise\nsettle_us = 42.5\nrises = 1\n  not = 3\nfoo = 2 V\n"
+    assert deck.figures(out) == [("settle_us", 42.5), ("rises", 1.0)]
+
+
+@pytest.mark.parametrize("out", ["nothing here\n", "vref_mv = abc\n"])
+def test_figures_garbled_fails(out):
+    with pytest.raises(deck.DeckError):
+        deck.figures(out)
+
+
+def test_parse_args():
+    name, options = deck.parse_args(["bench/startup.sp", "--stress", "0", "--powerup"])
+    assert name == "bench/startup.sp" and options["powerup"] and options["stress"] is not None
+    for bad in ([], ["--powerup"], ["x.sp", "--stress"], ["x.sp", "--what"]):
+        with pytest.raises(Exception):
+            deck.parse_args(bad)
+
+
+def run_ladder(tmp_path, transient):
+    text = open(os.path.join(CASES, "false_op.sp")).read()
+    ladder = lm.op_ladder([], "vb", "vbe", "case point", transient=transient)
+    path = tmp_path / "false_op.sp"
+    path.write_text(text.replace("LADDER", "\n".join(ladder)))
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300)
+
+
+def test_ladder_reaches_the_true_point_by_transient(tmp_path):
+    result = run_ladder(tmp_path, transient=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = dict(deck.figures(result.stdout))
+    assert found["vref_found"] == pytest.approx(0.6, abs=2e-3)
+    assert abs(found["error_found"]) < 1e-3
+
+
+def test_ladder_without_transient_fails_at_the_false_point(tmp_path):
+    result = run_ladder(tmp_path, transient=False)
+    assert result.returncode != 0
+    assert "case point failed: vref -0.6" in result.stdout
