@@ -8,6 +8,7 @@ import sys
 SENSE_UNITS = 15      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 10 MOhm, 1 V at 0.1 uA
 PULLUP_UNITS = 30     # 20 MOhm from VBAT to n
 SEED_FINGERS = 5      # W=0.42 L=20 in series, L = 100 in all
+LAG_UNITS = 15        # 10 MOhm from VBAT to the pull-up's gate
 
 
 def chain(name, top, bottom, count, prefix, reason):
@@ -55,9 +56,20 @@ def main():
     out.append("* power-up hold of vg")
     out.append("XCH vbat vg sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
     out.append("")
+    out.append("* power-up pull-up on vg: on while its gate lags a fast VBAT ramp")
+    out.append("* The amplifier's Miller capacitor ties vg to its first-stage output near")
+    out.append("* ground, so on a 10 us ramp vg fell 2 V behind VBAT and the mirror drove")
+    out.append("* VREF to 3.4 V. 10 MOhm x 1 pF lets go about 20 us after the ramp and")
+    out.append("* leaves the device off on a 1 ms ramp.")
+    out.append("XMU vg h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 "
+               "ad=1.160 as=1.160 pd=8.58 ps=8.58 $ sources the Miller capacitor's 5 uA on a 10 us ramp to 3.6 V")
+    out += chain("RH", "vbat", "h", LAG_UNITS, "rh", "gate lag")
+    out.append("XCG h vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31")
+    out.append("")
     out.append("* estimated wire loads")
     out.append("Cw_s s vss 5f")
     out.append("Cw_n n vss 3f")
+    out.append("Cw_h h vss 3f")
     out.append(".ends lauvref_startup")
 
     path = sys.argv[1] if len(sys.argv) > 1 else "ip/lauvref_startup.spice"

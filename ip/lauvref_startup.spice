@@ -68,7 +68,31 @@ XCN n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * power-up hold of vg
 XCH vbat vg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* power-up pull-up on vg: on while its gate lags a fast VBAT ramp
+* The amplifier's Miller capacitor ties vg to its first-stage output near
+* ground, so on a 10 us ramp vg fell 2 V behind VBAT and the mirror drove
+* VREF to 3.4 V. 10 MOhm x 1 pF lets go about 20 us after the ramp and
+* leaves the device off on a 1 ms ramp.
+XMU vg h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ sources the Miller capacitor's 5 uA on a 10 us ramp to 3.6 V
+XRH_0 vbat rh1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ gate lag
+XRH_1 rh1 rh2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_2 rh2 rh3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_3 rh3 rh4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_4 rh4 rh5 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_5 rh5 rh6 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_6 rh6 rh7 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_7 rh7 rh8 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_8 rh8 rh9 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_9 rh9 rh10 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_10 rh10 rh11 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_11 rh11 rh12 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_12 rh12 rh13 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_13 rh13 rh14 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRH_14 rh14 h vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XCG h vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * estimated wire loads
 Cw_s s vss 5f
 Cw_n n vss 3f
+Cw_h h vss 3f
 .ends lauvref_startup
