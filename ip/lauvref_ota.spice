@@ -80,9 +80,7 @@ XMR_a xr2 xr2 xr1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 ad=0.580 as=0.580 pd=
 XMR_b xr1 xr1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMF fd xr2 x vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ five times the replica's W/L, so x stays near xr1 while it sources
 XMSW fd hold vbat vss sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ native: leaves the follower its headroom at 2.2 V; off once the core runs, so the follower adds nothing to the offset
-XRF_0 fd rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 2 MOhm ties fd to x while the switch is off, so the op has no floating node
-XRF_1 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRF_2 rf2 x vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XMFT fd fd x vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties fd to x while the switch is off, so the op has no floating node
 
 * hold: seed delayed by 20 MOhm x 0.5 pF
 * The detector lets go as the copy passes 70%, a few us before pbias has
