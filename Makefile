@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := supply vref tc startup mux loop
 
-.PHONY: all netlists sim test signoff check pending clean
+.PHONY: all netlists sim crossings test signoff check pending clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ sim: netlists
 	  echo "== $$bench at tt"; \
 	  cat build/signoff/lauvref.sim.$$bench/spec/table.md || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists
+	$(PYTHON) crossings/crossings.py -j 8
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
