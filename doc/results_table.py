@@ -4,8 +4,9 @@
 Reads build/signoff/lauvref/spec/values.csv (every figure of the run, one
 line each) and report.json (each row's status), and the row limits from the
 configuration, and prints a Markdown table: for each row its limit, the
-range of its figures at each corner (mismatch samples apart), and the
-status that signoff gave it.  Usage, from the project root:
+range of its figures at each corner (mismatch samples apart), the netlist
+(schematic or extracted) that signoff labelled them with, and the status
+that signoff gave it.  Usage, from the project root:
 
     python3 doc/results_table.py [build/signoff/lauvref]
 """
@@ -55,25 +56,27 @@ def span(values):
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lauvref"
-    figures = {}
+    figures, netlists = {}, {}
     with open(os.path.join(run, "spec", "values.csv")) as f:
         for line in csv.DictReader(f):
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
             where = line["where"].split()
             corner = where[0]
             key = "samples" if "sample" in where else corner
             figures.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
     with open(os.path.join(run, "report.json")) as f:
         status = {i["name"]: i["status"] for i in json.load(f)["checks"]["spec"]["items"]}
-    print("| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | status |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for name, limit, unit, stretch in rows_of("signoff/lauvref.toml"):
         got = figures.get(name, {})
         cells = [span(got.get(c, [])) for c in CORNERS + ("samples",)]
         if got.get("samples"):
             cells[3] += " (%d)" % len(got["samples"])
-        print("| %s | %s | %s | %s | %s |" % (name, limit, unit, " | ".join(cells),
-                                           status.get(name, "printed only" if stretch
-                                                      else "not run")))
+        netlist = ", ".join(sorted(netlists.get(name, ()))) or "none"
+        print("| %s | %s | %s | %s | %s | %s |" % (name, limit, unit, " | ".join(cells), netlist,
+                                                status.get(name, "printed only" if stretch
+                                                           else "not run")))
 
 
 if __name__ == "__main__":
