@@ -184,3 +184,41 @@ about 3 uS in weak inversion, so the load's threshold mismatch (about 1.8 mV
 sigma) is referred to the input about three times larger. The plan assumed
 1.5 mV at 3 sigma; the start-up offset rows still use that premise (1.5 and
 6.5 mV). The load mirror's area or its own degeneration is the next change.
+
+Decks ran without the poly resistors' temperature coefficient
+-------------------------------------------------------------
+
+The startup, mux and loop decks ran at -40 and 105 C on the cells as signoff
+hands them over, so every res_xhigh_po kept its 27 C value, about 17% low when
+cold and 18% high when hot. Only the vref and tc benches rewrote the lengths.
+The decks now run through ``bench/deck.py``, which writes the same rewritten
+copy of the cells for the run's temperature that the command benches use and
+puts the deck's text after the corner's header. A deck's own ``.param`` lines
+for vdd, vdd18 and the row's conditions give way to the header's.
+
+Copies of the operating-point retry ladder
+------------------------------------------
+
+The retry ladder for false operating points had been copied into six places
+of four decks, with options that differed from the command benches' and a last
+gate that checked only the VREF window. A deck now marks an operating point
+with ``checked_op VB VBE`` (its setup lines after ``op_setup``), and
+``bench/deck.py`` expands the mark into the ladder of
+``bench/lauvref_measure.py``, the one copy that the command benches use too.
+Its last gate fails the run unless VREF lies within 0.3 to 1.0 V and vb
+within 25 mV of vbe.
+
+Mismatch sample without a TC figure
+-----------------------------------
+
+In the first mismatch run the op of sample 28 at -40 C and 3.6 V stayed at a
+false point (VREF -0.77 V) after every retry, so the tc bench failed for that
+sample and temperature_coefficient_mismatch was judged on 29 samples. The
+ladder of the command benches now ends, when every op has failed, with a
+1 ms transient from the nodesets into the running point, whose last point
+stands for the op once VREF has moved less than 20 uV over its last fifth.
+With the present netlists the same point converges without it (trim code 37,
+12.2 ppm/C for the sample), so the false point itself could not be brought
+back. ``tests/test_sample28.py`` keeps that point as a test, and
+``tests/test_deck.py`` runs the ladder on a bistable case circuit whose op
+always lands on the wrong state, where the transient reaches the right one.
