@@ -1,53 +1,108 @@
 #!/usr/bin/env python3
 """Types out ip/lauvref_mux.spice: per path a native 5 V NMOS, gate at VDD18,
-ahead of a 1.8 V NMOS switch, and the tsel decoder on VDD18."""
+ahead of a 1.8 V transmission gate, and a static CMOS tsel decoder."""
 import sys
 
-E=0.29
+E = 0.29
+COX = 8.3e-15  # nfet_01v8 gate capacitance per um2
+
+
 def dio(w):  # unshared contacted diffusion on both sides
     return f"ad={w*E:.4g} as={w*E:.4g} pd={2*(w+E):.4g} ps={2*(w+E):.4g}"
+
+
 # The native passes vbe (0.77 V) at slow_cold, where a g5v0d10v5 NMOS does
 # not, and with L = 8 it holds the gate side under 1.93 V with 3.6 V on the node.
 WN_NAT, L_NAT = 1, 8
-# NMOS-only switch: every routed node is under 0.8 V, which it passes with its
-# gate at VDD18 (a few hundred kOhm at most against the 1 GOhm tester). A
-# pfet_01v8 beside it had its well at VDD18, so at fast_hot (VDD18 = 1.98 V)
-# the path node dipping 54 mV below ground at the end of a VBAT ramp put
-# 2.03 V across its drain and well.
+# The NMOS carries vbe at slow_cold (0.77 V, VDD18 1.62 V), a few hundred
+# kOhm at most against the 1 GOhm tester, so its gate swings to the full VDD18.
 WTN, LTN = 0.84, 0.5
+WTP, LTP = 0.84, 0.5
 WLN, WLP, LL = 0.42, 0.84, 0.15
-LSLOW = 0.15  # input inverters: slow s0b/s1b edges so they do not kick the a_k nodes past the rails
-L=[]
-a=L.append
+# The true-phase selects switch one slow stage after the complements, so the
+# NAND outputs of the paths being left do not glitch low on entry to tsel 3.
+LTRUE, CTRUE = 1, 100e-15
+# 500 fF on every NAND, enable and PMOS gate node holds each edge to tens of
+# ns. Faster edges kicked the static nodes up to 30 mV past a rail, which at
+# fast_hot (VDD18 = 1.98 V) is over the 1.98 V stress limit.
+CNODE = 500e-15
+LGATE = 0.5
+# Input filter, about 2 us: a 1 ns tsel edge fed straight to the first
+# inverters kicked their outputs and the NAND stack nodes past the rails.
+L_FILTER = 440  # res_xhigh_po_0p35, about 2.5 MOhm
+W_FILTER = 10   # MOS capacitor, about 0.8 pF
+# The PMOS wells and gate-off level sit one thick-oxide PMOS drop under VDD18.
+# With them at VDD18, a path node dipping a few mV below ground during a VBAT
+# ramp or on state entry put more than 1.98 V across the PMOS at fast_hot.
+WD, LD = 0.42, 1
+
+L = []
+a = L.append
+
+
+def inv(name, i, o, rail="vdd18", l=LL):
+    a(f"XMP_{name} {o} {i} {rail} {rail} sky130_fd_pr__pfet_01v8 w={WLP} l={l} {dio(WLP)}")
+    a(f"XMN_{name} {o} {i} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={l} {dio(WLN)}")
+
+
+def nand(name, top, bottom, o):
+    a(f"XMPA_{name} {o} {top} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
+    a(f"XMPB_{name} {o} {bottom} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
+    a(f"XMNA_{name} {o} {top} n_{name} vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
+    a(f"XMNB_{name} n_{name} {bottom} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
+
+
+def cap(node, c):
+    side = round((c / COX) ** 0.5, 2)
+    a(f"XMC_{node} vss {node} vss vss sky130_fd_pr__nfet_01v8 w={side} l={side} {dio(side)}")
+
+
 a("* lauvref_mux: test multiplexer and tsel decoder, typed out by ip/gen_mux.py")
 a(".subckt lauvref_mux vdd18 vss tsel1 tsel0 vref vbe vptat atest")
-a("* decoder: pass-gate AND stages, so no stack node floats and is kicked past a rail")
-def inv(name, i, o, l=None):
-    l = l or LL
-    a(f"XMP_{name} {o} {i} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={l} {dio(WLP)}"
-      " $ minimum logic, PMOS twice the NMOS")
-    a(f"XMN_{name} {o} {i} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={l} {dio(WLN)}")
-inv("i0","tsel0","s0b",LSLOW); inv("i1","tsel1","s1b",LSLOW)
-def sel(name, src, ng, pg, pdg, o):
-    # o = src while the TG (nfet gate ng, pfet gate pg) is on, else pulled to vss by nfet gate pdg
-    a(f"XMTGN_{name} {src} {ng} {o} vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
-    a(f"XMTGP_{name} {src} {pg} {o} vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
-    a(f"XMPD_{name} {o} {pdg} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
-sel("a1","tsel0","s1b","tsel1","tsel1","a1")   # a1 = tsel0 & !tsel1
-sel("a2","tsel1","s0b","tsel0","tsel0","a2")   # a2 = tsel1 & !tsel0
-sel("a3","tsel1","tsel0","s0b","s0b","a3")     # a3 = tsel1 & tsel0
-for k in (1,2,3):
-    inv(f"b{k}",f"a{k}",f"enb{k}"); inv(f"e{k}",f"enb{k}",f"en{k}")
-for k,src in [(1,"vref"),(2,"vbe"),(3,"vptat")]:
+
+a("* input filters")
+for k in (0, 1):
+    a(f"XRF{k} tsel{k} f{k} vss sky130_fd_pr__res_xhigh_po_0p35 l={L_FILTER}")
+    a(f"XMCF{k} vss f{k} vss vss sky130_fd_pr__nfet_01v8 w={W_FILTER} l={W_FILTER} {dio(W_FILTER)}")
+
+a("* select phases")
+inv("i0", "f0", "s0b")
+inv("i1", "f1", "s1b")
+inv("j0", "s0b", "s0", l=LTRUE)
+inv("j1", "s1b", "s1", l=LTRUE)
+cap("s0", CTRUE)
+cap("s1", CTRUE)
+
+a("* decoder")
+# the bottom inputs only rise on entry from idle, so no stack node is left
+# floating while its bottom device turns off
+nand("n1", "s1b", "s0", "enb1")
+nand("n2", "s0b", "s1", "enb2")
+nand("n3", "s1", "s0", "enb3")
+for k in (1, 2, 3):
+    cap(f"enb{k}", CNODE)
+    inv(f"e{k}", f"enb{k}", f"en{k}")
+    cap(f"en{k}", CNODE)
+
+a("* PMOS well rail and gate drivers")
+a(f"XMD vpw vpw vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w={WD} l={LD} {dio(WD)}")
+for k in (1, 2, 3):
+    inv(f"g{k}", f"en{k}", f"pg{k}", rail="vpw", l=LGATE)
+    cap(f"pg{k}", CNODE)
+
+for k, src in [(1, "vref"), (2, "vbe"), (3, "vptat")]:
     a(f"* path {k}, {src}")
-    a(f"XMH{k} {src} vdd18 x{k} vss sky130_fd_pr__nfet_05v0_nvt w={WN_NAT} l={L_NAT} {dio(WN_NAT)}"
-      " $ native: passes vbe at slow_cold, keeps x under VDD18")
-    a(f"XMTN{k} x{k} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}"
-      " $ NMOS only: nodes under 0.8 V, well under 1 MOhm against the 1 GOhm tester")
+    a(f"XMH{k} {src} vdd18 x{k} vss sky130_fd_pr__nfet_05v0_nvt w={WN_NAT} l={L_NAT} {dio(WN_NAT)}")
+    a(f"XMTN{k} x{k} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}")
+    a(f"XMTP{k} x{k} pg{k} atest vpw sky130_fd_pr__pfet_01v8 w={WTP} l={LTP} {dio(WTP)}")
+
 a("* estimated wire loads")
 a("Cw_atest atest vss 30f")
-for s in ["vref","vbe","vptat"]: a(f"Cw_{s} {s} vss 5f")
-for k in (1,2,3): a(f"Cw_x{k} x{k} vss 1f")
-for n in ["a1","a2","a3","s0b","s1b","enb1","enb2","enb3","en1","en2","en3"]: a(f"Cw_{n} {n} vss 1f")
+for s in ["vref", "vbe", "vptat"]:
+    a(f"Cw_{s} {s} vss 5f")
+for k in (1, 2, 3):
+    a(f"Cw_x{k} x{k} vss 1f")
+for n in ["f0", "f1", "s0b", "s1b", "s0", "s1", "vpw"] + [f"{p}{k}" for p in ("enb", "en", "pg") for k in (1, 2, 3)]:
+    a(f"Cw_{n} {n} vss 1f")
 a(".ends lauvref_mux")
 open(sys.argv[1] if len(sys.argv) > 1 else "ip/lauvref_mux.spice", "w").write("\n".join(L) + "\n")
