@@ -20,13 +20,17 @@ WTN, LTN = 0.84, 0.5
 WTP, LTP = 0.84, 0.5
 WLN, WLP, LL = 0.42, 0.84, 0.15
 # The true-phase selects switch one slow stage after the complements, so the
-# NAND outputs of the paths being left do not glitch low on entry to tsel 3.
-LTRUE, CTRUE = 1, 100e-15
-# 500 fF on every NAND, enable and PMOS gate node holds each edge to tens of
-# ns. Faster edges kicked the static nodes up to 30 mV past a rail, which at
-# fast_hot (VDD18 = 1.98 V) is over the 1.98 V stress limit.
+# NAND outputs of the paths being left do not glitch low on entry to tsel 3,
+# and they turn the NAND bottom devices on over about 1 us.
+LTRUE, CTRUE = 0.5, 2e-12
+# 500 fF on every select, NAND, enable and PMOS gate node holds each edge to
+# tens of ns. Faster edges kicked the static nodes up to 30 mV past a rail,
+# which at fast_hot (VDD18 = 1.98 V) is over the 1.98 V stress limit.
 CNODE = 500e-15
 LGATE = 0.5
+# A NAND stack node left charged near 1.5 V was emptied in a few ns by its
+# bottom device and read 0.1 mV below ground; L = 1 spreads that discharge.
+LBOT = 1
 # Input filter, about 2 us: a 1 ns tsel edge fed straight to the first
 # inverters kicked their outputs and the NAND stack nodes past the rails.
 L_FILTER = 440  # res_xhigh_po_0p35, about 2.5 MOhm
@@ -49,7 +53,7 @@ def nand(name, top, bottom, o):
     a(f"XMPA_{name} {o} {top} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
     a(f"XMPB_{name} {o} {bottom} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
     a(f"XMNA_{name} {o} {top} n_{name} vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
-    a(f"XMNB_{name} n_{name} {bottom} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
+    a(f"XMNB_{name} n_{name} {bottom} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LBOT} {dio(WLN)}")
 
 
 def cap(node, c):
@@ -68,6 +72,8 @@ for k in (0, 1):
 a("* select phases")
 inv("i0", "f0", "s0b")
 inv("i1", "f1", "s1b")
+cap("s0b", CNODE)
+cap("s1b", CNODE)
 inv("j0", "s0b", "s0", l=LTRUE)
 inv("j1", "s1b", "s1", l=LTRUE)
 cap("s0", CTRUE)

@@ -10,25 +10,27 @@ XMP_i0 s0b f0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMN_i0 s0b f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP_i1 s1b f1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_i1 s1b f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_j0 s0 s0b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_j0 s0 s0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP_j1 s1 s1b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN_j1 s1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC_s0 vss s0 vss vss sky130_fd_pr__nfet_01v8 w=3.47 l=3.47 ad=1.006 as=1.006 pd=7.52 ps=7.52
-XMC_s1 vss s1 vss vss sky130_fd_pr__nfet_01v8 w=3.47 l=3.47 ad=1.006 as=1.006 pd=7.52 ps=7.52
+XMC_s0b vss s0b vss vss sky130_fd_pr__nfet_01v8 w=7.76 l=7.76 ad=2.25 as=2.25 pd=16.1 ps=16.1
+XMC_s1b vss s1b vss vss sky130_fd_pr__nfet_01v8 w=7.76 l=7.76 ad=2.25 as=2.25 pd=16.1 ps=16.1
+XMP_j0 s0 s0b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_j0 s0 s0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP_j1 s1 s1b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_j1 s1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC_s0 vss s0 vss vss sky130_fd_pr__nfet_01v8 w=15.52 l=15.52 ad=4.501 as=4.501 pd=31.62 ps=31.62
+XMC_s1 vss s1 vss vss sky130_fd_pr__nfet_01v8 w=15.52 l=15.52 ad=4.501 as=4.501 pd=31.62 ps=31.62
 * decoder
 XMPA_n1 enb1 s1b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPB_n1 enb1 s0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNA_n1 enb1 s1b n_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB_n1 n_n1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB_n1 n_n1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPA_n2 enb2 s0b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPB_n2 enb2 s1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNA_n2 enb2 s0b n_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB_n2 n_n2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB_n2 n_n2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPA_n3 enb3 s1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPB_n3 enb3 s0 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNA_n3 enb3 s1 n_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB_n3 n_n3 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB_n3 n_n3 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC_enb1 vss enb1 vss vss sky130_fd_pr__nfet_01v8 w=7.76 l=7.76 ad=2.25 as=2.25 pd=16.1 ps=16.1
 XMP_e1 en1 enb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN_e1 en1 enb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
