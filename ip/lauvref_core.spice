@@ -1,4 +1,4 @@
-* lauvref_core: Banba core, typed out by ip/gen_core.py; edit the generator, not this file
+* lauvref_core: Banba core, typed out by ip/gen_core.py from ip/core_units.py; edit those, not this file
 .subckt lauvref_core vbat vss vg vbe vb vptat vref t6 t5 t4 t3 t2 t1
 
 * pnp array, 3x3, Q1 in the centre

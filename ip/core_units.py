@@ -1,0 +1,33 @@
+"""Unit sizes of the core, read by ip/gen_core.py and layout/lauvref_core.py."""
+
+# res_xhigh_po at w = 0.69, tt: 3154.6 Ohm/um of body past 0.0592 um, 184 Ohm of heads
+RES_WIDTH = 0.69
+
+# resistor branches as unit body lengths (um), top of the chain first
+BIG_UNIT = 48.0        # R1a, R1b, R2: 151.4 kOhm a unit
+TRIM_UNIT = 1.28       # 4.03 kOhm, two LSB of 2.02 kOhm
+
+R1A = [BIG_UNIT] * 20
+# R1b's last unit is short, so R1b is 3% below R1a: below pnp turn-on vb then
+# sits under vbe and the amplifier pulls vg down instead of holding the
+# zero-current state. In regulation it only moves the PTAT part, which the trim takes.
+R1B = [BIG_UNIT] * 19 + [19.2]
+R2 = [BIG_UNIT] * 9 + [18.51]     # short tail unit tunes R2/R1
+R0_FIXED = [35.01, 35.01]         # R0 at code 63 less the switches
+
+# trim segments, t6 down to vptat: segment 0 is two units in parallel, segment k > 0 has 2^(k-1) in series
+TRIM_PARALLEL = 2
+TRIM_SERIES = [1, 2, 4, 8, 16]
+
+RES_DUMMIES = 4        # BIG_UNIT long, two at each end of the main row
+TRIM_DUMMIES = 2       # TRIM_UNIT long, one at each end of the trim row
+
+# mirror finger, pfet_g5v0d10v5: two in series make W/L 0.4 at 0.2 uA a string
+FINGER_W = 8.0
+FINGER_L = 20.0
+MIRROR_DEVICES = (("M1", "vbe"), ("M2", "vb"), ("M3", "vref"))
+STRINGS = 2            # strings of two series fingers a device
+MOS_DUMMIES = 4
+
+# pnp array, 3x3, Q1 in the centre
+Q2_UNITS = 8
