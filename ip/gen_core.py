@@ -90,12 +90,6 @@ def main():
     for dummy in range(units.TRIM_DUMMIES):
         emit(resistor(f"RDS{dummy}", "vss", "vss", units.TRIM_UNIT,
                       "segment array end dummy" if dummy == 0 else ""))
-    emit("")
-
-    emit("* estimated wire loads")
-    for net, farads in (("vg", "20f"), ("vbe", "15f"), ("vb", "15f"), ("vptat", "10f"), ("vref", "15f"),
-                        ("t6", "3f"), ("t5", "3f"), ("t4", "3f"), ("t3", "3f"), ("t2", "3f"), ("t1", "3f")):
-        emit(f"Cw_{net} {net} vss {farads}")
     emit(".ends lauvref_core")
 
     text = "\n".join(out) + "\n"

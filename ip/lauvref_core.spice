@@ -132,17 +132,4 @@ XRD2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
 XRD3 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
 XRDS0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28         $ segment array end dummy
 XRDS1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28
-
-* estimated wire loads
-Cw_vg vg vss 20f
-Cw_vbe vbe vss 15f
-Cw_vb vb vss 15f
-Cw_vptat vptat vss 10f
-Cw_vref vref vss 15f
-Cw_t6 t6 vss 3f
-Cw_t5 t5 vss 3f
-Cw_t4 t4 vss 3f
-Cw_t3 t3 vss 3f
-Cw_t2 t2 vss 3f
-Cw_t1 t1 vss 3f
 .ends lauvref_core
