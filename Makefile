@@ -1,10 +1,11 @@
 # lauvref: build, simulate and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := supply vref tc startup mux loop
 
-.PHONY: all netlists sim test signoff check pending clean
+.PHONY: all netlists layout png sim test signoff check pending clean
 
 all: netlists
 
@@ -15,6 +16,17 @@ netlists: $(GENERATED)
 
 ip/lauvref_%.spice: ip/gen_%.py
 	$(PYTHON) $< $@
+
+# drawn core; KLayout's Python is $PYTHON_EXE
+LAYOUTS := build/layout/lauvref_core.gds
+
+layout: $(LAYOUTS)
+
+build/layout/lauvref_core.gds: layout/lauvref_core.py ip/core_units.py
+	$(PYTHON_EXE) layout/lauvref_core.py
+
+png: layout
+	$(PYTHON_EXE) layout/render_core.py
 
 # typical benches, one after another, then their rows as a table
 sim: netlists
@@ -29,7 +41,7 @@ sim: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
