@@ -111,7 +111,7 @@ class Drawing:
         self.box("poly", x - half, bottom - HEAD, x + half, top + HEAD)
         self.box("polyres", x - half, bottom, x + half, top)
         for sign, edge in ((1, top), (-1, bottom)):
-            self.box("licon", x - 0.095, edge + sign * 0.0, x + 0.095, edge + sign * 2.0)
+            self.box("licon", x - 0.095, edge, x + 0.095, edge + sign * 2.0)
             self.box("li", x - half, edge - sign * 0.08, x + half, edge + sign * HEAD)
             self.box("met1", x - 0.295, edge - sign * 0.055, x + 0.295, edge + sign * 2.05)
             for row in range(4):
@@ -119,10 +119,11 @@ class Drawing:
                     self.square("mcon", x + column, edge + sign * (0.3 + 0.46 * row), 0.17)
 
     def resistor_row(self, x0, top, row):
-        """row: [(chain, unit, length, top net, bottom net)], chains' links by name.
+        """row: [chain, unit, length, top net, bottom net] a unit, left to right.
 
-        Returns the y span. Each end goes up or down on a met1 stub to a met2
-        track: one track for each chain's links, one for each net that leaves."""
+        Each end goes up or down on a met1 stub to a met2 track: one track a
+        side for each chain's links (nets link:CHAIN:K), one for each net that
+        leaves for the channel. Returns the y span of the row and its tracks."""
         lowest = top - max(item[2] for item in row)
         columns = [x0 + RES_PITCH * (k + 0.5) for k in range(len(row))]
         for x, (_, _, length, _, _) in zip(columns, row):
@@ -135,7 +136,7 @@ class Drawing:
         self.box("urpm", left - 0.29, lowest - HEAD - 0.2, right + 0.29, top + HEAD + 0.2)
 
         ends = {"top": [], "bottom": []}
-        for x, (chain, unit, length, top_net, bottom_net) in zip(columns, row):
+        for x, (_, _, length, top_net, bottom_net) in zip(columns, row):
             ends["top"].append((x, top + HEAD - 0.1, top_net))
             ends["bottom"].append((x, top - length - HEAD + 0.1, bottom_net))
 
@@ -169,7 +170,8 @@ class Drawing:
 
 
 def interleave(counts):
-    """Common-centroid order of a half row, mirrored: [kind, ...]."""
+    """Common-centroid order: each kind spread evenly over a half row, the
+    other half its mirror, a kind's odd unit in the middle."""
     half = []
     for kind, count in counts:
         half += [((k + 0.5) / (count // 2), kind) for k in range(count // 2)]
@@ -423,7 +425,7 @@ def main():
     trim_body_top = 10.0
     trim_low, trim_high = drawing.resistor_row(BLOCK_X, trim_body_top, trim)
     pnp_x = BLOCK_X + RES_PITCH * len(trim) + 4.0
-    pnp_right, pnp_top = pnp_block(drawing, pnp_x, trim_low, trim_high + TRACK_PITCH)
+    _, pnp_top = pnp_block(drawing, pnp_x, trim_low, trim_high + TRACK_PITCH)
 
     # main row above
     row = main_row()
@@ -433,13 +435,15 @@ def main():
     main_low, main_high = drawing.resistor_row(BLOCK_X, main_top, row)
 
     # mirror on top
-    mos_right, mos_top = mirror_block(drawing, BLOCK_X, main_high + 3.0)
+    mirror_block(drawing, BLOCK_X, main_high + 3.0)
 
     channel(drawing)
 
     bbox = drawing.top.dbbox()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    drawing.layout.write(OUT)
+    options = db.SaveLayoutOptions()
+    options.gds2_libname = "lauvref_core, layout/lauvref_core.py"
+    drawing.layout.write(OUT, options)
     print(f"lauvref_core: {bbox.width():.2f} x {bbox.height():.2f} um, drawn area {bbox.area():.0f} um2 "
           f"({bbox.area() / 1e6:.4f} mm2), written to {os.path.relpath(OUT, ROOT)}")
 

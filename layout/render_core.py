@@ -1,7 +1,9 @@
 """Renders build/layout/lauvref_core.gds to doc/lauvref_core_layout.png."""
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.lay as lay
 
@@ -13,6 +15,18 @@ LYP = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # drawn layers worth seeing; implants and markers would hide the devices
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (79, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+
+
+def tag(path, key, text):
+    """Adds a tEXt chunk after the PNG header."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    payload = key.encode() + b"\0" + text.encode()
+    chunk = struct.pack(">I", len(payload)) + b"tEXt" + payload
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + payload))
+    header = 8 + 25
+    with open(path, "wb") as handle:
+        handle.write(data[:header] + chunk + data[header:])
 
 
 def main():
@@ -32,6 +46,7 @@ def main():
     box = view.box()
     height = int(size * box.height() / box.width())
     view.save_image(PNG, size, height)
+    tag(PNG, "Software", "layout/render_core.py from build/layout/lauvref_core.gds")
     print(f"wrote {os.path.relpath(PNG, ROOT)}, {os.path.getsize(PNG) // 1024} kB")
 
 
