@@ -127,6 +127,7 @@ What the run shows beside the table:
 Two commands set the flow up and run it from the project root:
 
     make sim      # the typical benches one after another, then their tables (about 5 min)
+    make layout   # the core's GDS, build/layout/lauvref_core.gds, with KLayout's $PYTHON_EXE
     make check    # the tests, then signoff run on each configuration, then signoff/pending
 
 `make check` is the test command, and `.ci/run` installs what it needs (pytest)
@@ -143,6 +144,7 @@ with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 | --- | --- |
 | `ip/` | the netlists; `gen_*.py` type out the regular ones (core, trim, mux, start-up) |
 | `bench/` | ngspice decks, the trim and temperature command benches and their measurement library |
+| `layout/` | `lauvref_core.py` draws the core from `ip/core_units.py`; `render_core.py` draws its picture, `doc/lauvref_core_layout.png` |
 | `signoff/` | the configuration, the locked limits (copied from the specification's lock) and the pending list |
 | `tests/` | pytest tests of the measurement scripts, with inputs in `tests/cases/` |
 | `doc/` | the design review table, the design notes, and `results_table.py`, which types out the table of results from a run |
