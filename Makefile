@@ -17,6 +17,8 @@ netlists: $(GENERATED)
 ip/lauvref_%.spice: ip/gen_%.py
 	$(PYTHON) $< $@
 
+ip/lauvref_core.spice: ip/core_units.py
+
 # drawn core; KLayout's Python is $PYTHON_EXE
 LAYOUTS := build/layout/lauvref_core.gds
 
@@ -29,7 +31,7 @@ png: layout
 	$(PYTHON_EXE) layout/render_core.py
 
 # typical benches, one after another, then their rows as a table
-sim: netlists
+sim: netlists layout
 	@for bench in $(TYPICAL_BENCHES); do \
 	  signoff sim signoff/lauvref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -39,7 +41,7 @@ sim: netlists
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) crossings/crossings.py -j 8
 
 test: netlists
