@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Command bench `core_ratio`: R2/R1a of the core, drawn or schematic.
+"""Command bench `core_ratio`: R2/R1a of the core as signoff hands it over,
+against the same ratio of the schematic at the same corner.
 
 vg is held at VBAT, so the mirror is off, and bench sources force 0.30 V on
 vref and on vbe. The pnp then carries picoamps, and the ratio of the two
-source currents is R2/R1a. The netlist is $SIGNOFF_NETLIST with the poly
-resistors' temperature coefficient rewritten in (bench/lauvref_measure.py).
-Prints r2_r1a, i_r1a_ua and i_r2_ua.
+source currents is R2/R1a. Both netlists, $SIGNOFF_NETLIST and
+ip/lauvref_core.spice, get the poly resistors' temperature coefficient
+rewritten in (bench/lauvref_measure.py). Prints r2_r1a, r2_r1a_schematic,
+r2_r1a_shift_pct (the first against the second), i_r1a_ua and i_r2_ua.
 """
 
 import os
@@ -17,6 +19,7 @@ import lauvref_measure as lm  # noqa: E402
 FORCE_V = 0.30
 PORTS = "vbat vss vg vbe vb vptat vref t6 t5 t4 t3 t2 t1"
 FIELDS = ("ivbe", "ivref", "vg", "tprobe")
+SCHEMATIC = os.path.join("ip", "lauvref_core.spice")
 
 
 def deck(env, cells):
@@ -66,16 +69,38 @@ def ratio(text, vbat, temp):
     return i_r1a / i_r2, i_r1a, i_r2
 
 
+def schematic_cells(env):
+    """ip/lauvref_core.spice with polytc fixed for the run's temperature."""
+    text = lm.expand_includes(os.path.join(env.root, SCHEMATIC), skip_under=(env.kit_root,))
+    new, count = lm.rewrite_netlist(text, env.polytc(env.temp))
+    if count == 0:
+        raise lm.MeasureError("no res_xhigh_po instance in %s" % SCHEMATIC)
+    path = os.path.join(env.dir, "schematic_polytc_%g.spice" % env.temp)
+    with open(path, "w") as handle:
+        handle.write(new)
+    return path
+
+
+def shift_pct(value, reference):
+    if not reference > 0:
+        raise lm.MeasureError("schematic ratio %r is not positive" % reference)
+    return (value / reference - 1) * 100
+
+
 def main():
     try:
         env = lm.BenchEnv()
-        cells = env.cells(env.temp)
-        out = lm.run_ngspice(deck(env, cells), env, "core_ratio")
+        out = lm.run_ngspice(deck(env, env.cells(env.temp)), env, "core_ratio")
         value, i_r1a, i_r2 = ratio(out, env.vdd, env.temp)
+        out = lm.run_ngspice(deck(env, schematic_cells(env)), env, "core_ratio_schematic")
+        reference = ratio(out, env.vdd, env.temp)[0]
+        shift = shift_pct(value, reference)
     except lm.MeasureError as e:
         print("core_ratio bench failed: %s" % e, file=sys.stderr)
         return 1
     print("r2_r1a = %.6f" % value)
+    print("r2_r1a_schematic = %.6f" % reference)
+    print("r2_r1a_shift_pct = %.4f" % shift)
     print("i_r1a_ua = %.6f" % (i_r1a * 1e6))
     print("i_r2_ua = %.6f" % (i_r2 * 1e6))
     return 0

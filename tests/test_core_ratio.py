@@ -34,3 +34,15 @@ def test_known_ratio():
 def test_garbled_fails(text, vbat, temp):
     with pytest.raises(lm.MeasureError):
         core_ratio.ratio(text, vbat, temp)
+
+
+def test_shift_pct_sign_and_size():
+    assert core_ratio.shift_pct(0.4711, 0.4697) == pytest.approx(0.29806, rel=1e-4)
+    assert core_ratio.shift_pct(0.4697, 0.4711) == pytest.approx(-0.29718, rel=1e-4)
+    assert core_ratio.shift_pct(0.94, 0.47) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("reference", [0.0, -0.47])
+def test_shift_pct_needs_a_positive_reference(reference):
+    with pytest.raises(lm.MeasureError):
+        core_ratio.shift_pct(0.47, reference)
