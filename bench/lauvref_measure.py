@@ -37,11 +37,13 @@ VREF_MAX_V = 1.0
 # falls to gmin stepping, which at -40 C, 2.5 V landed on a false point
 # (VREF -0.80 V) in every retry; 500 iterations reach the true one
 OP_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500"
+# No retry raises gmin above ngspice's 1e-12: with gmin = 1e-11 an op at
+# ss, 1.62 V and low passives passed the gate 0.35 mV away from the running
+# point and made one trim step 3.52 mV.
 RETRY_OPTIONS = ("reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500",
                  "reltol=1e-5 vntol=1e-8 abstol=1e-15 itl1=500",
                  "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-13",
                  "reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=500",
-                 "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-11",
                  "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 gmin=1e-14")
 # last resort of a command bench: a transient from the nodesets into the
 # running point, judged settled when VREF moves less than SETTLED_V over its

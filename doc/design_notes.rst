@@ -222,3 +222,16 @@ With the present netlists the same point converges without it (trim code 37,
 back. ``tests/test_sample28.py`` keeps that point as a test, and
 ``tests/test_deck.py`` runs the ladder on a bistable case circuit whose op
 always lands on the wrong state, where the transient reaches the right one.
+
+A retry option that moved the operating point
+---------------------------------------------
+
+At ss with low passives and VDD18 at 1.62 V (a crossing, ``make crossings``)
+trim_step_max read 3.52 mV, while its neighbours were near 3.0 mV. The op at
+code 60 had failed the gate at the first tries and passed it under
+gmin = 1e-11, an option that came into the shared ladder from one of the
+decks' old copies; that gmin leaks enough at the amplifier's high-impedance
+nodes to put VREF 0.35 mV off the running point. The ladder keeps gmin at or
+below ngspice's 1e-12, the same op then reaches the running point through
+the transient fallback, and the step reads 3.21 mV. ``tests/test_deck.py``
+holds every option to that bound.

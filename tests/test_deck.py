@@ -125,3 +125,10 @@ def test_ladder_without_transient_fails_at_the_false_point(tmp_path):
     result = run_ladder(tmp_path, transient=False)
     assert result.returncode != 0
     assert "case point failed: vref -0.6" in result.stdout
+
+
+def test_no_retry_raises_gmin():
+    for options in (lm.OP_OPTIONS,) + lm.RETRY_OPTIONS:
+        for word in options.split():
+            if word.startswith("gmin="):
+                assert float(word.split("=")[1]) <= 1e-12, options
