@@ -1,10 +1,11 @@
 # lauvref: build, simulate and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := supply vref tc startup mux loop
 
-.PHONY: all netlists sim crossings test signoff check pending clean
+.PHONY: all netlists layout png sim crossings test signoff check pending clean
 
 all: netlists
 
@@ -16,8 +17,21 @@ netlists: $(GENERATED)
 ip/lauvref_%.spice: ip/gen_%.py
 	$(PYTHON) $< $@
 
+ip/lauvref_core.spice: ip/core_units.py
+
+# drawn core; KLayout's Python is $PYTHON_EXE
+LAYOUTS := build/layout/lauvref_core.gds
+
+layout: $(LAYOUTS)
+
+build/layout/lauvref_core.gds: layout/lauvref_core.py ip/core_units.py
+	$(PYTHON_EXE) layout/lauvref_core.py
+
+png: layout
+	$(PYTHON_EXE) layout/render_core.py
+
 # typical benches, one after another, then their rows as a table
-sim: netlists
+sim: netlists layout
 	@for bench in $(TYPICAL_BENCHES); do \
 	  signoff sim signoff/lauvref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -27,13 +41,13 @@ sim: netlists
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) crossings/crossings.py -j 8
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
