@@ -44,21 +44,29 @@ L = []
 a = L.append
 
 
-def inv(name, i, o, rail="vdd18", l=LL):
-    a(f"XMP_{name} {o} {i} {rail} {rail} sky130_fd_pr__pfet_01v8 w={WLP} l={l} {dio(WLP)}")
+def note(why):
+    return f" $ {why}" if why else ""
+
+
+def inv(name, i, o, rail="vdd18", l=LL, why=""):
+    a(f"XMP_{name} {o} {i} {rail} {rail} sky130_fd_pr__pfet_01v8 w={WLP} l={l} {dio(WLP)}{note(why)}")
     a(f"XMN_{name} {o} {i} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={l} {dio(WLN)}")
 
 
 def nand(name, top, bottom, o):
-    a(f"XMPA_{name} {o} {top} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
+    a(f"XMPA_{name} {o} {top} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}"
+      " $ minimum logic, PMOS twice the NMOS")
     a(f"XMPB_{name} {o} {bottom} vdd18 vdd18 sky130_fd_pr__pfet_01v8 w={WLP} l={LL} {dio(WLP)}")
     a(f"XMNA_{name} {o} {top} n_{name} vss sky130_fd_pr__nfet_01v8 w={WLN} l={LL} {dio(WLN)}")
-    a(f"XMNB_{name} n_{name} {bottom} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LBOT} {dio(WLN)}")
+    a(f"XMNB_{name} n_{name} {bottom} vss vss sky130_fd_pr__nfet_01v8 w={WLN} l={LBOT} {dio(WLN)}"
+      " $ L1: spreads the discharge of a charged stack node")
 
 
 def cap(node, c):
     side = round((c / COX) ** 0.5, 2)
-    a(f"XMC_{node} vss {node} vss vss sky130_fd_pr__nfet_01v8 w={side} l={side} {dio(side)}")
+    size = f"{c*1e12:g} pF" if c >= 1e-12 else f"{c*1e15:g} fF"
+    a(f"XMC_{node} vss {node} vss vss sky130_fd_pr__nfet_01v8 w={side} l={side} {dio(side)}"
+      f" $ {size}: slows the edges on {node}")
 
 
 a("* lauvref_mux: test multiplexer and tsel decoder, typed out by ip/gen_mux.py")
@@ -66,15 +74,15 @@ a(".subckt lauvref_mux vdd18 vss tsel1 tsel0 vref vbe vptat atest")
 
 a("* input filters")
 for k in (0, 1):
-    a(f"XRF{k} tsel{k} f{k} vss sky130_fd_pr__res_xhigh_po_0p35 l={L_FILTER}")
+    a(f"XRF{k} tsel{k} f{k} vss sky130_fd_pr__res_xhigh_po_0p35 l={L_FILTER} $ 2.5 MOhm with 0.8 pF: 2 us tsel edges")
     a(f"XMCF{k} vss f{k} vss vss sky130_fd_pr__nfet_01v8 w={W_FILTER} l={W_FILTER} {dio(W_FILTER)}")
 
 a("* select phases")
-inv("i0", "f0", "s0b")
+inv("i0", "f0", "s0b", why="minimum logic, PMOS twice the NMOS")
 inv("i1", "f1", "s1b")
 cap("s0b", CNODE)
 cap("s1b", CNODE)
-inv("j0", "s0b", "s0", l=LTRUE)
+inv("j0", "s0b", "s0", l=LTRUE, why="L0.5 into 2 pF: true phase after the complement")
 inv("j1", "s1b", "s1", l=LTRUE)
 cap("s0", CTRUE)
 cap("s1", CTRUE)
@@ -87,20 +95,24 @@ nand("n2", "s0b", "s1", "enb2")
 nand("n3", "s1", "s0", "enb3")
 for k in (1, 2, 3):
     cap(f"enb{k}", CNODE)
-    inv(f"e{k}", f"enb{k}", f"en{k}")
+    inv(f"e{k}", f"enb{k}", f"en{k}", why="minimum: holds the NMOS gate at the full VDD18")
     cap(f"en{k}", CNODE)
 
 a("* PMOS well rail and gate drivers")
-a(f"XMD vpw vpw vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w={WD} l={LD} {dio(WD)}")
+a(f"XMD vpw vpw vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w={WD} l={LD} {dio(WD)}"
+  " $ thick-oxide diode: vpw a few hundred mV under VDD18")
 for k in (1, 2, 3):
-    inv(f"g{k}", f"en{k}", f"pg{k}", rail="vpw", l=LGATE)
+    inv(f"g{k}", f"en{k}", f"pg{k}", rail="vpw", l=LGATE, why="on vpw: PMOS gate off level below VDD18")
     cap(f"pg{k}", CNODE)
 
 for k, src in [(1, "vref"), (2, "vbe"), (3, "vptat")]:
     a(f"* path {k}, {src}")
-    a(f"XMH{k} {src} vdd18 x{k} vss sky130_fd_pr__nfet_05v0_nvt w={WN_NAT} l={L_NAT} {dio(WN_NAT)}")
-    a(f"XMTN{k} x{k} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}")
-    a(f"XMTP{k} x{k} pg{k} atest vpw sky130_fd_pr__pfet_01v8 w={WTP} l={LTP} {dio(WTP)}")
+    a(f"XMH{k} {src} vdd18 x{k} vss sky130_fd_pr__nfet_05v0_nvt w={WN_NAT} l={L_NAT} {dio(WN_NAT)}"
+      " $ native: passes vbe at slow_cold, keeps x under VDD18")
+    a(f"XMTN{k} x{k} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}"
+      " $ under 1 MOhm at slow_cold against the 1 GOhm tester")
+    a(f"XMTP{k} x{k} pg{k} atest vpw sky130_fd_pr__pfet_01v8 w={WTP} l={LTP} {dio(WTP)}"
+      " $ same size as the NMOS; well and gate-off level at vpw")
 
 a("* estimated wire loads")
 a("Cw_atest atest vss 30f")
