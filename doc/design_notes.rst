@@ -158,7 +158,8 @@ terminal pair under 1.72 V and leaves 75 deg of phase margin. At fast_hot,
 where VDD18 is 1.98 V, the end of the VBAT ramp took vref 54 mV below ground,
 and the pfet_01v8 of each mux transmission gate, with its well at VDD18, saw
 2.03 V from drain to well. The routed nodes are all under 0.8 V, so each
-path now closes with its NMOS alone.
+path was closed with its NMOS alone for a while; the transmission gates came
+back with their own well rail (below).
 
 Mux transient at a 0.5 us step
 ------------------------------
@@ -235,3 +236,37 @@ nodes to put VREF 0.35 mV off the running point. The ladder keeps gmin at or
 below ngspice's 1e-12, the same op then reaches the running point through
 the transient fallback, and the step reads 3.21 mV. ``tests/test_deck.py``
 holds every option to that bound.
+
+Transmission gates and a static decoder at fast_hot
+---------------------------------------------------
+
+The mux paths are transmission gates again. Each PMOS (pfet_01v8, W = 0.84,
+L = 0.5) has its well and its off level on vpw, one thick-oxide PMOS diode
+below VDD18 (1.58 to 1.63 V at fast_hot), driven by inverters on vpw, so that
+a path node 2 mV below ground never puts more than 1.98 V across it. The
+NMOS gates still swing to VDD18, which slow_cold needs to pass vbe at 0.77 V.
+vpw has no bias current and is set by leakage: from zero it reads 1.09 V at
+1 us and 1.6 V after 600 us, and 1.21 V at slow_cold and 105 C, still above
+every routed node.
+
+The tsel decoder is static CMOS (inverters and three NAND2). Built plainly,
+a NAND's bottom device turning off on a 1 ns tsel edge left its stack node
+145 mV below ground, 2.125 V across the top NMOS. A 2 us RC filter on each
+tsel input and NAND inputs ordered so that the bottom devices turn on only
+when a state is entered from idle cut that, but three gain stages sharpened
+the filtered edge back to about 10 ns and en3 read 2.012 V. 500 fF on every
+select, NAND, enable and PMOS-gate node, L = 0.5 gate drivers, 2 pF on the
+slower true phase and L = 1 bottom devices bring mux_stress at fast_hot to
+1.98003 V. What is left is the overlap current of a switching gate into a
+node held at a rail (10 to 30 uV), and VDD18 is itself 1.98 V there, so the
+row is out of reach with those three attempts recorded. Longer NAND devices
+(1.9819 V) and 100 fF on the stack nodes (1.1 mV below ground) made it
+worse. MOS capacitors wider than about 20 um have no model bin and are
+repeated units.
+
+startup_stress at fast_hot reads 1.982 V on the 1 ms ramp to 3.6 V: a trim
+gate at VDD18 over a ladder node that dips about 2 mV below ground while the
+core starts. A series resistor on each trim gate (1.983 V, the gate then
+follows the ladder up), the same with a bootstrap capacitor (2.021 V) and
+1 pF on each ladder node (1.981 V, 7 pF on vptat) did not bring it under
+1.98 V.
