@@ -525,11 +525,20 @@ _FATAL = re.compile(r"(?im)^[ \t]*error\b|simulation\(s\) aborted|simulation int
 # judged by check_op like any other, so the pair alone is no failure.
 _BENIGN = re.compile(r"(?im)^[ \t]*error: [-+0-9.einf]+, [-+0-9.einf]+ out of range for "
                      r"[-+*/^][ \t]*\n[ \t]*in line b\.[\w.]*\.brbody[ \t]*$")
+# An op try of the ladder that fails outright prints these, and its lets then
+# fail; the ladder goes on, and its last gate quits with 1 unless a later try
+# reached the running point, so they are no verdict on the run.
+_OP_TRY_FAILED = re.compile(
+    r"(?im)^[ \t]*(error: transient op failed, timestep too small"
+    r"|error: the operating point could not be simulated successfully\."
+    r"|doanalyses: op:  timestep too small;.*"
+    r"|op simulation\(s\) aborted"
+    r"|error: rhs \"(v\([\w.#]+\)|opv_\w+ - opv_\w+)\" invalid)[ \t]*$")
 
 
 def fatal_line(out):
     """The first line of ngspice output that voids a run, or None."""
-    text = _BENIGN.sub("", out)
+    text = _OP_TRY_FAILED.sub("", _BENIGN.sub("", out))
     bad = _FATAL.search(text)
     if not bad:
         return None
@@ -673,9 +682,12 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
     values = [("opv_vref", "vref"), ("opv_b", vb), ("opv_be", vbe)] + list(keep)
 
     def take(index):
+        # an op that failed leaves no vectors, so its lets fail: the
+        # defaults then stand and fail the gate
         form = "v(%s)[length(v(%s))-1]" if index else "v(%s)"
-        lets = ["let %s = %s" % (name, form % ((net, net) if index else net))
-                for name, net in values]
+        lets = ["let opv_vref = -1", "let opv_b = 1", "let opv_be = 0"]
+        lets += ["let %s = %s" % (name, form % ((net, net) if index else net))
+                 for name, net in values]
         return lets + ["let opv_error = opv_b - opv_be"]
 
     bad = ("abs(opv_error) > %g or opv_vref < %g or opv_vref > %g"

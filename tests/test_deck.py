@@ -132,3 +132,15 @@ def test_no_retry_raises_gmin():
         for word in options.split():
             if word.startswith("gmin="):
                 assert float(word.split("=")[1]) <= 1e-12, options
+
+
+def test_ladder_fails_when_no_op_converges(tmp_path):
+    text = open(os.path.join(CASES, "no_op.sp")).read()
+    ladder = lm.op_ladder([], "vb", "vbe", "case point")
+    path = tmp_path / "no_op.sp"
+    path.write_text(text.replace("LADDER", "\n".join(ladder)))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode != 0
+    assert "case point failed: vref -1 V" in result.stdout
+    assert "vref_found" not in result.stdout

@@ -240,6 +240,34 @@ def test_fatal_line_catches_real_errors(tail, want):
     assert lm.fatal_line(BENIGN + tail) == want
 
 
+# what ngspice 45 printed for an op try of the ladder that failed outright
+OP_TRY_FAILED = ("Warning: source stepping failed\n"
+                 "Note: Transient op started\n"
+                 "Error: Transient op failed, timestep too small\n"
+                 "Error: The operating point could not be simulated successfully.\n"
+                 "    Any of the following steps may fail.!\n"
+                 "doAnalyses: OP:  Timestep too small; trouble with xcore.x9:sky130_fd_pr__pnp"
+                 "_05v5_w0p68l0p68par5x_model-instance q.xcore.x9.qsky130_fd_pr__pnp_05v5_w3p40l3p40\n"
+                 "op simulation(s) aborted\n"
+                 "Warning from checkvalid: vector vref is not available or has zero length.\n"
+                 'Error: RHS "v(vref)" invalid\n'
+                 'Error: RHS "v(xdut.vb)" invalid\n')
+
+
+def test_fatal_line_passes_a_failed_op_try():
+    assert lm.fatal_line(OP_TRY_FAILED) is None
+
+
+@pytest.mark.parametrize("tail, want", [
+    ("doAnalyses: TRAN:  Timestep too small; trouble with x\n",
+     "doAnalyses: TRAN:  Timestep too small; trouble with x"),
+    ("tran simulation(s) aborted\n", "tran simulation(s) aborted"),
+    ('Error: RHS "vref_check - 1" invalid\n', 'Error: RHS "vref_check - 1" invalid'),
+])
+def test_fatal_line_still_catches_other_failures(tail, want):
+    assert lm.fatal_line(OP_TRY_FAILED + tail) == want
+
+
 # ------------------------------------------------------------------ ngspice, one resistor
 
 def test_rewritten_resistor_follows_kit_tc(tmp_path):
