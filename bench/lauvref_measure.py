@@ -36,7 +36,7 @@ VREF_MAX_V = 1.0
 # itl1=500: with the default 100 Newton iterations, an op that needs more
 # falls to gmin stepping, which at -40 C, 2.5 V landed on a false point
 # (VREF -0.80 V) in every retry; 500 iterations reach the true one
-OP_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500"
+OP_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 gmin=1e-12"
 # No retry raises gmin above ngspice's 1e-12: with gmin = 1e-11 an op at
 # ss, 1.62 V and low passives passed the gate 0.35 mV away from the running
 # point and made one trim step 3.52 mV.
@@ -706,8 +706,9 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
             "let opv_vref = -1",
             "end",
             "end"]
-    lines += ["option %s" % OP_OPTIONS,
-              "if %s" % bad,
+    # The options of the try that passed stay set, so that an analysis after
+    # the ladder (ac, tran) that computes its own op finds the same point.
+    lines += ["if %s" % bad,
               'echo "%s failed: vref $&opv_vref V, vb - vbe $&opv_error V"' % what,
               "quit 1",
               "end"]
