@@ -270,3 +270,73 @@ core starts. A series resistor on each trim gate (1.983 V, the gate then
 follows the ladder up), the same with a bootstrap capacitor (2.021 V) and
 1 pF on each ladder node (1.981 V, 7 pF on vptat) did not bring it under
 1.98 V.
+
+Amplifier offset through the degeneration
+-----------------------------------------
+
+The degenerated input pair brought the load's current mismatch to the input
+through I/gm, about 0.1 V, instead of n VT; a 60-sample check of that
+amplifier gave 3.5 mV of input offset sigma. The pair is no longer
+degenerated (4 x W20 L10 pfet_01v8 a side, about 0.3 mV sigma) and the load is
+two strings of three W8 L20 nfet_g5v0d10v5 a side (about 0.3 mV). The pair's
+gm tripled, which cost phase margin, and the capacitor from VBAT into the
+diode side (below) put a pole-zero pair near crossover (39 deg at tsel 3), so
+the Miller capacitor went from 5 to 15 pF and the nulling resistor from about
+110 to 460 kOhm. With an ideal amplifier the core's own share of the
+untrimmed sigma is about 4.6 mV (60 samples).
+
+Miller current on a slow ramp
+-----------------------------
+
+While VBAT ramps, the Miller capacitor pushes Cc dVBAT/dt into the first-stage
+output. On the 1 ms ramp that was an 18 mV input error and VREF sat about
+90 mV high. An equal capacitor from VBAT into the diode side cancels most of
+it. About 10 mV of VREF error is left during the ramp, so the 1 ms ramp to
+3.6 V still settles in about 430 us from VBAT reaching 2.2 V.
+
+vg behind a fast ramp
+---------------------
+
+The Miller capacitor ties vg to a node near ground, so during a 10 us ramp vg
+became a capacitive divider and fell up to 2 V behind VBAT, and the mirror
+drove VREF to 3.4 V. A PMOS pull-up on vg (W10 L1) whose gate lags VBAT
+through 10 MOhm and 1 pF holds vg up during fast ramps and stays off on 1 ms
+ramps. With 0.5 pF it let go too early (1.39 V peak); 2 pF held vg for about
+40 us and delayed the start.
+
+Amplifier not biased at the hand-over
+-------------------------------------
+
+The seed pulls vg down and the Miller capacitor drags the first-stage output
+x to ground with it. After the release x slews back at the tail current, for
+100 to 150 us, while the pull-up raises vg, and the core collapsed. A floor
+referenced to the core's own bias copy failed, since the copy and pbias lagged
+the release and the floor sat 0.3 to 0.5 V low. The floor is now a follower
+from a replica of the output sink fed from VBAT through 10 MOhm, switched by a
+native NMOS (a 5 V NMOS had no headroom at 2.2 V) while the delayed seed is
+high, and pbias uses W5 L2 units that follow the core within a few us.
+Turning the output pull-up off while seeding started a seed and hold ringing
+(three rises), and a 0.5 pF seed delay or a W0.6 seed brought back the
+relaxation oscillation at 3.6 V; both were reverted.
+
+Core nodes below ground at fast_hot
+-----------------------------------
+
+With the larger input pair (6 to 7 pF of gate a side, well at the tail), a
+10 us ramp to 3.6 V at fast_hot takes vbe, vb, vptat and the R0 ladder to
+-0.16 V at about 17 us: the tail falls by about 0.2 V while the seed lets go,
+the pair couples it into vb and vbe, and they recover through R1 in about
+20 us. The trim switch with its gate at VDD18 then sees 2.10 V. This is open
+(startup_stress in signoff/pending).
+
+A second DC solution at slow_cold
+---------------------------------
+
+The loop deck at slow_cold, tsel 2, finds in every op try a DC solution with
+VREF at 2.13 V: vg at 0.15 V puts the mirror in triode, both pnps run at high
+current where delta VBE collapses, and vb sits within 0.6 mV of vbe, which
+holds the amplifier's output at its low rail. Nodesets on the amplifier's
+inner nodes and a continuation from an op at 2.6 V did not reach the running
+point. Whether that state is stable, and reachable from a power-up, is not
+established; the start-up transients at slow_cold settle at the running point.
+loop_phase_margin and loop_gain_margin are open at that state.

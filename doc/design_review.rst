@@ -162,3 +162,102 @@ Found while building
        code, checked to be running, and VREF at the end of every transient
        must lie within 540 to 660 mV.
      - ``startup`` bench (startup, startup_running).
+
+Cases of the third review
+-------------------------
+
+The first cut (commit 154ad83) was reviewed by simulating it at the three
+sign-off corners. Each case below was seen there. The figures after a fix come
+from the CI run that the README names, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up takes two or three attempts: VREF rises to 0.5 V, falls back,
+       sits near 0.33 V and settles after 150 us at tt and 240 us at
+       slow_cold, because the amplifier's bias came from the core's own
+       current and its tail sat on a 4 pF hold capacitor.
+     - high
+     - The amplifier's bias mirror is faster (W5 L2 units carrying the whole
+       copy), the tail hold capacitor is gone, and while the seed acts a
+       follower fed from VBAT holds the first-stage output near its running
+       level, so the amplifier is biased when the start-up lets go. VREF now
+       rises once at tt. Still open: a second rise at slow_cold on the 10 us
+       ramp to 3.6 V, settling of 222 us at slow_cold and 431 us on the 1 ms
+       ramp to 3.6 V (signoff/pending).
+     - ``startup`` bench, rows startup_rises, startup_offset_rises,
+       startup_settle and startup_offset_settle, every corner, both ramps,
+       both VBAT ends and the four offsets.
+   * - 2
+     - VREF reaches 3.4 V at power-up on a 10 us ramp to 3.6 V, because the
+       second stage held vg near 1.6 V while VBAT ramped.
+     - high
+     - A PMOS pull-up on vg whose gate lags VBAT through 10 MOhm and 1 pF
+       holds vg at VBAT during a fast ramp and lets go 5 to 10 us after it.
+       The peak of VREF, VBE and the PTAT node is now under 0.8 V at every
+       corner.
+     - ``startup`` bench, rows startup_peak and startup_offset_peak.
+   * - 3
+     - The amplifier's input offset was about 4.9 mV sigma (untrimmed sigma
+       25.8 mV), ten times the plan's 0.5 mV, because the degeneration
+       referred the load's current mismatch through I/gm.
+     - high
+     - No degeneration, 4 x W20 L10 input devices a side and a load of two
+       strings of three W8 L20 devices a side. The Miller capacitor is 15 pF
+       and the nulling resistor about 460 kOhm to keep the margins. The input
+       offset sigma is now about 0.4 mV.
+     - ``vref`` bench, 30 samples (untrimmed_sigma), ``tc`` bench, 30 samples
+       (temperature_coefficient_mismatch); README for the offset sigma.
+   * - 4
+     - The mux paths were NMOS switches alone, not the specified 1.8 V
+       transmission gates.
+     - medium
+     - Each path is a transmission gate again behind its native device. The
+       PMOS well and off level come from vpw, one diode below VDD18, so that
+       a path node below ground never puts more than 1.98 V across the PMOS.
+     - ``mux`` bench (mux_atest, mux_atest_cold_low, mux_stress, mux_load).
+   * - 5
+     - startup, mux and loop ran away from 27 C with every res_xhigh_po at its
+       27 C value, about 17% low when cold and 18% high when hot.
+     - high
+     - The decks run through ``bench/deck.py`` on the same poly-TC-restored
+       copy of the cells that the vref and tc benches use.
+     - Every deck bench; ``tests/test_deck.py`` (assembly of a deck).
+   * - 6
+     - Sample 28's op at -40 C and 3.6 V stayed at a false point after every
+       retry, so temperature_coefficient_mismatch lacked one sample.
+     - medium
+     - The shared ladder ends with a transient from the nodesets into the
+       running point. The false point no longer comes back with the present
+       netlists, so the sample is kept as a test of its running point.
+     - ``tests/test_sample28.py``; ``tests/test_deck.py`` (a bistable case
+       whose op always lands on the wrong state); the tc bench's 30 samples.
+   * - 7
+     - At fast_hot, where VDD18 is 1.98 V, the decoder's pass-gate stages
+       pushed nodes 33 mV past a rail (mux_stress 2.013 V) and a trim gate
+       over a ladder node below ground read 1.982 V.
+     - medium
+     - A static CMOS decoder with a 2 us filter on tsel, slow internal edges
+       and ordered NAND inputs: 1.98003 V, given out_of_reach with three
+       recorded attempts. startup_stress is open: the resized input pair
+       couples the tail into the core nodes at power-up (2.10 V at fast_hot,
+       signoff/pending).
+     - ``mux`` bench (mux_stress, out_of_reach), ``startup`` bench
+       (startup_stress).
+   * - 8
+     - The op retry ladder was copied into six places of four decks with
+       other options, and the decks' last gate checked only the VREF window.
+     - medium
+     - One ladder in ``bench/lauvref_measure.py``, expanded into the decks by
+       ``bench/deck.py``, with the vb - vbe check in its last gate. A try that
+       fails outright leaves values that fail the gate, and no retry raises
+       gmin above 1e-12.
+     - ``tests/test_deck.py`` (expansion, the false-op and no-op cases, the
+       gmin bound), ``tests/test_measure.py`` (messages of a failed try).
