@@ -15,10 +15,12 @@ R0 carries a 6-bit switched-segment trim. A serial test controller on the
 1.8 V logic rail (VDD18) loads the trim code and selects the node that the test
 mux routes to the analog test pin.
 
-This release is the first cut: every analog block as schematic transistors,
-simulated at the three sign-off corners. The core layout, the behavioural
-model, the test controller and the planted faults are not built yet; they are
-listed in `signoff/pending`.
+Every analog block is a transistor netlist, and the core (pnp array,
+resistors, mirror) is drawn by a klayout.db script, passes Magic DRC and
+netgen LVS, and is simulated extracted in every bench that holds it. The other
+cells are simulated as schematics with estimated wire loads. The behavioural
+model and the test controller are not built yet, and some start-up and loop
+rows are still open; `signoff/pending` lists them with their figures.
 
 ## Block diagram
 
@@ -37,8 +39,9 @@ listed in `signoff/pending`.
                       |                          |
                trim switches (trim[5:0], VDD18)   |
                                                  |
-     vref, vbe, vptat --> native 5 V NMOS --> 1.8 V NMOS switch --> atest
-                              tsel[1:0] decoder on VDD18
+     vref, vbe, vptat --> native 5 V NMOS --> 1.8 V transmission gate --> atest
+                              (PMOS well and off level on vpw, one diode below VDD18)
+                              tsel[1:0] static CMOS decoder on VDD18
 ```
 
 ## Cells and ports
@@ -47,10 +50,10 @@ listed in `signoff/pending`.
 | --- | --- | --- |
 | lauvref | top level, `ip/lauvref.spice` | vbat vdd18 vss vref atest trim5..trim0 tsel1 tsel0 |
 | lauvref_core | pnp array, R1a, R1b, R2, R0 with six segments, mirror | vbat vss vg vbe vb vptat vref t6..t1 |
-| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair | vbat vss inp inn out |
-| lauvref_startup | branch-current sense and seed pull-down on vg | vbat vss vg |
+| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair, floor on its first stage while the start-up seeds | vbat vss inp inn out seed |
+| lauvref_startup | branch-current sense, seed pull-down and lagging pull-up on vg | vbat vss vg seed |
 | lauvref_trim | six nfet_01v8_lvt segment switches | t6..t0 trim5..trim0 vss |
-| lauvref_mux | three protected test paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
+| lauvref_mux | three protected transmission-gate paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
 
 The test mux states are tsel 0 idle, 1 vref, 2 vbe and 3 vptat. A higher trim
 code shorts more of R0 and raises VREF; the reset code is 38.
@@ -122,6 +125,21 @@ What the run shows beside the table:
   0.1 mV of its running value 300 us after a 10 us ramp at every corner.
 - The whole CI run took 13 min 41 s on 8 cores.
 
+## Core layout
+
+![lauvref_core](doc/lauvref_core_layout.png)
+
+`layout/lauvref_core.py` draws lauvref_core in 111.35 x 141.41 um (0.0157 mm2,
+against 0.02 mm2 in the plan) from the same unit table, `ip/core_units.py`,
+that `ip/gen_core.py` types the schematic from. The 3x3 pnp array has Q1 in
+the centre inside a substrate-tap ring. R1a, R1b, R2 and R0 are one row of
+0.69 um units at one pitch in a mirrored common-centroid order, the trim
+segments a second row, each with dummies at both ends. M1, M2 and M3 are
+interleaved columns of series fingers between dummy columns. The ports are
+labelled on a metal 3 channel. `signoff/lauvref_core.toml` holds the core
+alone: Magic and KLayout DRC, LVS, a capacitance-only extraction, and the row
+core_ratio, R2/R1a of the drawn core against the schematic at each corner.
+
 ## Use
 
 Two commands set the flow up and run it from the project root:
@@ -129,6 +147,7 @@ Two commands set the flow up and run it from the project root:
     make sim      # the typical benches one after another, then their tables (about 5 min)
     make layout   # the core's GDS, build/layout/lauvref_core.gds, with KLayout's $PYTHON_EXE
     make check    # the tests, then signoff run on each configuration, then signoff/pending
+    make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
 
 `make check` is the test command, and `.ci/run` installs what it needs (pytest)
 and calls it.
@@ -145,6 +164,7 @@ with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 | `ip/` | the netlists; `gen_*.py` type out the regular ones (core, trim, mux, start-up) |
 | `bench/` | ngspice decks, the trim and temperature command benches and their measurement library |
 | `layout/` | `lauvref_core.py` draws the core from `ip/core_units.py`; `render_core.py` draws its picture, `doc/lauvref_core_layout.png` |
-| `signoff/` | the configuration, the locked limits (copied from the specification's lock) and the pending list |
-| `tests/` | pytest tests of the measurement scripts, with inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes, and `results_table.py`, which types out the table of results from a run |
+| `signoff/` | the configurations (the macro, and the drawn core alone), the locked limits (copied from the specification's lock) and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI, and `crossings.py`, which runs them and types out their table |
+| `tests/` | pytest tests of the measurement scripts, with inputs in `tests/cases/`; the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes, the crossings, the layout picture, and `results_table.py`, which types out the table of results from a run |
