@@ -21,9 +21,11 @@ Xstartup vbat 0 vg_startup seed lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 .nodeset v(vg)={vdd-1.25} v(vbe)=0.64 v(vb)=0.64 v(vptat)=0.59 v(vref)=0.6 v(seed)=0
-* With uic a nodeset is taken as the initial value, so the transient would start
-* from the running point; .ic 0 on the same nodes keeps zero node voltages and
-* does not bind the operating point.
+* The transient starts from its own op with VBAT at 0 V, VDD18 and the trim
+* inputs already up; .ic 0 holds the core nodes there, since the nodesets would
+* otherwise lead that op towards the running point. With uic every node started
+* at 0 V under VDD18 at its full value, and the first nanoseconds kicked VREF
+* to 0.3 V through the trim switches, a bench step no supply makes.
 .ic v(vg)=0 v(vbe)=0 v(vb)=0 v(vptat)=0 v(vref)=0
 
 .control
@@ -46,10 +48,10 @@ let tcheck = (v(ramp_us) + 290)*1u
 set tstop = "$&tstop"
 set tcheck = "$&tcheck"
 
-* power-up from zero node voltages
+* power-up from VBAT at 0 V
 save all
 option reltol=1e-4 vntol=1e-7 abstol=1e-13
-tran 0.1u $tstop uic
+tran 0.1u $tstop
 write stress.raw
 meas tran vref_check find v(vref) at=$tcheck
 let error_300us_mv = abs(vref_check - $vref_op)*1e3

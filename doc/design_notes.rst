@@ -340,3 +340,13 @@ inner nodes and a continuation from an op at 2.6 V did not reach the running
 point. Whether that state is stable, and reachable from a power-up, is not
 established; the start-up transients at slow_cold settle at the running point.
 loop_phase_margin and loop_gain_margin are open at that state.
+
+A rise counted in the first nanoseconds
+---------------------------------------
+
+At fast_hot every power-up counted two rises of VREF, one of them in the first
+10 ns: the transient started with uic, so every node sat at 0 V while VDD18 and
+the trim inputs were at their full value from t = 0, and the gate charge of the
+trim switches kicked the ladder and VREF to 0.3 V. No supply steps like that.
+The startup deck now starts its transient from its own op with VBAT at 0 V and
+VDD18 up, with the core nodes held at 0 V by .ic, and the count is 1 there.
