@@ -15,12 +15,12 @@ Vtsel0 tsel0 0 0
 Vcorebat vbat vbat_core 0
 Xcore vbat_core 0 vg vbe vb vptat vref t6 t5 t4 t3 t2 t1 lauvref_core
 Voffset vb inp {offset_mv*1m}
-Xota vbat 0 inp vbe vg seed lauvref_ota
+Xota vbat 0 inp vbe vg lauvref_ota
 Vsense vg vg_startup 0
-Xstartup vbat 0 vg_startup seed lauvref_startup
+Xstartup vbat 0 vg_startup lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
-.nodeset v(vg)={vdd-1.25} v(vbe)=0.64 v(vb)=0.64 v(vptat)=0.59 v(vref)=0.6 v(seed)=0
+.nodeset v(vg)={vdd-1.25} v(vbe)=0.64 v(vb)=0.64 v(vptat)=0.59 v(vref)=0.6
 * The transient starts from its own op with VBAT at 0 V, VDD18 and the trim
 * inputs already up; .ic 0 holds the core nodes there, since the nodesets would
 * otherwise lead that op towards the running point. With uic every node started

@@ -3,11 +3,11 @@
 
 Only part of the crossings has been run, with ``signoff sim
 crossings/lauvref_crossings.toml BENCH --corner CROSSING --samples 0``. The
-``vref`` bench ran at every crossing on commit 8aeb818 (drawn core, the
-amplifier before its rework), and the ``mux`` bench at four crossings on
-commit dcfa6d6 (transmission gates and static decoder, the same amplifier).
-The ``loop`` and ``startup`` benches have not been run at any crossing, and
-neither bench has been run again since the amplifier and start-up rework.
+``vref`` bench ran at every crossing on commit 8aeb818 (drawn core), and the
+``mux`` bench at four crossings on commit dcfa6d6 (transmission gates and
+static decoder). The amplifier and start-up of both commits are those of the
+present design. The ``loop`` and ``startup`` benches have not been run at any
+crossing.
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Types out ip/lauvref_startup.spice: a copy of the branch current lifts s
-across a poly resistor, the detector pulls seed down against a poly pull-up, and
-seed drives a long pull-down on vg and the amplifier's floor on x."""
+across a poly resistor, the detector pulls n down against a poly pull-up, and
+n drives a long seed pull-down on vg."""
 
 import sys
 
 SENSE_UNITS = 15      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 10 MOhm, 1 V at 0.1 uA
 PULLUP_UNITS = 30     # 20 MOhm from VBAT to n
-SEED_FINGERS = 3      # W=0.42 L=20 in series, L = 60 in all
-LAG_UNITS = 15        # 10 MOhm from VBAT to the pull-up's gate
+SEED_FINGERS = 5      # W=0.42 L=20 in series, L = 100 in all
 
 
 def chain(name, top, bottom, count, prefix, reason):
@@ -22,7 +21,7 @@ def chain(name, top, bottom, count, prefix, reason):
 
 def main():
     out = ["* lauvref_startup: sense-and-release start-up, typed out by ip/gen_startup.py",
-           ".subckt lauvref_startup vbat vss vg seed", ""]
+           ".subckt lauvref_startup vbat vss vg", ""]
 
     out.append("* sense: half a mirror string, 0.1 uA when running")
     out.append("XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
@@ -33,43 +32,32 @@ def main():
                  "10 MOhm tracks R2, so s is 1 V at the running current at every corner")
     out.append("")
 
-    out.append("* detector against a poly pull-up: seed falls as the copy lifts s")
-    out.append("XMD seed s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
+    out.append("* detector against a poly pull-up: n falls as the copy lifts s")
+    out.append("XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
                "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ aimed to release near 70% of the running current at tt, later at slow_cold")
-    out += chain("RN", "vbat", "seed", PULLUP_UNITS, "rn",
-                 "20 MOhm, 0.1 to 0.2 uA only while the detector holds seed low")
+    out += chain("RN", "vbat", "n", PULLUP_UNITS, "rn",
+                 "20 MOhm, 0.1 to 0.2 uA only while the detector holds n low")
     out.append("")
 
-    out.append("* seed pull-down on vg, tapered by seed; seed also sets the amplifier's floor on x")
+    out.append("* seed pull-down on vg, tapered by n")
     nodes = ["vg"] + [f"p{i}" for i in range(1, SEED_FINGERS)] + ["vss"]
     for i in range(SEED_FINGERS):
-        line = (f"XMP_{i} {nodes[i]} seed {nodes[i + 1]} vss sky130_fd_pr__nfet_g5v0d10v5 "
+        line = (f"XMP_{i} {nodes[i]} n {nodes[i + 1]} vss sky130_fd_pr__nfet_g5v0d10v5 "
                 f"w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42")
-        out.append(f"{line} $ long: a gentle seed, three in series" if i == 0 else line)
+        out.append(f"{line} $ long, 0.3 to 0.7 uA at most" if i == 0 else line)
     out.append("")
 
-    out.append("* delay on seed: with the amplifier still slewing, seed and amplifier pull-up")
+    out.append("* delay on n: with the amplifier still slewing, seed and amplifier pull-up")
     out.append("* made a 6 us relaxation oscillation at ss, -40 C, 3.6 V; 20 MOhm x 1 pF")
     out.append("* holds the seed off for about 20 us after a release")
-    out.append("XCN seed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
+    out.append("XCN n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
     out.append("")
     out.append("* power-up hold of vg")
     out.append("XCH vbat vg sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
     out.append("")
-    out.append("* power-up pull-up on vg: on while its gate lags a fast VBAT ramp")
-    out.append("* The amplifier's Miller capacitor ties vg to its first-stage output near")
-    out.append("* ground, so on a 10 us ramp vg fell 2 V behind VBAT and the mirror drove")
-    out.append("* VREF to 3.4 V. 10 MOhm x 1 pF lets go 5 to 10 us after the ramp and")
-    out.append("* leaves the device off on a 1 ms ramp.")
-    out.append("XMU vg h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 "
-               "ad=2.900 as=2.900 pd=20.58 ps=20.58 $ sources the Miller capacitor's 5 uA on a 10 us ramp to 3.6 V")
-    out += chain("RH", "vbat", "h", LAG_UNITS, "rh", "gate lag")
-    out.append("XCG h vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
-    out.append("")
     out.append("* estimated wire loads")
     out.append("Cw_s s vss 5f")
-    out.append("Cw_seed seed vss 3f")
-    out.append("Cw_h h vss 3f")
+    out.append("Cw_n n vss 3f")
     out.append(".ends lauvref_startup")
 
     path = sys.argv[1] if len(sys.argv) > 1 else "ip/lauvref_startup.spice"

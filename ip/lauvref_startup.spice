@@ -1,5 +1,5 @@
 * lauvref_startup: sense-and-release start-up, typed out by ip/gen_startup.py
-.subckt lauvref_startup vbat vss vg seed
+.subckt lauvref_startup vbat vss vg
 
 * sense: half a mirror string, 0.1 uA when running
 XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.160 as=1.160 pd=8.58 ps=8.58
@@ -20,9 +20,9 @@ XRS_12 rs12 rs13 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_13 rs13 rs14 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_14 rs14 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
-* detector against a poly pull-up: seed falls as the copy lifts s
-XMD seed s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ aimed to release near 70% of the running current at tt, later at slow_cold
-XRN_0 vbat rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 20 MOhm, 0.1 to 0.2 uA only while the detector holds seed low
+* detector against a poly pull-up: n falls as the copy lifts s
+XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ aimed to release near 70% of the running current at tt, later at slow_cold
+XRN_0 vbat rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 20 MOhm, 0.1 to 0.2 uA only while the detector holds n low
 XRN_1 rn1 rn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_2 rn2 rn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_3 rn3 rn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
@@ -51,46 +51,24 @@ XRN_25 rn25 rn26 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_26 rn26 rn27 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_27 rn27 rn28 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_28 rn28 rn29 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRN_29 rn29 seed vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRN_29 rn29 n vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
-* seed pull-down on vg, tapered by seed; seed also sets the amplifier's floor on x
-XMP_0 vg seed p1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: a gentle seed, three in series
-XMP_1 p1 seed p2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP_2 p2 seed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* seed pull-down on vg, tapered by n
+XMP_0 vg n p1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, 0.3 to 0.7 uA at most
+XMP_1 p1 n p2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP_2 p2 n p3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP_3 p3 n p4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP_4 p4 n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* delay on seed: with the amplifier still slewing, seed and amplifier pull-up
+* delay on n: with the amplifier still slewing, seed and amplifier pull-up
 * made a 6 us relaxation oscillation at ss, -40 C, 3.6 V; 20 MOhm x 1 pF
 * holds the seed off for about 20 us after a release
-XCN seed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCN n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-up hold of vg
 XCH vbat vg sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* power-up pull-up on vg: on while its gate lags a fast VBAT ramp
-* The amplifier's Miller capacitor ties vg to its first-stage output near
-* ground, so on a 10 us ramp vg fell 2 V behind VBAT and the mirror drove
-* VREF to 3.4 V. 10 MOhm x 1 pF lets go 5 to 10 us after the ramp and
-* leaves the device off on a 1 ms ramp.
-XMU vg h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ sources the Miller capacitor's 5 uA on a 10 us ramp to 3.6 V
-XRH_0 vbat rh1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ gate lag
-XRH_1 rh1 rh2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_2 rh2 rh3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_3 rh3 rh4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_4 rh4 rh5 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_5 rh5 rh6 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_6 rh6 rh7 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_7 rh7 rh8 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_8 rh8 rh9 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_9 rh9 rh10 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_10 rh10 rh11 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_11 rh11 rh12 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_12 rh12 rh13 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_13 rh13 rh14 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRH_14 rh14 h vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XCG h vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
 * estimated wire loads
 Cw_s s vss 5f
-Cw_seed seed vss 3f
-Cw_h h vss 3f
+Cw_n n vss 3f
 .ends lauvref_startup
