@@ -349,4 +349,20 @@ At fast_hot every power-up counted two rises of VREF, one of them in the first
 the trim inputs were at their full value from t = 0, and the gate charge of the
 trim switches kicked the ladder and VREF to 0.3 V. No supply steps like that.
 The startup deck now starts its transient from its own op with VBAT at 0 V and
-VDD18 up, with the core nodes held at 0 V by .ic, and the count is 1 there.
+VDD18 up, with the core nodes held at 0 V by .ic; with the reworked amplifier
+the count at fast_hot was then 1.
+
+Amplifier rework taken back
+---------------------------
+
+The sections above from "Amplifier offset through the degeneration" to "A
+second DC solution at slow_cold" describe a rework of the amplifier and
+start-up (branch wt_amp). It met the offset, the power-up peak and mostly the
+single rise, but the CI run of commit 1c3f9af showed the core out of
+regulation at ff, -40 C and 2.2 V (VREF 340 mV, vb 20 mV under vbe, vg at
+0.95 V) and in two mismatch samples at -40 C near 2.4 V, beside the second DC
+solution at slow_cold and 2.10 V across a trim switch at fast_hot. The
+amplifier and start-up went back to the reviewed design, and the rows of
+cases 1 to 3 of the third review stay open. The next attempt needs the
+offset fix without the headroom loss: the undegenerated pair and its long
+load need more headroom at -40 C than 2.2 V leaves.

@@ -167,8 +167,8 @@ Cases of the third review
 -------------------------
 
 The first cut (commit 154ad83) was reviewed by simulating it at the three
-sign-off corners. Each case below was seen there. The figures after a fix come
-from the CI run that the README names, unless the row says otherwise.
+sign-off corners. Each case below was seen there. Cases 1 to 3 are open: the
+rework that met them lost regulation elsewhere and was taken back.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +185,11 @@ from the CI run that the README names, unless the row says otherwise.
        slow_cold, because the amplifier's bias came from the core's own
        current and its tail sat on a 4 pF hold capacitor.
      - high
-     - The amplifier's bias mirror is faster (W5 L2 units carrying the whole
-       copy), the tail hold capacitor is gone, and while the seed acts a
-       follower fed from VBAT holds the first-stage output near its running
-       level, so the amplifier is biased when the start-up lets go. VREF now
-       rises once at tt. Still open: a second rise at slow_cold on the 10 us
-       ramp to 3.6 V, settling of 222 us at slow_cold and 431 us on the 1 ms
-       ramp to 3.6 V (signoff/pending).
+     - Open. A rework (faster bias mirror, no tail hold capacitor, a follower
+       that holds the first-stage output while the seed acts) made VREF rise
+       once at tt, but came with the amplifier rework of case 3, which lost
+       regulation, and was taken back with it (design notes). The rows are
+       in signoff/pending with their figures.
      - ``startup`` bench, rows startup_rises, startup_offset_rises,
        startup_settle and startup_offset_settle, every corner, both ramps,
        both VBAT ends and the four offsets.
@@ -199,20 +197,21 @@ from the CI run that the README names, unless the row says otherwise.
      - VREF reaches 3.4 V at power-up on a 10 us ramp to 3.6 V, because the
        second stage held vg near 1.6 V while VBAT ramped.
      - high
-     - A PMOS pull-up on vg whose gate lags VBAT through 10 MOhm and 1 pF
-       holds vg at VBAT during a fast ramp and lets go 5 to 10 us after it.
-       The peak of VREF, VBE and the PTAT node is now under 0.8 V at every
-       corner.
+     - Open. A PMOS pull-up on vg whose gate lags VBAT through 10 MOhm and
+       1 pF held vg at VBAT during the ramp and kept the peak under 0.8 V at
+       every corner, but it belongs to the rework that was taken back.
      - ``startup`` bench, rows startup_peak and startup_offset_peak.
    * - 3
      - The amplifier's input offset was about 4.9 mV sigma (untrimmed sigma
        25.8 mV), ten times the plan's 0.5 mV, because the degeneration
        referred the load's current mismatch through I/gm.
      - high
-     - No degeneration, 4 x W20 L10 input devices a side and a load of two
-       strings of three W8 L20 devices a side. The Miller capacitor is 15 pF
-       and the nulling resistor about 460 kOhm to keep the margins. The input
-       offset sigma is now about 0.4 mV.
+     - Open. Without degeneration, with 4 x W20 L10 input devices and a load
+       of two strings of three W8 L20 devices a side, the input offset sigma
+       was 0.40 mV and the untrimmed sigma 6.54 mV over 30 samples, but that
+       amplifier left the core out of regulation at ff, -40 C and 2.2 V and in
+       two mismatch samples at -40 C near 2.4 V (VREF 130 mV low), and it was
+       taken back. The stretch rows stay unmet (signoff/pending).
      - ``vref`` bench, 30 samples (untrimmed_sigma), ``tc`` bench, 30 samples
        (temperature_coefficient_mismatch); README for the offset sigma.
    * - 4
@@ -246,11 +245,10 @@ from the CI run that the README names, unless the row says otherwise.
      - medium
      - A static CMOS decoder with a 2 us filter on tsel, slow internal edges
        and ordered NAND inputs: 1.98003 V, given out_of_reach with three
-       recorded attempts. startup_stress is open: the resized input pair
-       couples the tail into the core nodes at power-up (2.10 V at fast_hot,
-       signoff/pending).
-     - ``mux`` bench (mux_stress, out_of_reach), ``startup`` bench
-       (startup_stress).
+       recorded attempts. startup_stress stays at 1.982 V on the 1 ms ramp,
+       out of reach after three recorded attempts on the trim gates.
+     - ``mux`` bench (mux_stress), ``startup`` bench (startup_stress), both
+       with out_of_reach.
    * - 8
      - The op retry ladder was copied into six places of four decks with
        other options, and the decks' last gate checked only the VREF window.

@@ -19,8 +19,10 @@ Every analog block is a transistor netlist, and the core (pnp array,
 resistors, mirror) is drawn by a klayout.db script, passes Magic DRC and
 netgen LVS, and is simulated extracted in every bench that holds it. The other
 cells are simulated as schematics with estimated wire loads. The behavioural
-model and the test controller are not built yet, and some start-up and loop
-rows are still open; `signoff/pending` lists them with their figures.
+model and the test controller are not built yet, and the start-up still rises
+twice, peaks at 3.4 V on a fast ramp and settles late, while the amplifier's
+offset is ten times its budget; `signoff/pending` lists these rows with their
+figures.
 
 ## Block diagram
 
@@ -50,8 +52,8 @@ rows are still open; `signoff/pending` lists them with their figures.
 | --- | --- | --- |
 | lauvref | top level, `ip/lauvref.spice` | vbat vdd18 vss vref atest trim5..trim0 tsel1 tsel0 |
 | lauvref_core | pnp array, R1a, R1b, R2, R0 with six segments, mirror | vbat vss vg vbe vb vptat vref t6..t1 |
-| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair, floor on its first stage while the start-up seeds | vbat vss inp inn out seed |
-| lauvref_startup | branch-current sense, seed pull-down and lagging pull-up on vg | vbat vss vg seed |
+| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair | vbat vss inp inn out |
+| lauvref_startup | branch-current sense and seed pull-down on vg | vbat vss vg |
 | lauvref_trim | six nfet_01v8_lvt segment switches | t6..t0 trim5..trim0 vss |
 | lauvref_mux | three protected transmission-gate paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
 
