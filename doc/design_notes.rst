@@ -358,11 +358,11 @@ Amplifier rework taken back
 The sections above from "Amplifier offset through the degeneration" to "A
 second DC solution at slow_cold" describe a rework of the amplifier and
 start-up (branch wt_amp). It met the offset, the power-up peak and mostly the
-single rise, but the CI run of commit 1c3f9af showed the core out of
+single rise, but the CI run of commit f06ce95 (stopped before its end) showed the core out of
 regulation at ff, -40 C and 2.2 V (VREF 340 mV, vb 20 mV under vbe, vg at
 0.95 V) and in two mismatch samples at -40 C near 2.4 V, beside the second DC
 solution at slow_cold and 2.10 V across a trim switch at fast_hot. The
 amplifier and start-up went back to the reviewed design, and the rows of
 cases 1 to 3 of the third review stay open. The next attempt needs the
-offset fix without the headroom loss: the undegenerated pair and its long
+offset fix without the headroom loss; the likely cause is that the undegenerated pair and its long
 load need more headroom at -40 C than 2.2 V leaves.
