@@ -47,6 +47,36 @@ def rows_of(config):
     return out
 
 
+def benches_of(config):
+    """{bench: (cells, drawn cells)} of the configuration: signoff labels a
+    figure by its configuration, so which cells ran extracted is read here."""
+    with open(config, "rb") as f:
+        top = tomllib.load(f)
+    drawn = {c["name"] for c in top.get("cell", []) if c.get("layout")}
+    rows = {}
+    specs = list(top.get("spec", []))
+    for inc in ([top["include"]] if isinstance(top.get("include"), str)
+                else top.get("include", [])):
+        with open(inc, "rb") as f:
+            specs += tomllib.load(f).get("spec", [])
+    for spec in specs:
+        rows[spec["name"]] = spec["figure"].split(".")[0]
+    benches = {b["name"]: list(b.get("cell", [])) for b in top.get("bench", [])}
+    return {"drawn": drawn, "benches": benches, "rows": rows}
+
+
+def drawn_label(row, config):
+    """'extracted core' and the like for a row whose bench holds a drawn
+    cell, else 'schematic'."""
+    bench = config["rows"].get(row)
+    cells = config["benches"].get(bench, [])
+    drawn = [c for c in cells if c in config["drawn"]]
+    if not drawn:
+        return "schematic"
+    short = [c.replace("lauvref_", "") for c in drawn]
+    return "extracted %s, others schematic" % ", ".join(short)
+
+
 def span(values):
     if not values:
         return ""
@@ -66,6 +96,7 @@ def main():
             figures.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
     with open(os.path.join(run, "report.json")) as f:
         status = {i["name"]: i["status"] for i in json.load(f)["checks"]["spec"]["items"]}
+    config_benches = benches_of("signoff/lauvref.toml")
     print("| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |")
     print("|---|---|---|---|---|---|---|---|---|")
     for name, limit, unit, stretch in rows_of("signoff/lauvref.toml"):
@@ -73,7 +104,7 @@ def main():
         cells = [span(got.get(c, [])) for c in CORNERS + ("samples",)]
         if got.get("samples"):
             cells[3] += " (%d)" % len(got["samples"])
-        netlist = ", ".join(sorted(netlists.get(name, ()))) or "none"
+        netlist = drawn_label(name, config_benches) if netlists.get(name) else "none"
         print("| %s | %s | %s | %s | %s | %s |" % (name, limit, unit, " | ".join(cells), netlist,
                                                 status.get(name, "printed only" if stretch
                                                            else "not run")))

@@ -2,7 +2,7 @@
 
 lauvref is a 0.600 V trimmed bandgap reference hard macro on SKY130 for the
 always-on domain of a battery-powered microcontroller. It runs from VBAT (2.2
-to 3.6 V) over -40 to 105 C and draws 2.31 uA at 3.3 V and 27 C (the run under
+to 3.6 V) over -40 to 105 C and draws 2.32 uA at 3.3 V and 27 C (the run under
 Results). The core is a current-mode (Banba) reference: an error amplifier
 holds the emitter of one pnp and the top of the PTAT resistor R0 above an
 8-unit pnp at the same voltage, two resistors R1a and R1b carry VBE / R1 (R1b
@@ -63,69 +63,82 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-fab515d, 2026-12-25, that is `signoff run signoff/lauvref.toml` on the
-schematic transistors of all five cells, with junction areas and estimated
-wire loads (report: `build/signoff/lauvref/report.json`, figures:
+23e2833, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+and SIGNOFF PASS for `signoff/lauvref_core.toml`, in 23 min 40 s on 8 cores
+(report: `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
-offset); the mismatch column has 30 fixed seeds at tt. The table was typed
-out by `doc/results_table.py` from that run. A status of fail is an item of
-`signoff/pending`.
+offset); the mismatch column has 30 fixed seeds at tt. The table was typed out
+by `doc/results_table.py` from that run. Its netlist column is taken from the
+configuration, since signoff labels a figure by configuration: every bench
+simulates the extraction of the drawn core and the schematics of the other
+four cells. A status of fail or error is an item of `signoff/pending`. The
+commits after 23e2833 change documents, the pending list and the attempt
+records of the two out_of_reach rows, which that run reported as an error
+because their records were then written inline instead of as files; no whole
+run has been made since.
 
-| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | status |
-|---|---|---|---|---|---|---|---|
-| supply_current | at most 4.5 | uA | 2.307 |  |  |  | pass |
-| vref_trimmed | at least 597, at most 603 | mV | 599.3 | 599.8 | 600.8 |  | pass |
-| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 598.8 to 601.6 (30) | pass |
-| temperature_coefficient | at most 80 | ppm/C | 15.3 | 14.04 | 7.752 |  | pass |
-| line_cold | at most 3 | mV | 0.012 | 0.02 | 0.005 |  | pass |
-| line_hot | at most 3 | mV | 0.127 | 0.126 | 0.13 |  | pass |
-| startup | at most 6 | mV | 0.0004 | 0.0962 | 0.004 |  | pass |
-| mux_load | at most 2 | mV | 0.00368 to 0.8502 | 0.002389 to 0.9782 | 0.005407 to 0.7221 |  | pass |
-| vref_centre | at least 580, at most 620 | mV | 599.3 |  |  |  | pass |
-| trim_up | at least 60 | mV | 66.97 | 66.82 | 67.06 |  | pass |
-| trim_down | at least 60 | mV | 65.38 | 65.32 | 65.42 |  | pass |
-| trim_step_max | at most 3.5 | mV | 3.204 | 3.19 | 3.217 |  | pass |
-| trim_step_min | at least 1 | mV | 1.34 | 1.33 | 1.343 |  | pass |
-| loop_phase_margin | at least 45 | deg | 75.68 to 89.22 | 76.66 to 87.57 | 76.1 to 88.76 |  | pass |
-| loop_gain_margin | at least 10 | dB | 18.94 to 23.84 | 20.93 to 25.03 | 18.15 to 22.87 |  | pass |
-| startup_residual | at most 1 | % | 0.000482 | 0.0002234 | 0.0006178 |  | pass |
-| model_agreement | at most 1.5 | mV |  |  |  |  | fail |
-| controller_bench | at most 0 |  |  |  |  |  | fail |
-| controller_checks | at least 68 |  |  |  |  |  | fail |
-| controller_reset | at most 0 |  |  |  |  |  | fail |
-| flow_violations | at most 0 |  |  |  |  |  | fail |
-| setup_slack_slow | at least 0 | ns |  |  |  |  | fail |
-| hold_slack_slow | at least 0 | ns |  |  |  |  | fail |
-| setup_slack_fast | at least 0 | ns |  |  |  |  | fail |
-| hold_slack_fast | at least 0 | ns |  |  |  |  | fail |
-| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  |  | printed only |
-| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 25.77 |  |  |  | printed only |
-| startup_stress | at most 1.98 | V | 1.801 to 1.805 | 1.624 to 1.698 | 1.98 to 1.982 |  | fail |
-| startup_slow_ramp | at most 6 | mV | 0.0002 to 0.0003 | 0.0002 to 0.0003 | 0.0038 to 0.0043 |  | pass |
-| startup_high | at most 6 | mV | 0.0003 | 0.0003 | 0.0045 |  | pass |
-| startup_running | at least 540, at most 660 | mV | 599.2 to 599.2 | 601 to 601 | 594.9 to 595.1 |  | pass |
-| startup_offset | at least 540, at most 660 | mV | 559.4 to 638.5 | 561.7 to 639.8 | 554.9 to 634.5 |  | pass |
-| mux_stress | at most 1.98 | V | 1.8 to 1.82 | 1.62 to 1.842 | 1.98 to 2.013 |  | fail |
-| mux_atest | at most 1 | mV | 0.04622 to 0.05426 | 0.05049 to 0.1371 | 0.03054 to 0.05092 |  | pass |
-| mux_atest_cold_low | at most 1 | mV | 0.04578 to 0.1087 | 0.05049 to 0.1371 | 0.04175 to 0.09002 |  | pass |
-| mux_recovery | at most 1 | mV | 4.028e-05 to 0.001199 | 0.0002087 to 0.0004602 | 0.0003692 to 0.003888 |  | pass |
+| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 4.5 | uA | 2.319 |  |  |  | extracted core, others schematic | pass |
+| vref_trimmed | at least 597, at most 603 | mV | 599.3 | 599.8 | 600.8 |  | extracted core, others schematic | pass |
+| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 598.8 to 601 (30) | extracted core, others schematic | pass |
+| temperature_coefficient | at most 80 | ppm/C | 15.27 | 14.25 | 7.729 |  | extracted core, others schematic | pass |
+| line_cold | at most 3 | mV | 0.071 | 0.019 | 0.004 |  | extracted core, others schematic | pass |
+| line_hot | at most 3 | mV | 0.127 | 0.126 | 0.129 |  | extracted core, others schematic | pass |
+| startup | at most 6 | mV | 0.0001 | 3.6 | 0.0028 |  | extracted core, others schematic | pass |
+| mux_load | at most 2 | mV | 0.003833 to 0.6917 | 0.002791 to 0.7851 | 0.005418 to 0.5959 |  | extracted core, others schematic | pass |
+| vref_centre | at least 580, at most 620 | mV | 599.3 |  |  |  | extracted core, others schematic | pass |
+| trim_up | at least 60 | mV | 66.97 | 66.82 | 67.06 |  | extracted core, others schematic | pass |
+| trim_down | at least 60 | mV | 65.38 | 65.32 | 65.42 |  | extracted core, others schematic | pass |
+| trim_step_max | at most 3.5 | mV | 3.204 | 3.19 | 3.216 |  | extracted core, others schematic | pass |
+| trim_step_min | at least 1 | mV | 1.339 | 1.33 | 1.344 |  | extracted core, others schematic | pass |
+| loop_phase_margin | at least 45 | deg | 75.66 to 89.14 | 75.77 to 87.55 | 77.27 to 88.58 |  | extracted core, others schematic | pass |
+| loop_gain_margin | at least 10 | dB | 18.99 to 23.93 | 20.54 to 25.15 | 19.11 to 23.49 |  | extracted core, others schematic | pass |
+| startup_residual | at most 1 | % | 0.0004794 | 0.0002702 | 0.0005068 |  | extracted core, others schematic | pass |
+| model_agreement | at most 1.5 | mV |  |  |  |  | none | fail |
+| controller_bench | at most 0 |  |  |  |  |  | none | fail |
+| controller_checks | at least 68 |  |  |  |  |  | none | fail |
+| controller_reset | at most 0 |  |  |  |  |  | none | fail |
+| flow_violations | at most 0 |  |  |  |  |  | none | fail |
+| setup_slack_slow | at least 0 | ns |  |  |  |  | none | fail |
+| hold_slack_slow | at least 0 | ns |  |  |  |  | none | fail |
+| setup_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
+| hold_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
+| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  |  | none | printed only |
+| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 25.7 |  |  |  | extracted core, others schematic | printed only |
+| startup_stress | at most 1.98 | V | 1.8 to 1.805 | 1.624 to 1.855 | 1.98 to 1.982 |  | extracted core, others schematic | error |
+| startup_slow_ramp | at most 6 | mV | 0.0002 | 0.0002 to 0.0005 | 0.0027 to 0.0033 |  | extracted core, others schematic | pass |
+| startup_high | at most 6 | mV | 0.0002 | 0.0005 | 0.0034 |  | extracted core, others schematic | pass |
+| startup_running | at least 540, at most 660 | mV | 599.2 to 599.3 | 599.9 to 599.9 | 597.3 to 597.4 |  | extracted core, others schematic | pass |
+| startup_offset | at least 540, at most 660 | mV | 559.5 to 638.5 | 560.6 to 638.8 | 557.3 to 636.9 |  | extracted core, others schematic | pass |
+| startup_rises | at most 1 |  | 1 to 2 | 1 to 3 | 1 to 2 |  | extracted core, others schematic | fail |
+| startup_offset_rises | at most 1 |  | 2 to 3 | 2 | 2 |  | extracted core, others schematic | fail |
+| startup_settle | at most 150 | us | 18.35 to 409.2 | 17.85 to 408 | 17.25 to 408.7 |  | extracted core, others schematic | fail |
+| startup_offset_settle | at most 150 | us | 163.7 to 180.6 | 268.9 to 312.3 | 83.32 to 88.94 |  | extracted core, others schematic | fail |
+| startup_peak | at most 1 | V | 0.6389 to 3.391 | 0.7669 to 3.489 | 0.5973 to 3.258 |  | extracted core, others schematic | fail |
+| startup_offset_peak | at most 1 | V | 0.6353 to 0.6421 | 0.7668 to 0.768 | 0.5573 to 0.6369 |  | extracted core, others schematic | pass |
+| mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.822 | 1.98 to 1.98 |  | extracted core, others schematic | error |
+| mux_vref_peak | at most 1000 | mV | 599.3 to 2348 | 599.9 to 2043 | 597.4 to 1586 |  | extracted core, others schematic | fail |
+| mux_atest | at most 1 | mV | 0.04601 to 0.05406 | 0.05016 to 0.1314 | 0.03014 to 0.05017 |  | extracted core, others schematic | pass |
+| mux_atest_cold_low | at most 1 | mV | 0.04548 to 0.1056 | 0.05016 to 0.1314 | 0.04148 to 0.08798 |  | extracted core, others schematic | pass |
+| mux_recovery | at most 1 | mV | 8.369e-06 to 8.764e-05 | 0.0001826 to 0.0007889 | 0.000162 to 0.004213 |  | extracted core, others schematic | pass |
 
 What the run shows beside the table:
 
-- At tt every transistor row is met. The misses are the power-up stress rows
-  at fast_hot, where VDD18 is itself 1.98 V, the limit (1.982 V on a 1 ms
-  ramp, 2.013 V when the mux decoder switches), and the rows of parts not
-  built yet (model, controller, flow).
-- Mismatch: the untrimmed sigma is 25.8 mV (stretch goal 13.33 mV), and after
-  trim the box TC of the 29 samples whose sweeps ran lies between 10.9 and
-  408 ppm/C (stretch goal 100 ppm/C; the figure is taken from each sample's
-  `command.log` of the same run). The spread follows the amplifier's input
-  offset (up to 9.6 mV); see `doc/design_notes.rst`. Every sample trims to
-  598.8 to 601.6 mV.
-- The start-up residual is a few ppm of a branch current, and VREF is within
-  0.1 mV of its running value 300 us after a 10 us ramp at every corner.
-- The whole CI run took 13 min 41 s on 8 cores.
+- Every locked row is met at the three corners on the extracted core:
+  trimmed VREF 599.3 to 600.8 mV, box TC 7.7 to 15.3 ppm/C, line regulation
+  under 0.13 mV, phase margin at least 75.7 deg, gain margin at least 19 dB.
+- The drawn core passes DRC, LVS and extraction (873 fF of wiring), with
+  R2/R1a within 0.001% of the schematic at every corner, in 15,747 um2.
+- The start-up rows are open: VREF rises two or three times, settles in up to
+  409 us, and reaches 3.49 V on a 10 us ramp to 3.6 V at slow_cold. VREF also
+  reaches 2.35 V after tsel 3 is entered. The stress rows are out of reach by
+  a few mV or less at fast_hot, where VDD18 is itself 1.98 V.
+- Mismatch: the untrimmed sigma is 25.7 mV and the box TC after trim 16.2 to
+  437.6 ppm/C over 29 samples (sample 20 failed the tc bench's smoothness
+  check); both follow the amplifier's input offset of about 4.9 mV sigma,
+  ten times the plan's budget. Every sample trims to 598.8 to 601 mV.
 
 ## Core layout
 
