@@ -357,7 +357,7 @@ Amplifier rework taken back
 
 The sections above from "Amplifier offset through the degeneration" to "A
 second DC solution at slow_cold" describe a rework of the amplifier and
-start-up (branch wt_amp). It met the offset, the power-up peak and mostly the
+start-up (commit 2df1bc7, in the history of main). It met the offset, the power-up peak and mostly the
 single rise, but the CI run of commit f06ce95 (stopped before its end) showed the core out of
 regulation at ff, -40 C and 2.2 V (VREF 340 mV, vb 20 mV under vbe, vg at
 0.95 V) and in two mismatch samples at -40 C near 2.4 V, beside the second DC

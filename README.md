@@ -73,7 +73,8 @@ by `doc/results_table.py` from that run. Its netlist column is taken from the
 configuration, since signoff labels a figure by configuration: every bench
 simulates the extraction of the drawn core and the schematics of the other
 four cells. A status of fail or error is an item of `signoff/pending`. The
-commits after 23e2833 change documents, the pending list and the attempt
+commits after 23e2833 change documents, `doc/results_table.py`, the pending
+list and the attempt
 records of the two out_of_reach rows, which that run reported as an error
 because their records were then written inline instead of as files; no whole
 run has been made since.
