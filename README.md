@@ -63,21 +63,19 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-23e2833, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
-and SIGNOFF PASS for `signoff/lauvref_core.toml`, in 23 min 40 s on 8 cores
-(report: `build/signoff/lauvref/report.json`, figures:
+55094f9, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+(only items of `signoff/pending` failing) and SIGNOFF PASS for
+`signoff/lauvref_core.toml`, in 21 min 54 s on 8 cores (report:
+`build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table was typed out
 by `doc/results_table.py` from that run. Its netlist column is taken from the
 configuration, since signoff labels a figure by configuration: every bench
 simulates the extraction of the drawn core and the schematics of the other
-four cells. A status of fail or error is an item of `signoff/pending`. The
-commits after 23e2833 change documents, `doc/results_table.py`, the pending
-list and the attempt
-records of the two out_of_reach rows, which that run reported as an error
-because their records were then written inline instead of as files; no whole
-run has been made since.
+four cells. A status of fail is an item of `signoff/pending`; startup_stress
+and mux_stress are out of reach, with their three attempts in
+`signoff/attempts/`.
 
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -108,7 +106,7 @@ run has been made since.
 | hold_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
 | temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  |  | none | printed only |
 | untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 25.7 |  |  |  | extracted core, others schematic | printed only |
-| startup_stress | at most 1.98 | V | 1.8 to 1.805 | 1.624 to 1.855 | 1.98 to 1.982 |  | extracted core, others schematic | error |
+| startup_stress | at most 1.98 | V | 1.8 to 1.805 | 1.624 to 1.855 | 1.98 to 1.982 |  | extracted core, others schematic | fail |
 | startup_slow_ramp | at most 6 | mV | 0.0002 | 0.0002 to 0.0005 | 0.0027 to 0.0033 |  | extracted core, others schematic | pass |
 | startup_high | at most 6 | mV | 0.0002 | 0.0005 | 0.0034 |  | extracted core, others schematic | pass |
 | startup_running | at least 540, at most 660 | mV | 599.2 to 599.3 | 599.9 to 599.9 | 597.3 to 597.4 |  | extracted core, others schematic | pass |
@@ -119,7 +117,7 @@ run has been made since.
 | startup_offset_settle | at most 150 | us | 163.7 to 180.6 | 268.9 to 312.3 | 83.32 to 88.94 |  | extracted core, others schematic | fail |
 | startup_peak | at most 1 | V | 0.6389 to 3.391 | 0.7669 to 3.489 | 0.5973 to 3.258 |  | extracted core, others schematic | fail |
 | startup_offset_peak | at most 1 | V | 0.6353 to 0.6421 | 0.7668 to 0.768 | 0.5573 to 0.6369 |  | extracted core, others schematic | pass |
-| mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.822 | 1.98 to 1.98 |  | extracted core, others schematic | error |
+| mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.822 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
 | mux_vref_peak | at most 1000 | mV | 599.3 to 2348 | 599.9 to 2043 | 597.4 to 1586 |  | extracted core, others schematic | fail |
 | mux_atest | at most 1 | mV | 0.04601 to 0.05406 | 0.05016 to 0.1314 | 0.03014 to 0.05017 |  | extracted core, others schematic | pass |
 | mux_atest_cold_low | at most 1 | mV | 0.04548 to 0.1056 | 0.05016 to 0.1314 | 0.04148 to 0.08798 |  | extracted core, others schematic | pass |
