@@ -69,18 +69,6 @@ def ratio(text, vbat, temp):
     return i_r1a / i_r2, i_r1a, i_r2
 
 
-def schematic_cells(env):
-    """ip/lauvref_core.spice with polytc fixed for the run's temperature."""
-    text = lm.expand_includes(os.path.join(env.root, SCHEMATIC), skip_under=(env.kit_root,))
-    new, count = lm.rewrite_netlist(text, env.polytc(env.temp))
-    if count == 0:
-        raise lm.MeasureError("no res_xhigh_po instance in %s" % SCHEMATIC)
-    path = os.path.join(env.dir, "schematic_polytc_%g.spice" % env.temp)
-    with open(path, "w") as handle:
-        handle.write(new)
-    return path
-
-
 def shift_pct(value, reference):
     if not reference > 0:
         raise lm.MeasureError("schematic ratio %r is not positive" % reference)
@@ -92,7 +80,8 @@ def main():
         env = lm.BenchEnv()
         out = lm.run_ngspice(deck(env, env.cells(env.temp)), env, "core_ratio")
         value, i_r1a, i_r2 = ratio(out, env.vdd, env.temp)
-        out = lm.run_ngspice(deck(env, schematic_cells(env)), env, "core_ratio_schematic")
+        schematic = env.cells(env.temp, os.path.join(env.root, SCHEMATIC), "schematic")
+        out = lm.run_ngspice(deck(env, schematic), env, "core_ratio_schematic")
         reference = ratio(out, env.vdd, env.temp)[0]
         shift = shift_pct(value, reference)
     except lm.MeasureError as e:

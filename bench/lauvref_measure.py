@@ -590,22 +590,24 @@ class BenchEnv:
     def polytc(self, temp):
         return poly_scale(temp, self.tc.tc1, self.tc.tc2, self.tc.tnom)
 
-    def cells(self, temp):
-        """The rewritten copy of SIGNOFF_NETLIST (includes inlined) with
-        polytc fixed for temp, written to SIGNOFF_DIR; returns its path.
+    def cells(self, temp, netlist=None, name="cells"):
+        """The rewritten copy of SIGNOFF_NETLIST, or of another netlist
+        (includes inlined), with polytc fixed for temp, written to
+        SIGNOFF_DIR as NAME_polytc_TEMP.spice; returns its path.
 
         polytc is set once a deck and never by alterparam: under the kit's
         ngbehavior=hsa, alterparam then reset left some res_xhigh_po
         instances at their old length (VREF 38 mV low at -30 C)."""
-        text = expand_includes(self.netlist, skip_under=(self.kit_root,))
+        netlist = self.netlist if netlist is None else netlist
+        text = expand_includes(netlist, skip_under=(self.kit_root,))
         new, count = rewrite_netlist(text, self.polytc(temp))
         if count == 0:
             raise MeasureError("no res_xhigh_po instance in %s: nothing follows polytc"
-                               % self.netlist)
-        path = os.path.join(self.dir, "cells_polytc_%g.spice" % temp)
+                               % netlist)
+        path = os.path.join(self.dir, "%s_polytc_%g.spice" % (name, temp))
         with open(path, "w") as f:
             f.write("* %s, res_xhigh_po lengths scaled by polytc at %g C (%d instances)\n"
-                    % (self.netlist, temp, count))
+                    % (netlist, temp, count))
             f.write(new)
         return path
 

@@ -20,8 +20,8 @@ import tomllib
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
-def rows_of(config):
-    """[(name, limit text, unit)] in the order of the configuration."""
+def load_config(config):
+    """(the configuration's own table, every [[spec]] with the included ones first)."""
     def load(path):
         with open(path, "rb") as f:
             return tomllib.load(f)
@@ -30,7 +30,11 @@ def rows_of(config):
     for inc in ([top["include"]] if isinstance(top.get("include"), str)
                 else top.get("include", [])):
         specs += load(inc).get("spec", [])
-    specs += top.get("spec", [])
+    return top, specs + top.get("spec", [])
+
+
+def rows_of(specs):
+    """[(name, limit text, unit, stretch)] in the order of the configuration."""
     out = []
     for s in specs:
         parts = []
@@ -47,20 +51,12 @@ def rows_of(config):
     return out
 
 
-def benches_of(config):
-    """{bench: (cells, drawn cells)} of the configuration: signoff labels a
-    figure by its configuration, so which cells ran extracted is read here."""
-    with open(config, "rb") as f:
-        top = tomllib.load(f)
+def benches_of(top, specs):
+    """The drawn cells, each bench's cells and each row's bench: signoff
+    labels a figure by its configuration, so which cells ran extracted is
+    read here."""
     drawn = {c["name"] for c in top.get("cell", []) if c.get("layout")}
-    rows = {}
-    specs = list(top.get("spec", []))
-    for inc in ([top["include"]] if isinstance(top.get("include"), str)
-                else top.get("include", [])):
-        with open(inc, "rb") as f:
-            specs += tomllib.load(f).get("spec", [])
-    for spec in specs:
-        rows[spec["name"]] = spec["figure"].split(".")[0]
+    rows = {spec["name"]: spec["figure"].split(".")[0] for spec in specs}
     benches = {b["name"]: list(b.get("cell", [])) for b in top.get("bench", [])}
     return {"drawn": drawn, "benches": benches, "rows": rows}
 
@@ -96,10 +92,11 @@ def main():
             figures.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
     with open(os.path.join(run, "report.json")) as f:
         status = {i["name"]: i["status"] for i in json.load(f)["checks"]["spec"]["items"]}
-    config_benches = benches_of("signoff/lauvref.toml")
+    top, specs = load_config("signoff/lauvref.toml")
+    config_benches = benches_of(top, specs)
     print("| row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for name, limit, unit, stretch in rows_of("signoff/lauvref.toml"):
+    for name, limit, unit, stretch in rows_of(specs):
         got = figures.get(name, {})
         cells = [span(got.get(c, [])) for c in CORNERS + ("samples",)]
         if got.get("samples"):

@@ -62,20 +62,19 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
+    def cut(self, x, y, cut, size, lower, upper, pad):
+        self.square(cut, x, y, size)
+        self.square(lower, x, y, pad)
+        self.square(upper, x, y, pad)
+
     def mcon(self, x, y):
-        self.square("mcon", x, y, 0.17)
-        self.square("li", x, y, 0.33)
-        self.square("met1", x, y, 0.33)
+        self.cut(x, y, "mcon", 0.17, "li", "met1", 0.33)
 
     def via(self, x, y):
-        self.square("via", x, y, 0.15)
-        self.square("met1", x, y, 0.32)
-        self.square("met2", x, y, 0.32)
+        self.cut(x, y, "via", 0.15, "met1", "met2", 0.32)
 
     def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("met2", x, y, 0.4)
-        self.square("met3", x, y, 0.4)
+        self.cut(x, y, "via2", 0.2, "met2", "met3", 0.4)
 
     def poly_contact(self, x, y):
         self.square("licon", x, y, 0.17)
