@@ -645,6 +645,12 @@ def bench_circuit(env, cells, vbat):
         "Rpprobe pprobe 0 1k",
         ".nodeset v(xdut.vg)={vbat_bench-1.25} v(xdut.vbe)=0.64 v(xdut.vb)=0.64 "
         "v(xdut.vptat)=0.59 v(vref)=0.6",
+        ".nodeset v(xdut.cz)=0.9 v(xdut.xota.x)=0.9 v(xdut.xota.d)=0.88 v(xdut.xota.tail)=1.6 "
+        "v(xdut.xota.pbias)={vbat_bench-1.15}",
+        "* the start-up's lag node and seed mirror at rest: the transient fallback starts",
+        "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
+        "* seed fully on and stopped at its first steps",
+        ".nodeset v(xdut.xstartup.h)={vbat_bench} v(xdut.xstartup.k)={vbat_bench-0.8}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -68,12 +68,19 @@ def trim(table):
                           0, 2 ** lm.TRIM_BITS - 1)
 
 
+def input_error_mv(point):
+    """The amplifier's input error vb - vbe of a running point, in mV: minus
+    its input offset, plus the first stage's small systematic error."""
+    return (point["vb"] - point["vbe"]) * 1e3
+
+
 def figures(table):
     mv = [table[c]["vref"] * 1e3 for c in range(2 ** lm.TRIM_BITS)]
     code, trimmed = trim(table)
     steps = [b - a for a, b in zip(mv, mv[1:])]
     return code, [
         ("untrimmed_mv", mv[lm.RESET_CODE]),
+        ("input_error_mv", input_error_mv(table[lm.RESET_CODE])),
         ("trimmed_mv", trimmed),
         ("trim_up_mv", mv[-1] - mv[lm.RESET_CODE]),
         ("trim_down_mv", mv[lm.RESET_CODE] - mv[0]),
@@ -93,6 +100,7 @@ def main():
                 seen[lm.RESET_CODE] = code_point(env, env.temp, env.vdd, lm.RESET_CODE,
                                                  "vref_search")
             figs = [("untrimmed_mv", seen[lm.RESET_CODE]["vref"] * 1e3),
+                    ("input_error_mv", input_error_mv(seen[lm.RESET_CODE])),
                     ("trimmed_mv", trimmed)]
         else:
             table = sweep_codes(env, env.temp, env.vdd)

@@ -6,14 +6,19 @@ line each) and report.json (each row's status), and the row limits from the
 configuration, and prints a Markdown table: for each row its limit, the
 range of its figures at each corner (mismatch samples apart), the netlist
 (schematic or extracted) that signoff labelled them with, and the status
-that signoff gave it.  Usage, from the project root:
+that signoff gave it.  Below the table it prints the sigma of the
+amplifier's input error over the vref bench's mismatch samples, read from
+their command logs.  Usage, from the project root:
 
     python3 doc/results_table.py [build/signoff/lauvref]
 """
 
 import csv
+import glob
 import json
 import os
+import re
+import statistics
 import sys
 import tomllib
 
@@ -80,6 +85,21 @@ def span(values):
     return "%.4g" % lo if lo == hi else "%.4g to %.4g" % (lo, hi)
 
 
+def input_errors(run):
+    """input_error_mv (vb - vbe at the reset code) of every mismatch sample
+    of the vref bench, read from the samples' command logs."""
+    found = []
+    for log in sorted(glob.glob(os.path.join(run, "spec", "vref", "*sample_*", "command.log"))):
+        with open(log) as f:
+            values = re.findall(r"(?m)^input_error_mv = (\S+)\s*$", f.read())
+        if len(values) != 1:
+            raise SystemExit("%s: %d input_error_mv lines" % (log, len(values)))
+        found.append(float(values[0]))
+    if len(found) < 2:
+        raise SystemExit("%s: no mismatch samples of the vref bench" % run)
+    return found
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lauvref"
     figures, netlists = {}, {}
@@ -105,6 +125,11 @@ def main():
         print("| %s | %s | %s | %s | %s | %s |" % (name, limit, unit, " | ".join(cells), netlist,
                                                 status.get(name, "printed only" if stretch
                                                            else "not run")))
+    errors = input_errors(run)
+    print()
+    print("Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) "
+          "over %d mismatch samples at tt: sigma %.3f mV, mean %.3f mV."
+          % (len(errors), statistics.pstdev(errors), statistics.mean(errors)))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Types out ip/lauvref_startup.spice: a copy of the branch current lifts s
 across a poly resistor, the detector pulls n down against a poly pull-up, and
-n drives a long seed pull-down on vg."""
+n drives a seed current into the amplifier's Miller node cz."""
 
 import sys
 
-SENSE_UNITS = 15      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 10 MOhm, 1 V at 0.1 uA
+SENSE_UNITS = 24      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 16 MOhm, 1.6 V at 0.1 uA
 PULLUP_UNITS = 30     # 20 MOhm from VBAT to n
-SEED_FINGERS = 5      # W=0.42 L=20 in series, L = 100 in all
+SEED_UNITS = 5        # 3.3 MOhm of seed degeneration
+LAG_UNITS = 15        # 10 MOhm from VBAT to the pull-up's gate
 
 
 def chain(name, top, bottom, count, prefix, reason):
@@ -21,7 +22,7 @@ def chain(name, top, bottom, count, prefix, reason):
 
 def main():
     out = ["* lauvref_startup: sense-and-release start-up, typed out by ip/gen_startup.py",
-           ".subckt lauvref_startup vbat vss vg", ""]
+           ".subckt lauvref_startup vbat vss vg cz hold", ""]
 
     out.append("* sense: half a mirror string, 0.1 uA when running")
     out.append("XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
@@ -29,35 +30,53 @@ def main():
     out.append("XMS_b s vg sa vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
                "ad=1.160 as=1.160 pd=8.58 ps=8.58")
     out += chain("RS", "s", "vss", SENSE_UNITS, "rs",
-                 "10 MOhm tracks R2, so s is 1 V at the running current at every corner")
+                 "16 MOhm tracks R2, so s is 1.6 V at the running current, twice the detector's threshold")
     out.append("")
 
     out.append("* detector against a poly pull-up: n falls as the copy lifts s")
     out.append("XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
-               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ aimed to release near 70% of the running current at tt, later at slow_cold")
+               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near half the running current at tt, later at slow_cold")
     out += chain("RN", "vbat", "n", PULLUP_UNITS, "rn",
                  "20 MOhm, 0.1 to 0.2 uA only while the detector holds n low")
     out.append("")
 
-    out.append("* seed pull-down on vg, tapered by n")
-    nodes = ["vg"] + [f"p{i}" for i in range(1, SEED_FINGERS)] + ["vss"]
-    for i in range(SEED_FINGERS):
-        line = (f"XMP_{i} {nodes[i]} n {nodes[i + 1]} vss sky130_fd_pr__nfet_g5v0d10v5 "
-                f"w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42")
-        out.append(f"{line} $ long, 0.3 to 0.7 uA at most" if i == 0 else line)
+    out.append("* seed: n is clamped at two thresholds, so the degenerated seed carries about")
+    out.append("* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds it into cz")
+    out.append("XMC_0 n n c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
+    out.append("XMC_1 c1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
+    out.append("XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
+    out.append("* the seed's gate follows n through 3.3 MOhm x 1 pF, so that a release hands")
+    out.append("* over in a few us: a step of the seed current moved x by the seed times RZ")
+    out += chain("RG", "n", "ng", SEED_UNITS, "rg", "gate lag")
+    out.append("XCS ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
+    out += chain("RSD", "sd", "vss", SEED_UNITS, "rsd", "0.2 to 0.3 uA while seeding")
+    out.append("XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58")
+    for i in range(2):
+        out.append(f"XMX_{i} cz k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("")
 
-    out.append("* delay on n: with the amplifier still slewing, seed and amplifier pull-up")
-    out.append("* made a 6 us relaxation oscillation at ss, -40 C, 3.6 V; 20 MOhm x 1 pF")
-    out.append("* holds the seed off for about 20 us after a release")
-    out.append("XCN n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
-    out.append("")
     out.append("* power-up hold of vg")
     out.append("XCH vbat vg sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
+    out.append("")
+    out.append("* power-up pull-up on vg and hold of the amplifier's first stage, both on while h")
+    out.append("* lags a fast VBAT ramp: 10 MOhm x 1 pF lets go 5 to 20 us after a 10 us ramp")
+    out.append("* and leaves both off on a 1 ms ramp")
+    out.append("XMU vg h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 "
+               "ad=2.900 as=2.900 pd=20.58 ps=20.58 $ sources the Miller capacitor's current, 5 uA on a 10 us ramp to 3.6 V")
+    out += chain("RH", "vbat", "h", LAG_UNITS, "rh", "gate lag")
+    out.append("XCG h vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
+    out.append("XMF hold h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 "
+               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ hold follows VBAT while h lags it")
+    out += chain("RF", "hold", "vss", LAG_UNITS, "rf", "10 MOhm pull-down")
     out.append("")
     out.append("* estimated wire loads")
     out.append("Cw_s s vss 5f")
     out.append("Cw_n n vss 3f")
+    out.append("Cw_k k vss 2f")
+    out.append("Cw_sd sd vss 2f")
+    out.append("Cw_ng ng vss 2f")
+    out.append("Cw_h h vss 3f")
+    out.append("Cw_hold hold vss 3f")
     out.append(".ends lauvref_startup")
 
     path = sys.argv[1] if len(sys.argv) > 1 else "ip/lauvref_startup.spice"

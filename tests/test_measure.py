@@ -376,7 +376,7 @@ def test_trim_search_garbled_measure_raises():
 def test_vref_figures_step_min_is_signed():
     mv = [505.0 + STEP * c for c in range(64)]
     mv[2] = mv[1] - 0.5                      # a falling step away from the searched codes
-    table = {c: {"vref": v / 1e3} for c, v in enumerate(mv)}
+    table = {c: {"vref": v / 1e3, "vb": 0.6, "vbe": 0.6} for c, v in enumerate(mv)}
     code, figs = vref.figures(table)
     figs = dict(figs)
     assert code == 38
@@ -385,6 +385,20 @@ def test_vref_figures_step_min_is_signed():
     assert figs["untrimmed_mv"] == pytest.approx(mv[38])
     assert figs["trim_up_mv"] == pytest.approx(25 * STEP)
     assert figs["trim_down_mv"] == pytest.approx(mv[38] - mv[0])
+
+
+def test_vref_input_error_is_vb_minus_vbe_at_the_reset_code():
+    table = {c: {"vref": (505.0 + STEP * c) / 1e3, "vb": 0.600, "vbe": 0.600} for c in range(64)}
+    table[38] = dict(table[38], vb=0.6004, vbe=0.6010)
+    table[37] = dict(table[37], vb=0.7, vbe=0.6)       # a neighbour must not be read
+    assert dict(vref.figures(table)[1])["input_error_mv"] == pytest.approx(-0.6)
+    table[38] = dict(table[38], vb=0.6010, vbe=0.6004)
+    assert dict(vref.figures(table)[1])["input_error_mv"] == pytest.approx(0.6)
+
+
+def test_vref_input_error_needs_both_nodes():
+    with pytest.raises(KeyError):
+        vref.input_error_mv({"vref": 0.6, "vb": 0.6})
 
 
 # ------------------------------------------------------------------ box and line
