@@ -650,7 +650,8 @@ def bench_circuit(env, cells, vbat):
         "* the start-up's lag node and seed mirror at rest: the transient fallback starts",
         "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
         "* seed fully on and stopped at its first steps",
-        ".nodeset v(xdut.xstartup.h)={vbat_bench} v(xdut.xstartup.k)={vbat_bench-0.8}",
+        ".nodeset v(xdut.xstartup.h)={vbat_bench} v(xdut.xstartup.k)={vbat_bench-0.8} "
+        "v(xdut.xstartup.n)=0 v(xdut.xstartup.ng)=0 v(xdut.hold)=0",
     ]
     return "\n".join(lines) + "\n"
 

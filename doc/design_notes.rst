@@ -271,28 +271,31 @@ follows the ladder up), the same with a bootstrap capacitor (2.021 V) and
 1 pF on each ladder node (1.981 V, 7 pF on vptat) did not bring it under
 1.98 V.
 
+
 Amplifier offset through the degeneration
 -----------------------------------------
 
 The degenerated input pair brought the load's current mismatch to the input
 through I/gm, about 0.1 V, instead of n VT; a 60-sample check of that
 amplifier gave 3.5 mV of input offset sigma. The pair is no longer
-degenerated (4 x W20 L10 pfet_01v8 a side, about 0.3 mV sigma) and the load is
-two strings of three W8 L20 nfet_g5v0d10v5 a side (about 0.3 mV). The pair's
-gm tripled, which cost phase margin, and the capacitor from VBAT into the
-diode side (below) put a pole-zero pair near crossover (39 deg at tsel 3), so
-the Miller capacitor went from 5 to 15 pF and the nulling resistor from about
-110 to 460 kOhm. With an ideal amplifier the core's own share of the
-untrimmed sigma is about 4.6 mV (60 samples).
+degenerated (4 x W20 L10 pfet_01v8 a side) and the load is two strings of
+three W8 L20 nfet_g5v0d10v5 a side. A 30-sample op check of the whole macro
+at tt (a scratch deck, before the start-up changes below) gave 0.46 mV of
+input offset sigma, and the vref bench's 30 samples then gave an untrimmed
+sigma of 6.66 mV against the 13.33 mV goal. The
+pair's gm tripled, so the Miller capacitor went from 5 to 15 pF and the
+nulling resistor to about 500 kOhm; the loop keeps 69 deg of phase margin
+and 12 dB of gain margin or more (loop bench at the three corners).
 
 Miller current on a slow ramp
 -----------------------------
 
-While VBAT ramps, the Miller capacitor pushes Cc dVBAT/dt into the first-stage
-output. On the 1 ms ramp that was an 18 mV input error and VREF sat about
-90 mV high. An equal capacitor from VBAT into the diode side cancels most of
-it. About 10 mV of VREF error is left during the ramp, so the 1 ms ramp to
-3.6 V still settles in about 430 us from VBAT reaching 2.2 V.
+While VBAT ramps, vg follows it and the Miller capacitor pushes
+Cc dVBAT/dt into the first-stage output. On the 1 ms ramp that was an 18 mV
+input error and VREF sat about 90 mV high. An equal capacitor from VBAT into
+the diode side (XCD) cancels it: VREF sits within 1.2 mV of its running
+value during the ramp. The end of the ramp is still a step for it; see
+"VREF after the end of a 1 ms ramp" below.
 
 vg behind a fast ramp
 ---------------------
@@ -304,42 +307,97 @@ through 10 MOhm and 1 pF holds vg up during fast ramps and stays off on 1 ms
 ramps. With 0.5 pF it let go too early (1.39 V peak); 2 pF held vg for about
 40 us and delayed the start.
 
-Amplifier not biased at the hand-over
--------------------------------------
+Seeding the amplifier instead of vg
+-----------------------------------
 
-The seed pulls vg down and the Miller capacitor drags the first-stage output
-x to ground with it. After the release x slews back at the tail current, for
-100 to 150 us, while the pull-up raises vg, and the core collapsed. A floor
-referenced to the core's own bias copy failed, since the copy and pbias lagged
-the release and the floor sat 0.3 to 0.5 V low. The floor is now a follower
-from a replica of the output sink fed from VBAT through 10 MOhm, switched by a
-native NMOS (a 5 V NMOS had no headroom at 2.2 V) while the delayed seed is
-high, and pbias uses W5 L2 units that follow the core within a few us.
-Turning the output pull-up off while seeding started a seed and hold ringing
-(three rises), and a 0.5 pF seed delay or a W0.6 seed brought back the
-relaxation oscillation at 3.6 V; both were reverted.
+The seed used to pull vg down, and the Miller capacitor dragged x to ground
+with it, so after the release x slewed back for 100 to 150 us while the
+output pull-up raised vg, and the core collapsed. The seed now is a current
+into the amplifier. Fed into x, it still collapsed five times at
+slow_cold: the seed current flows through the nulling resistor, so its
+release stepped x down by the seed times RZ (0.2 V), the second stage let vg
+rise at once and the core fell back. Fed into cz, between RZ and the Miller
+capacitor, the release no longer steps x, and VREF rises once at every
+corner, both ramps, both VBAT ends and all four offsets.
+
+After an overshoot the core's nodes fall with vb behind vbe, since R0 sits in
+series with Q2; vb then reads 30 to 60 mV above vbe, the amplifier turns the
+core off and the start-up has to begin again. The seed is therefore limited
+and tapered rather than strong. Its gate n is clamped at two thresholds, so
+the degenerated seed carries about one threshold over 3.3 MOhm (0.25 uA,
+doubled by its mirror) at every VBAT instead of growing with it; a 3.3 MOhm
+x 1 pF lag on its gate lets it go over a few us. With the sense resistor
+raised from 13 to 16 MOhm, so that the detector lets go near half the running
+current at tt, the two brought the peak on a 10 us ramp to 3.6 V at
+slow_cold from 1.02 to 0.97 V. A
+10 MOhm x 1 pF lag instead delayed the seed by 20 us and the settling to
+111 us.
+
+A floor under the amplifier's bias
+----------------------------------
+
+A 30 MOhm resistor from VBAT into the bias diode (30 to 130 nA over VBAT and
+the corners) keeps the amplifier biased while the core's copy is small. It
+also turns the output pull-up on while VBAT ramps; without it, with the seed
+into cz, the power-up peak reached 1.24 V at slow_cold on a 10 us ramp to
+2.2 V and 1.52 V on the ramp to 3.6 V. It adds about 0.5 uA at 3.3 V; the
+supply current at tt is 2.86 uA against 4.5 uA.
 
 Core nodes below ground at fast_hot
 -----------------------------------
 
-With the larger input pair (6 to 7 pF of gate a side, well at the tail), a
-10 us ramp to 3.6 V at fast_hot takes vbe, vb, vptat and the R0 ladder to
--0.16 V at about 17 us: the tail falls by about 0.2 V while the seed lets go,
-the pair couples it into vb and vbe, and they recover through R1 in about
-20 us. The trim switch with its gate at VDD18 then sees 2.10 V. This is open
-(startup_stress in signoff/pending).
+With the larger input pair (6 to 7 pF of gate a side), a 10 us ramp to 3.6 V
+at fast_hot took vbe, vb, vptat and the R0 ladder to -0.1 V at about 17 us,
+and a trim switch with its gate at VDD18 saw 2.08 V. The Miller capacitor and
+XCD each pump about 5 uA into x and d during the ramp, x and d rose to
+1.35 V, the tail followed them through the pair, and when the ramp stopped
+the tail fell and the pair's gate capacitance carried the fall into vb and
+vbe. The pair's channel is inverted then, so moving its well onto the tail
+through 10 MOhm changed nothing (2.06 V), and clamping the tail to ground
+yanked it down from 0.9 V before the clamp came on (2.03 V). While the
+start-up's lag is on (hold), x and d now share one diode-connected NMOS near
+their running level; the tail stays below 1 V and only rises afterwards, and
+the worst pair reads 1.98003 V, a node 30 uV below ground under VDD18 at its
+1.98 V limit (startup_stress, out of reach). Clamping x and d to ground
+instead discharged XCD, d then took 30 us to come back, and VREF overshot to
+1.25 V.
 
-A second DC solution at slow_cold
+VREF after the end of a 1 ms ramp
 ---------------------------------
 
-The loop deck at slow_cold, tsel 2, finds in every op try a DC solution with
-VREF at 2.13 V: vg at 0.15 V puts the mirror in triode, both pnps run at high
-current where delta VBE collapses, and vb sits within 0.6 mV of vbe, which
-holds the amplifier's output at its low rail. Nodesets on the amplifier's
-inner nodes and a continuation from an op at 2.6 V did not reach the running
-point. Whether that state is stable, and reachable from a power-up, is not
-established; the start-up transients at slow_cold settle at the running point.
-loop_phase_margin and loop_gain_margin are open at that state.
+On the 1 ms ramp to 3.6 V, VREF stays within 1.2 mV during the ramp, but at
+slow_cold it rises about 11 mV for 20 us after VBAT stops, and it leaves the
+6 mV band there at tt and fast_hot too, so startup_settle reads about 400 to
+410 us from VBAT reaching 2.2 V. When the ramp stops, the Miller capacitor's current decays
+through RZ x CC while XCD's mirrored current decays through XCD over the
+diode side's gm. The first follows the poly resistance, the second n VT over
+a current the core sets from a poly resistor, so their ratio moves with the
+absolute temperature and no fixed component matches them at both ends.
+Feeding the Miller current into the output pull-up and a series resistor on
+XCD did not help; the three attempts are in signoff/attempts and the row is
+out of reach. The other eleven conditions settle within 126 us.
+
+False operating points of the amplifier's inner nodes
+-----------------------------------------------------
+
+With the new amplifier the running op of the start-up deck at tt, 2.2 V and
+-6.5 mV of offset landed in every retry on a point with VREF at 2.1 V, and a
+mismatch sample of the tc bench (sample 27, -40 C) failed every op try. The
+benches now set nodesets on the amplifier's inner nodes (x, d, cz, tail and
+pbias), with which the start-up deck finds the running point, and on the
+start-up's lag node and seed mirror at rest: the transient fallback starts
+from the nodesets, and with both at 0 V it began with the vg pull-up and
+the seed fully on and stopped at its first steps. Run again by hand with
+those nodesets, the sample's deck gave all eight points.
+
+At ss, -40 C, 2.2 V and -1.5 mV (a crossing) the start-up deck's running op
+still landed on the zero-current state, or on a point at 2.1 V once the
+start-up's nodes had nodesets. Without the deck's .ic lines the same op
+converged at once: ngspice had held the .ic nodes in the running op as well,
+which the two-node check of "Transients that did not start from zero" did not
+show. The start-up deck's transient has no uic and starts from its own op with
+VBAT at 0 V, so it needs no .ic, and it now sets none; its power-up figures at
+that crossing and at tt came out unchanged.
 
 A rise counted in the first nanoseconds
 ---------------------------------------
@@ -352,17 +410,15 @@ The startup deck now starts its transient from its own op with VBAT at 0 V and
 VDD18 up, with the core nodes held at 0 V by .ic; with the reworked amplifier
 the count at fast_hot was then 1.
 
-Amplifier rework taken back
----------------------------
+The first rework of the amplifier
+---------------------------------
 
-The sections above from "Amplifier offset through the degeneration" to "A
-second DC solution at slow_cold" describe a rework of the amplifier and
-start-up (commit 2df1bc7, in the history of main). It met the offset, the power-up peak and mostly the
-single rise, but the CI run of commit f06ce95 (stopped before its end) showed the core out of
-regulation at ff, -40 C and 2.2 V (VREF 340 mV, vb 20 mV under vbe, vg at
-0.95 V) and in two mismatch samples at -40 C near 2.4 V, beside the second DC
-solution at slow_cold and 2.10 V across a trim switch at fast_hot. The
-amplifier and start-up went back to the reviewed design, and the rows of
-cases 1 to 3 of the third review stay open. The next attempt needs the
-offset fix without the headroom loss; the likely cause is that the undegenerated pair and its long
-load need more headroom at -40 C than 2.2 V leaves.
+A first undegenerated amplifier (commit 2df1bc7, in the history of main)
+seeded vg and held x with a follower from a replica while the seed acted. Its
+CI run (commit f06ce95, stopped before its end) showed VREF at 340 mV with
+vb 20 mV under vbe at ff, -40 C and 2.2 V, a second DC solution at 2.13 V in
+the loop deck at slow_cold and 2.10 V across a trim switch at fast_hot, and
+it was taken back. An op of that amplifier run later in a scratch deck at ff,
+-40 C and 2.2 V converged to 597.9 mV, so the 340 mV point was most likely a
+false op that the gate let through (vb - vbe within 25 mV); the trim switch
+stress had the cause described under "Core nodes below ground at fast_hot".

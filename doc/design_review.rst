@@ -167,8 +167,8 @@ Cases of the third review
 -------------------------
 
 The first cut (commit 154ad83) was reviewed by simulating it at the three
-sign-off corners. Each case below was seen there. Cases 1 to 3 are open: the
-rework that met them lost regulation elsewhere and was taken back.
+sign-off corners. Each case below was seen there. The figures of the fixes
+are from the CI run of commit CIRUN.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +185,13 @@ rework that met them lost regulation elsewhere and was taken back.
        slow_cold, because the amplifier's bias came from the core's own
        current and its tail sat on a 4 pF hold capacitor.
      - high
-     - Open. A rework (faster bias mirror, no tail hold capacitor, a follower
-       that holds the first-stage output while the seed acts) made VREF rise
-       once at tt, but came with the amplifier rework of case 3, which lost
-       regulation, and was taken back with it (design notes). The rows are
-       in signoff/pending with their figures.
+     - The amplifier has a bias floor of 30 MOhm from VBAT, and the seed is a
+       limited, tapered current into the Miller node cz rather than a pull on
+       vg, so a release neither starves the amplifier nor steps its first
+       stage (design notes). VREF rises once in every condition, and settles
+       within 150 us in all but the 1 ms ramp to 3.6 V, where the end of the
+       ramp moves it by about 11 mV (startup_settle, out of reach after three
+       recorded attempts, signoff/pending).
      - ``startup`` bench, rows startup_rises, startup_offset_rises,
        startup_settle and startup_offset_settle, every corner, both ramps,
        both VBAT ends and the four offsets.
@@ -197,21 +199,23 @@ rework that met them lost regulation elsewhere and was taken back.
      - VREF reaches 3.4 V at power-up on a 10 us ramp to 3.6 V, because the
        second stage held vg near 1.6 V while VBAT ramped.
      - high
-     - Open. A PMOS pull-up on vg whose gate lags VBAT through 10 MOhm and
-       1 pF held vg at VBAT during the ramp and kept the peak under 0.8 V at
-       every corner, but it belongs to the rework that was taken back.
+     - A PMOS pull-up on vg whose gate lags VBAT through 10 MOhm and 1 pF
+       holds vg at VBAT during fast ramps, the bias floor turns the output
+       pull-up on, and while the lag lasts the first stage's x and d share one
+       diode, so that the tail cannot follow them up. The highest peak is
+       0.97 V, on the 10 us ramp to 3.6 V at slow_cold.
      - ``startup`` bench, rows startup_peak and startup_offset_peak.
    * - 3
      - The amplifier's input offset was about 4.9 mV sigma (untrimmed sigma
        25.8 mV), ten times the plan's 0.5 mV, because the degeneration
        referred the load's current mismatch through I/gm.
      - high
-     - Open. Without degeneration, with 4 x W20 L10 input devices and a load
-       of two strings of three W8 L20 devices a side, the input offset sigma
-       was 0.40 mV and the untrimmed sigma 6.54 mV over 30 samples, but that
-       amplifier left the core out of regulation at ff, -40 C and 2.2 V and in
-       two mismatch samples at -40 C near 2.4 V (VREF 130 mV low), and it was
-       taken back. The stretch rows stay unmet (signoff/pending).
+     - No degeneration, 4 x W20 L10 input devices and a load of two strings
+       of three W8 L20 devices a side, Miller capacitor 15 pF. The input
+       error sigma is in the README; untrimmed_sigma is met. The worst
+       mismatch sample's TC is set by the core's own mismatch, not the
+       amplifier (its input error 0.3 mV), and stays above the stretch goal
+       (signoff/pending).
      - ``vref`` bench, 30 samples (untrimmed_sigma), ``tc`` bench, 30 samples
        (temperature_coefficient_mismatch); README for the offset sigma.
    * - 4
@@ -245,8 +249,10 @@ rework that met them lost regulation elsewhere and was taken back.
      - medium
      - A static CMOS decoder with a 2 us filter on tsel, slow internal edges
        and ordered NAND inputs: 1.98003 V, given out_of_reach with three
-       recorded attempts. startup_stress stays at 1.982 V on the 1 ms ramp,
-       out of reach after three recorded attempts on the trim gates.
+       recorded attempts. startup_stress was 1.982 V on the 1 ms ramp, out of
+       reach after three recorded attempts on the trim gates; with the new
+       amplifier and its ramp hold it reads 1.98003 V on the 10 us ramp to
+       3.6 V, a ladder node 30 uV below ground under VDD18 at 1.98 V.
      - ``mux`` bench (mux_stress), ``startup`` bench (startup_stress), both
        with out_of_reach.
    * - 8
