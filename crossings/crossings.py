@@ -22,7 +22,7 @@ BENCHES = (("vref", "lauvref_core, lauvref_trim"),
            ("startup", "lauvref_startup"),
            ("mux", "lauvref_mux"))
 
-STATUS = re.compile(r"^(met|missed|not met|failed)\b")
+STATUS = re.compile(r"^(met|missed|not met|not measured|failed)\b")
 
 
 class CrossingsError(ValueError):
@@ -57,13 +57,21 @@ def parse_table(text):
 
 
 def summary(rows):
-    """'n met' or the missed rows with their worst figures."""
-    missed = [r for r in rows if not r[4].startswith("met")]
-    if not missed:
+    """'n met' or the missed rows with their worst figures, and the rows that
+    a failed run left without a figure."""
+    missed = [r for r in rows if not r[4].startswith(("met", "not measured"))]
+    unmeasured = [r for r in rows if r[4].startswith("not measured")]
+    if not missed and not unmeasured:
         return "%d met" % len(rows)
+    counts = ["%d met" % (len(rows) - len(missed) - len(unmeasured))]
     parts = ["%s: %s %s at %s (%s)" % (about, worst, unit, where, status)
              for about, worst, unit, where, status in missed]
-    return "%d met, %d missed: %s" % (len(rows) - len(missed), len(missed), "; ".join(parts))
+    if missed:
+        counts.append("%d missed" % len(missed))
+    if unmeasured:
+        counts.append("%d not measured" % len(unmeasured))
+        parts.append("not measured: " + ", ".join(r[0] for r in unmeasured))
+    return "%s: %s" % (", ".join(counts), "; ".join(parts))
 
 
 def run(corner, bench, cores):

@@ -72,4 +72,26 @@ a crossing sets the rest.
 Results
 -------
 
+``make crossings`` ran in full on commit 790c596 (about 70 minutes on 8
+cores); the table below is typed out by ``crossings/crossings.py`` from those
+runs. What it shows beside the sign-off corners:
+
+- The core, the trim and the loop meet their rows at every crossing where they
+  ran, and the start-up rises once and peaks under 1 V at every crossing.
+- Missed as at the sign-off corners: mux_vref_peak at every crossing,
+  startup_settle on the 1 ms ramp to 3.6 V at three crossings, and
+  startup_stress and mux_stress at 1.98 V (a few tens of uV over) where the
+  transistors are ff and VDD18 is at 1.98 V. These rows are in
+  ``signoff/pending``.
+- At ss_passives_low (ss, -40 C, 2.2 V, low passives) the running op of the
+  loop deck at tsel 1 and 3 and of the start-up deck with +1.5 mV of offset
+  landed on the zero-current state in every retry, so those rows were not
+  measured there; the start-up transients at that crossing all rise once and
+  settle within 73 us, so this is the op's convergence, not a state the
+  circuit stays in.
+- At ff_passives_high the mux deck's op at -40 C, tsel 2 and VDD18 at
+  1.62 V failed the same way, and at ff_hot_2v2 the mux run at 105 C, tsel 0
+  was stopped by signoff's time-out. The rows that these runs hold were not
+  measured there.
+
 .. include:: crossings_table.rst

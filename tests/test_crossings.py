@@ -33,6 +33,25 @@ def test_summary_all_met():
     assert crossings.summary(rows) == "1 met"
 
 
+NOT_MEASURED = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n"
+                "| phase margin of the loop | at least 45 | 52.1 | deg | tt tsel=0 | 52.1 | 60.0 "
+                "| met on the schematic |\n"
+                "| gain margin of the loop | at least 10 |  | dB |  |  |  | not measured |\n")
+
+
+def test_summary_lists_rows_left_without_a_figure():
+    rows = crossings.parse_table(NOT_MEASURED)
+    assert rows[1][4] == "not measured"
+    assert crossings.summary(rows) == "1 met, 1 not measured: not measured: gain margin of the loop"
+
+
+def test_summary_counts_misses_and_unmeasured_apart():
+    rows = crossings.parse_table(case_text()) + crossings.parse_table(NOT_MEASURED)[1:]
+    text = crossings.summary(rows)
+    assert text.startswith("1 met, 2 missed, 1 not measured: ")
+    assert text.endswith("not measured: gain margin of the loop")
+
+
 @pytest.mark.parametrize("text", [
     "",
     "no table here\n",

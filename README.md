@@ -19,10 +19,10 @@ Every analog block is a transistor netlist, and the core (pnp array,
 resistors, mirror) is drawn by a klayout.db script, passes Magic DRC and
 netgen LVS, and is simulated extracted in every bench that holds it. The other
 cells are simulated as schematics with estimated wire loads. The behavioural
-model and the test controller are not built yet, and the start-up still rises
-twice, peaks at 3.4 V on a fast ramp and settles late, while the amplifier's
-offset is ten times its budget; `signoff/pending` lists these rows with their
-figures.
+model and the test controller are not built yet. The start-up rises once and
+settles within 150 us except after a 1 ms ramp to 3.6 V, where the end of the
+ramp moves VREF by about 11 mV for 20 us; `signoff/pending` lists that and the
+other open rows with their figures.
 
 ## Block diagram
 
@@ -32,8 +32,9 @@ figures.
       +-----------+-------------+-----------------+
       |           |             |                 |
   startup     mirror M1 M2 M3 (gates at vg)    amplifier
-  (senses     |       |       |                (inp = vb, inn = vbe,
-   vg copy)   vbe     vb      vref -- R2 -- vss  out = vg)
+  (senses a   |       |       |                (inp = vb, inn = vbe,
+   copy on vg,vbe     vb      vref -- R2 -- vss  out = vg; seeded at cz,
+   seeds cz)  |       |       |                 held by hold on fast ramps)
       |       |       |       |
       +- vg   Q1, R1a R0, R1b |
                       |       +------------------+
@@ -52,8 +53,8 @@ figures.
 | --- | --- | --- |
 | lauvref | top level, `ip/lauvref.spice` | vbat vdd18 vss vref atest trim5..trim0 tsel1 tsel0 |
 | lauvref_core | pnp array, R1a, R1b, R2, R0 with six segments, mirror | vbat vss vg vbe vb vptat vref t6..t1 |
-| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair | vbat vss inp inn out |
-| lauvref_startup | branch-current sense and seed pull-down on vg | vbat vss vg |
+| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair, bias floor, ramp cancellation, first-stage hold | vbat vss inp inn out cz hold |
+| lauvref_startup | branch-current sense, seed current into cz, vg pull-up and hold signal while VBAT ramps fast | vbat vss vg cz hold |
 | lauvref_trim | six nfet_01v8_lvt segment switches | t6..t0 trim5..trim0 vss |
 | lauvref_mux | three protected transmission-gate paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
 
