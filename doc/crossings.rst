@@ -72,7 +72,7 @@ a crossing sets the rest.
 Results
 -------
 
-``make crossings`` ran in full on commit 790c596 (about 70 minutes on 8
+``make crossings`` ran in full on commit 790c596 (about 50 minutes on 8
 cores); the table below is typed out by ``crossings/crossings.py`` from those
 runs. What it shows beside the sign-off corners:
 
