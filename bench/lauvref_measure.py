@@ -651,7 +651,7 @@ def bench_circuit(env, cells, vbat):
         "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
         "* seed fully on and stopped at its first steps",
         ".nodeset v(xdut.xstartup.h)={vbat_bench} v(xdut.xstartup.k)={vbat_bench-0.8} "
-        "v(xdut.xstartup.n)=0 v(xdut.xstartup.ng)=0 v(xdut.hold)=0",
+        "v(xdut.hold)=0",
     ]
     return "\n".join(lines) + "\n"
 

@@ -20,7 +20,7 @@ Vinject vg_ota vg DC 0 AC 1
 Iinject 0 vg DC 0 AC 0
 .nodeset v(vg)={vdd-1.25} v(vg_ota)={vdd-1.25} v(vbe)=0.64 v(vb)=0.64 v(vptat)=0.59 v(vref)=0.6
 .nodeset v(cz)=0.9 v(xota.x)=0.9 v(xota.d)=0.88 v(xota.tail)=1.6 v(xota.pbias)={vdd-1.15}
-.nodeset v(xstartup.n)=0 v(xstartup.ng)=0 v(xstartup.h)={vdd} v(xstartup.k)={vdd-0.8} v(hold)=0
+.nodeset v(xstartup.h)={vdd} v(xstartup.k)={vdd-0.8} v(hold)=0
 
 .control
 set num_threads=1

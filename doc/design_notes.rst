@@ -399,6 +399,13 @@ show. The start-up deck's transient has no uic and starts from its own op with
 VBAT at 0 V, so it needs no .ic, and it now sets none; its power-up figures at
 that crossing and at tt came out unchanged.
 
+Nodesets that put the detector output n and the seed gate at 0 V, their
+running values, sent the loop deck's op at slow_cold, tsel 0 to the
+zero-current state in the CI run of commit a84dc08, in every retry. Held at 0 V
+while the op starts, they switch the seed off, which makes the zero-current
+state an easy point to land on. Without them (the lag node, the seed mirror and
+hold keep theirs) the same op converged to the running point.
+
 A rise counted in the first nanoseconds
 ---------------------------------------
 
