@@ -168,7 +168,7 @@ Cases of the third review
 
 The first cut (commit 154ad83) was reviewed by simulating it at the three
 sign-off corners. Each case below was seen there. The figures of the fixes
-are from the CI run of commit CIRUN.
+are from the CI run of commit 848bae8.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 lauvref is a 0.600 V trimmed bandgap reference hard macro on SKY130 for the
 always-on domain of a battery-powered microcontroller. It runs from VBAT (2.2
-to 3.6 V) over -40 to 105 C and draws 2.32 uA at 3.3 V and 27 C (the run under
+to 3.6 V) over -40 to 105 C and draws 2.86 uA at 3.3 V and 27 C (the run under
 Results). The core is a current-mode (Banba) reference: an error amplifier
 holds the emitter of one pnp and the top of the PTAT resistor R0 above an
 8-unit pnp at the same voltage, two resistors R1a and R1b carry VBE / R1 (R1b
@@ -64,38 +64,38 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-55094f9, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
-(only items of `signoff/pending` failing) and SIGNOFF PASS for
-`signoff/lauvref_core.toml`, in 21 min 54 s on 8 cores (report:
+848bae8, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+(only items of `signoff/pending` failing, faults 2 of 2 caught) and SIGNOFF
+PASS for `signoff/lauvref_core.toml`, in about 29 minutes on 8 cores (report:
 `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
-offset); the mismatch column has 30 fixed seeds at tt. The table was typed out
-by `doc/results_table.py` from that run. Its netlist column is taken from the
-configuration, since signoff labels a figure by configuration: every bench
-simulates the extraction of the drawn core and the schematics of the other
-four cells. A status of fail is an item of `signoff/pending`; startup_stress
-and mux_stress are out of reach, with their three attempts in
-`signoff/attempts/`.
+offset); the mismatch column has 30 fixed seeds at tt. The table and the line
+below it were typed out by `doc/results_table.py` from that run. Its netlist
+column is taken from the configuration, since signoff labels a figure by
+configuration: every bench simulates the extraction of the drawn core and the
+schematics of the other four cells. A status of fail is an item of
+`signoff/pending`; startup_stress, startup_settle and mux_stress are out of
+reach, with their three attempts in `signoff/attempts/`.
 
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | at most 4.5 | uA | 2.319 |  |  |  | extracted core, others schematic | pass |
-| vref_trimmed | at least 597, at most 603 | mV | 599.3 | 599.8 | 600.8 |  | extracted core, others schematic | pass |
-| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 598.8 to 601 (30) | extracted core, others schematic | pass |
-| temperature_coefficient | at most 80 | ppm/C | 15.27 | 14.25 | 7.729 |  | extracted core, others schematic | pass |
-| line_cold | at most 3 | mV | 0.071 | 0.019 | 0.004 |  | extracted core, others schematic | pass |
-| line_hot | at most 3 | mV | 0.127 | 0.126 | 0.129 |  | extracted core, others schematic | pass |
-| startup | at most 6 | mV | 0.0001 | 3.6 | 0.0028 |  | extracted core, others schematic | pass |
-| mux_load | at most 2 | mV | 0.003833 to 0.6917 | 0.002791 to 0.7851 | 0.005418 to 0.5959 |  | extracted core, others schematic | pass |
-| vref_centre | at least 580, at most 620 | mV | 599.3 |  |  |  | extracted core, others schematic | pass |
-| trim_up | at least 60 | mV | 66.97 | 66.82 | 67.06 |  | extracted core, others schematic | pass |
-| trim_down | at least 60 | mV | 65.38 | 65.32 | 65.42 |  | extracted core, others schematic | pass |
-| trim_step_max | at most 3.5 | mV | 3.204 | 3.19 | 3.216 |  | extracted core, others schematic | pass |
-| trim_step_min | at least 1 | mV | 1.339 | 1.33 | 1.344 |  | extracted core, others schematic | pass |
-| loop_phase_margin | at least 45 | deg | 75.66 to 89.14 | 75.77 to 87.55 | 77.27 to 88.58 |  | extracted core, others schematic | pass |
-| loop_gain_margin | at least 10 | dB | 18.99 to 23.93 | 20.54 to 25.15 | 19.11 to 23.49 |  | extracted core, others schematic | pass |
-| startup_residual | at most 1 | % | 0.0004794 | 0.0002702 | 0.0005068 |  | extracted core, others schematic | pass |
+| supply_current | at most 4.5 | uA | 2.863 |  |  |  | extracted core, others schematic | pass |
+| vref_trimmed | at least 597, at most 603 | mV | 600.8 | 599 | 600.3 |  | extracted core, others schematic | pass |
+| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 599 to 601.3 (30) | extracted core, others schematic | pass |
+| temperature_coefficient | at most 80 | ppm/C | 9.475 | 18.28 | 10.15 |  | extracted core, others schematic | pass |
+| line_cold | at most 3 | mV | 0.187 | 0.123 | 0.118 |  | extracted core, others schematic | pass |
+| line_hot | at most 3 | mV | 0.201 | 0.204 | 0.193 |  | extracted core, others schematic | pass |
+| startup | at most 6 | mV | 0.023 | 0.0231 | 0.002 |  | extracted core, others schematic | pass |
+| mux_load | at most 2 | mV | 0.004246 to 0.6911 | 0.002333 to 0.7831 | 0.005188 to 0.595 |  | extracted core, others schematic | pass |
+| vref_centre | at least 580, at most 620 | mV | 598.6 |  |  |  | extracted core, others schematic | pass |
+| trim_up | at least 60 | mV | 66.83 | 66.66 | 66.96 |  | extracted core, others schematic | pass |
+| trim_down | at least 60 | mV | 65.25 | 65.16 | 65.32 |  | extracted core, others schematic | pass |
+| trim_step_max | at most 3.5 | mV | 3.198 | 3.182 | 3.212 |  | extracted core, others schematic | pass |
+| trim_step_min | at least 1 | mV | 1.337 | 1.327 | 1.341 |  | extracted core, others schematic | pass |
+| loop_phase_margin | at least 45 | deg | 80.63 to 98.81 | 88.67 to 104.6 | 69.27 to 83.71 |  | extracted core, others schematic | pass |
+| loop_gain_margin | at least 10 | dB | 14.57 to 18.66 | 12.09 to 15.51 | 19.17 to 22.87 |  | extracted core, others schematic | pass |
+| startup_residual | at most 1 | % | 0.0002998 | 0.0004396 | 0.0003756 |  | extracted core, others schematic | pass |
 | model_agreement | at most 1.5 | mV |  |  |  |  | none | fail |
 | controller_bench | at most 0 |  |  |  |  |  | none | fail |
 | controller_checks | at least 68 |  |  |  |  |  | none | fail |
@@ -105,40 +105,45 @@ and mux_stress are out of reach, with their three attempts in
 | hold_slack_slow | at least 0 | ns |  |  |  |  | none | fail |
 | setup_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
 | hold_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
-| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  |  | none | printed only |
-| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 25.7 |  |  |  | extracted core, others schematic | printed only |
-| startup_stress | at most 1.98 | V | 1.8 to 1.805 | 1.624 to 1.855 | 1.98 to 1.982 |  | extracted core, others schematic | fail |
-| startup_slow_ramp | at most 6 | mV | 0.0002 | 0.0002 to 0.0005 | 0.0027 to 0.0033 |  | extracted core, others schematic | pass |
-| startup_high | at most 6 | mV | 0.0002 | 0.0005 | 0.0034 |  | extracted core, others schematic | pass |
-| startup_running | at least 540, at most 660 | mV | 599.2 to 599.3 | 599.9 to 599.9 | 597.3 to 597.4 |  | extracted core, others schematic | pass |
-| startup_offset | at least 540, at most 660 | mV | 559.5 to 638.5 | 560.6 to 638.8 | 557.3 to 636.9 |  | extracted core, others schematic | pass |
-| startup_rises | at most 1 |  | 1 to 2 | 1 to 3 | 1 to 2 |  | extracted core, others schematic | fail |
-| startup_offset_rises | at most 1 |  | 2 to 3 | 2 | 2 |  | extracted core, others schematic | fail |
-| startup_settle | at most 150 | us | 18.35 to 409.2 | 17.85 to 408 | 17.25 to 408.7 |  | extracted core, others schematic | fail |
-| startup_offset_settle | at most 150 | us | 163.7 to 180.6 | 268.9 to 312.3 | 83.32 to 88.94 |  | extracted core, others schematic | fail |
-| startup_peak | at most 1 | V | 0.6389 to 3.391 | 0.7669 to 3.489 | 0.5973 to 3.258 |  | extracted core, others schematic | fail |
-| startup_offset_peak | at most 1 | V | 0.6353 to 0.6421 | 0.7668 to 0.768 | 0.5573 to 0.6369 |  | extracted core, others schematic | pass |
-| mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.822 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
-| mux_vref_peak | at most 1000 | mV | 599.3 to 2348 | 599.9 to 2043 | 597.4 to 1586 |  | extracted core, others schematic | fail |
-| mux_atest | at most 1 | mV | 0.04601 to 0.05406 | 0.05016 to 0.1314 | 0.03014 to 0.05017 |  | extracted core, others schematic | pass |
-| mux_atest_cold_low | at most 1 | mV | 0.04548 to 0.1056 | 0.05016 to 0.1314 | 0.04148 to 0.08798 |  | extracted core, others schematic | pass |
-| mux_recovery | at most 1 | mV | 8.369e-06 to 8.764e-05 | 0.0001826 to 0.0007889 | 0.000162 to 0.004213 |  | extracted core, others schematic | pass |
+| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 6.586 to 129.1 (30) | extracted core, others schematic | printed only |
+| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 6.655 |  |  |  | extracted core, others schematic | printed only |
+| startup_stress | at most 1.98 | V | 1.8 to 1.8 | 1.62 to 1.622 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
+| startup_slow_ramp | at most 6 | mV | 0.008 to 0.0115 | 0.007 to 0.0104 | 0.0021 |  | extracted core, others schematic | pass |
+| startup_high | at most 6 | mV | 0.0142 | 0.013 | 0.0003 |  | extracted core, others schematic | pass |
+| startup_running | at least 540, at most 660 | mV | 598.5 to 598.6 | 599.2 to 599.3 | 596.5 to 596.7 |  | extracted core, others schematic | pass |
+| startup_offset | at least 540, at most 660 | mV | 558.7 to 637.7 | 559.8 to 638.1 | 556.6 to 636.1 |  | extracted core, others schematic | pass |
+| startup_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
+| startup_offset_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
+| startup_settle | at most 150 | us | 26.65 to 401.7 | 0 to 405.6 | 25.35 to 408 |  | extracted core, others schematic | fail |
+| startup_offset_settle | at most 150 | us | 85.47 to 86.91 | 122.6 to 125.7 | 67.29 to 67.6 |  | extracted core, others schematic | pass |
+| startup_peak | at most 1 | V | 0.6563 to 0.7523 | 0.7697 to 0.966 | 0.6409 to 0.6971 |  | extracted core, others schematic | pass |
+| startup_offset_peak | at most 1 | V | 0.717 to 0.7627 | 0.8098 to 0.8479 | 0.6144 to 0.6847 |  | extracted core, others schematic | pass |
+| mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.626 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
+| mux_vref_peak | at most 1000 | mV | 598.6 to 2504 | 599.2 to 2122 | 596.7 to 1547 |  | extracted core, others schematic | fail |
+| mux_atest | at most 1 | mV | 0.046 to 0.05405 | 0.05002 to 0.1317 | 0.03013 to 0.05008 |  | extracted core, others schematic | pass |
+| mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.1055 | 0.05002 to 0.1317 | 0.04143 to 0.08796 |  | extracted core, others schematic | pass |
+| mux_recovery | at most 1 | mV | 0.0001007 to 0.0004943 | 3.033e-05 to 0.004593 | 4.163e-06 to 0.004058 |  | extracted core, others schematic | pass |
+
+Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.425 mV, mean -0.182 mV.
 
 What the run shows beside the table:
 
 - Every locked row is met at the three corners on the extracted core:
-  trimmed VREF 599.3 to 600.8 mV, box TC 7.7 to 15.3 ppm/C, line regulation
-  under 0.13 mV, phase margin at least 75.7 deg, gain margin at least 19 dB.
-- The drawn core passes DRC, LVS and extraction (873 fF of wiring), with
-  R2/R1a within 0.001% of the schematic at every corner, in 15,747 um2.
-- The start-up rows are open: VREF rises two or three times, settles in up to
-  409 us, and reaches 3.49 V on a 10 us ramp to 3.6 V at slow_cold. VREF also
-  reaches 2.35 V after tsel 3 is entered. The stress rows are out of reach by
-  a few mV or less at fast_hot, where VDD18 is itself 1.98 V.
-- Mismatch: the untrimmed sigma is 25.7 mV and the box TC after trim 16.2 to
-  437.6 ppm/C over 29 samples (sample 20 failed the tc bench's smoothness
-  check); both follow the amplifier's input offset of about 4.9 mV sigma,
-  ten times the plan's budget. Every sample trims to 598.8 to 601 mV.
+  trimmed VREF 599.0 to 600.8 mV, box TC 9.5 to 18.3 ppm/C, line regulation
+  under 0.21 mV, phase margin at least 69.3 deg, gain margin at least 12.1 dB.
+- Start-up: VREF rises once in every condition and peaks at 0.97 V at most.
+  It settles within 126 us except on the 1 ms ramp to 3.6 V, where the end of
+  the ramp moves it about 11 mV for 20 us (about 405 us at every corner, out
+  of reach). The stress rows read 1.98003 V at fast_hot, where VDD18 is itself
+  1.98 V. VREF reaches 2.5 V after tsel 3 is entered (mux_vref_peak, open).
+- Mismatch: the amplifier's input error sigma is 0.425 mV and the untrimmed
+  sigma 6.66 mV (stretch goal 13.33 mV, met). Every sample trims to 599.0 to
+  601.3 mV; the box TC after trim is 6.6 to 129.1 ppm/C over the 30 samples,
+  the worst (sample 23) with 0.3 mV of input error, so set by the core's own
+  mismatch.
+- The planted faults are caught: one R2 unit dropped (vref_centre), the Miller
+  nulling resistor shorted (loop_phase_margin), and a resistor unit drawn into
+  the wrong branch (LVS of the core).
 
 ## Core layout
 
