@@ -20,8 +20,9 @@ XDUT vbat vdd18 0 vref atest trim5 trim4 trim3 trim2 trim1 trim0 tsel1 tsel0 lau
 .nodeset v(xdut.cz)=0.9 v(xdut.xota.x)=0.9 v(xdut.xota.d)=0.88 v(xdut.xota.tail)=1.6 v(xdut.xota.pbias)={vdd-1.15}
 .nodeset v(xdut.xstartup.h)={vdd} v(xdut.xstartup.k)={vdd-0.8} v(xdut.hold)=0
 * With uic a nodeset is taken as the initial value, so the transient would start
-* from the running point; .ic 0 on the same nodes keeps zero node voltages and
-* does not bind the operating point.
+* from the running point; .ic 0 on the same nodes keeps zero node voltages. The
+* .ic nodes are held in this deck's ops too (design notes), which have reached
+* the running point at the three corners with them.
 .ic v(xdut.vg)=0 v(xdut.vbe)=0 v(xdut.vb)=0 v(xdut.vptat)=0 v(vref)=0
 .ic v(xdut.cz)=0 v(xdut.xota.x)=0 v(xdut.xota.d)=0 v(xdut.xota.tail)=0 v(xdut.xota.pbias)=0
 .ic v(xdut.xstartup.h)=0 v(xdut.xstartup.k)=0

@@ -8,7 +8,9 @@ import sys
 SENSE_UNITS = 24      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 16 MOhm, 1.6 V at 0.1 uA
 PULLUP_UNITS = 30     # 20 MOhm from VBAT to n
 SEED_UNITS = 5        # 3.3 MOhm of seed degeneration
+SEED_LAG_UNITS = 5    # 3.3 MOhm from n to the seed's gate
 LAG_UNITS = 15        # 10 MOhm from VBAT to the pull-up's gate
+HOLD_UNITS = 15       # 10 MOhm from hold to ground
 
 
 def chain(name, top, bottom, count, prefix, reason):
@@ -47,7 +49,7 @@ def main():
     out.append("XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("* the seed's gate follows n through 3.3 MOhm x 1 pF, so that a release hands")
     out.append("* over in a few us: a step of the seed current moved x by the seed times RZ")
-    out += chain("RG", "n", "ng", SEED_UNITS, "rg", "gate lag")
+    out += chain("RG", "n", "ng", SEED_LAG_UNITS, "rg", "gate lag")
     out.append("XCS ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
     out += chain("RSD", "sd", "vss", SEED_UNITS, "rsd", "0.2 to 0.3 uA while seeding")
     out.append("XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58")
@@ -67,7 +69,7 @@ def main():
     out.append("XCG h vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
     out.append("XMF hold h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 "
                "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ hold follows VBAT while h lags it")
-    out += chain("RF", "hold", "vss", LAG_UNITS, "rf", "10 MOhm pull-down")
+    out += chain("RF", "hold", "vss", HOLD_UNITS, "rf", "10 MOhm pull-down")
     out.append("")
     out.append("* estimated wire loads")
     out.append("Cw_s s vss 5f")
