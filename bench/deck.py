@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Command bench that runs an ngspice deck on the poly-TC-restored cells.
 
-usage: deck.py DECK [--stress FROM_SECONDS] [--powerup]
+usage: deck.py DECK [--stress FROM_SECONDS] [--powerup] [--cosim]
 """
 
 import os
@@ -16,6 +16,9 @@ import stress  # noqa: E402
 
 FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = (\S+)\s*$")
 RAW = "stress.raw"
+# the test controller, compiled for the decks' d_cosim instance
+COSIM_TOP = "ctrl_cosim"
+COSIM_SOURCES = ("bench/ctrl_cosim.sv", "ip/lauvref_ctrl.sv")
 
 
 class DeckError(lm.MeasureError):
@@ -122,6 +125,21 @@ def run(deck_path, env):
     return out
 
 
+def compile_cosim(env):
+    """Icarus image of the controller in SIGNOFF_DIR, named as the deck's
+    d_cosim model names it (COSIM_TOP.vvp)."""
+    image = os.path.join(env.dir, COSIM_TOP + ".vvp")
+    sources = [os.path.join(env.root, source) for source in COSIM_SOURCES]
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-s", COSIM_TOP, "-o", image] + sources,
+                                capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as err:
+        raise DeckError("iverilog did not run: %s" % err)
+    if result.returncode != 0 or not os.path.isfile(image):
+        raise DeckError("iverilog failed on the controller:\n%s" % (result.stdout + result.stderr))
+    return image
+
+
 def figures(out):
     """The 'name = number' lines that the deck echoed, in order."""
     found = []
@@ -138,13 +156,15 @@ def figures(out):
 
 def parse_args(argv):
     if not argv or argv[0].startswith("-"):
-        raise DeckError("usage: deck.py DECK [--stress FROM_SECONDS] [--powerup]")
-    deck, options = argv[0], {"stress": None, "powerup": False}
+        raise DeckError("usage: deck.py DECK [--stress FROM_SECONDS] [--powerup] [--cosim]")
+    deck, options = argv[0], {"stress": None, "powerup": False, "cosim": False}
     rest = argv[1:]
     while rest:
         flag = rest.pop(0)
         if flag == "--powerup":
             options["powerup"] = True
+        elif flag == "--cosim":
+            options["cosim"] = True
         elif flag == "--stress" and rest:
             options["stress"] = stress.parse_args(["--from", rest.pop(0)])
         else:
@@ -156,6 +176,8 @@ def main(argv):
     try:
         deck, options = parse_args(argv)
         env = lm.BenchEnv()
+        if options["cosim"]:
+            compile_cosim(env)
         found = figures(run(deck, env))
         if options["stress"] is not None or options["powerup"]:
             waves, times = stress.read_raw(os.path.join(env.dir, RAW))

@@ -4,6 +4,8 @@
 // commit high and sen low applies it to the outputs. Edges with sen low reload
 // the read-back register with the word that the outputs hold after the edge,
 // and sdo shifts that word out MSB first during the next frame.
+`timescale 1ns / 1ps
+
 module lauvref_ctrl (
     input  logic       rst_n,
     input  logic       sclk,

@@ -10,6 +10,7 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import deck  # noqa: E402
@@ -102,6 +103,23 @@ def test_parse_args():
     for bad in ([], ["--powerup"], ["x.sp", "--stress"], ["x.sp", "--what"]):
         with pytest.raises(Exception):
             deck.parse_args(bad)
+
+
+def test_parse_args_cosim():
+    name, options = deck.parse_args(["bench/serial.sp", "--cosim"])
+    assert name == "bench/serial.sp" and options["cosim"] and not options["powerup"]
+
+
+def test_compile_cosim_builds_the_image(tmp_path):
+    env = types.SimpleNamespace(dir=str(tmp_path), root=ROOT)
+    image = deck.compile_cosim(env)
+    assert image == os.path.join(str(tmp_path), "ctrl_cosim.vvp") and os.path.getsize(image) > 0
+
+
+def test_compile_cosim_without_sources_fails(tmp_path):
+    env = types.SimpleNamespace(dir=str(tmp_path), root=str(tmp_path / "nowhere"))
+    with pytest.raises(deck.DeckError):
+        deck.compile_cosim(env)
 
 
 def run_ladder(tmp_path, transient):
