@@ -42,6 +42,8 @@ let ti = -ix/(ix + 1)
 let gain = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let gain_db = db(gain)
 let phase_deg = cph(gain)*180/pi
+* the loop gain's curve, for the datasheet
+wrdata loop_gain.txt gain_db phase_deg
 meas ac crossover_hz when gain_db=0 fall=1
 meas ac phase_at_crossover find phase_deg at=crossover_hz
 let phase_margin_deg = 180 + phase_at_crossover
