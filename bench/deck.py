@@ -63,7 +63,8 @@ def expand_ops(control, what):
 
 def assemble(deck_text, env, cells, name):
     """The run deck: title, the header, the rewritten cells, the top, then
-    the deck's own lines.  A .param that the header sets (the corner's
+    the deck's own lines, with '.running_nodesets [PREFIX]' written out as
+    the running point's nodesets under that prefix (vg following {vdd}).  A .param that the header sets (the corner's
     vdd, vdd18 and the row's conditions) is taken from the header, and
     the deck's own include of the top is dropped."""
     lines = deck_text.splitlines()
@@ -86,6 +87,12 @@ def assemble(deck_text, env, cells, name):
             continue
         if in_control:
             control.append(line)
+            continue
+        if word == ".running_nodesets":
+            words = line.split()
+            if len(words) > 2:
+                raise DeckError("%s: .running_nodesets takes one prefix at most: %r" % (name, line))
+            body += lm.running_nodesets(words[1] if len(words) == 2 else "", "vdd")
             continue
         if word in (".include", ".inc") and os.path.abspath(line.split(None, 1)[1].strip("'\" ")) == env.top:
             continue

@@ -612,6 +612,24 @@ class BenchEnv:
         return path
 
 
+def running_nodesets(prefix, supply):
+    """.nodeset lines near the running point: the top's inner nets under
+    prefix ('xdut.', or '' where a deck wires the leaves itself), with vg
+    and the start-up's lag node following the supply parameter."""
+    p = prefix
+    return [
+        ".nodeset v(%svg)={%s-1.25} v(%svbe)=0.64 v(%svb)=0.64 v(%svptat)=0.59 v(vref)=0.6"
+        % (p, supply, p, p, p),
+        ".nodeset v(%scz)=0.9 v(%sxota.x)=0.9 v(%sxota.d)=0.88 v(%sxota.tail)=1.6 "
+        "v(%sxota.pbias)={%s-1.15}" % (p, p, p, p, p, supply),
+        "* the start-up's lag node and seed mirror at rest: the transient fallback starts",
+        "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
+        "* seed fully on and stopped at its first steps",
+        ".nodeset v(%sxstartup.h)={%s} v(%sxstartup.k)={%s-0.8} v(%shold)=0"
+        % (p, supply, p, supply, p),
+    ]
+
+
 def bench_circuit(env, cells, vbat):
     """Deck head: models, cells, top, and the bench's own sources.  VBAT is
     {vbat_bench}, set to vbat, so that vg's nodeset follows VBAT;
@@ -643,16 +661,7 @@ def bench_circuit(env, cells, vbat):
         "Rtprobe tprobe 0 1k",
         "Bpprobe pprobe 0 V={%s}" % POLY_PARAM,
         "Rpprobe pprobe 0 1k",
-        ".nodeset v(xdut.vg)={vbat_bench-1.25} v(xdut.vbe)=0.64 v(xdut.vb)=0.64 "
-        "v(xdut.vptat)=0.59 v(vref)=0.6",
-        ".nodeset v(xdut.cz)=0.9 v(xdut.xota.x)=0.9 v(xdut.xota.d)=0.88 v(xdut.xota.tail)=1.6 "
-        "v(xdut.xota.pbias)={vbat_bench-1.15}",
-        "* the start-up's lag node and seed mirror at rest: the transient fallback starts",
-        "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
-        "* seed fully on and stopped at its first steps",
-        ".nodeset v(xdut.xstartup.h)={vbat_bench} v(xdut.xstartup.k)={vbat_bench-0.8} "
-        "v(xdut.hold)=0",
-    ]
+    ] + running_nodesets("xdut.", "vbat_bench")
     return "\n".join(lines) + "\n"
 
 

@@ -18,9 +18,8 @@ Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 Vinject vg_ota vg DC 0 AC 1
 Iinject 0 vg DC 0 AC 0
-.nodeset v(vg)={vdd-1.25} v(vg_ota)={vdd-1.25} v(vbe)=0.64 v(vb)=0.64 v(vptat)=0.59 v(vref)=0.6
-.nodeset v(cz)=0.9 v(xota.x)=0.9 v(xota.d)=0.88 v(xota.tail)=1.6 v(xota.pbias)={vdd-1.15}
-.nodeset v(xstartup.h)={vdd} v(xstartup.k)={vdd-0.8} v(hold)=0
+.running_nodesets
+.nodeset v(vg_ota)={vdd-1.25}
 
 .control
 set num_threads=1

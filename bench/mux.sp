@@ -16,9 +16,7 @@ Ctsel1 tsel1 0 2f
 Ctsel0 tsel0 0 2f
 Vstate state 0 {tsel}
 XDUT vbat vdd18 0 vref atest trim5 trim4 trim3 trim2 trim1 trim0 tsel1 tsel0 lauvref
-.nodeset v(xdut.vg)={vdd-1.25} v(xdut.vbe)=0.64 v(xdut.vb)=0.64 v(xdut.vptat)=0.59 v(vref)=0.6
-.nodeset v(xdut.cz)=0.9 v(xdut.xota.x)=0.9 v(xdut.xota.d)=0.88 v(xdut.xota.tail)=1.6 v(xdut.xota.pbias)={vdd-1.15}
-.nodeset v(xdut.xstartup.h)={vdd} v(xdut.xstartup.k)={vdd-0.8} v(xdut.hold)=0
+.running_nodesets xdut.
 * With uic a nodeset is taken as the initial value, so the transient would start
 * from the running point; .ic 0 on the same nodes keeps zero node voltages. The
 * .ic nodes are held in this deck's ops too (design notes), which have reached

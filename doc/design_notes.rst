@@ -429,3 +429,32 @@ it was taken back. An op of that amplifier run later in a scratch deck at ff,
 -40 C and 2.2 V converged to 597.9 mV, so the 340 mV point was most likely a
 false op that the gate let through (vb - vbe within 25 mV); the trim switch
 stress had the cause described under "Core nodes below ground at fast_hot".
+
+Every tester edge shifted twice in d_cosim
+------------------------------------------
+
+The first serial deck shifted 0xF3 into the controller where the frame held
+0x6D (code 45, tsel 1), and the reset word never reached the outputs. The
+adc_bridge that reads the tester's pins had an undefined band between 30% and
+70% of VDD18, so every 2 ns edge reached Icarus as 0, then x, then 1, and a
+0-to-x change is already a posedge in Verilog: each rising sclk edge shifted
+twice. The bridges now switch at VDD18/2 with no undefined band, as a CMOS
+input does. The ports of the controller also reach d_cosim through a wrapper
+with one input and one output vector (bench/ctrl_cosim.sv), so that their order
+is fixed by the wrapper and not by the simulator; with the bare module the
+reset did not arrive either. The bench's transient at slow_cold shows the
+read-back word 0x26 on sdo during the frame and the new code applied on the
+commit edge.
+
+The poly resistors are silent in .noise
+---------------------------------------
+
+A lone res_xhigh_po_0p35 of l = 90 (664 kOhm at tt) gave 1.9 nV/sqrt(Hz) at
+1 kHz in ngspice's .noise, where 4kTR gives 105 nV/sqrt(Hz): the kit's
+voltage-dependent body becomes a behavioural source, and only the two heads
+make noise. The noise bench therefore replaces every res_xhigh_po of the macro
+with a linear resistor of the value that a lone kit instance has at the
+corner, checks that the operating point is unchanged, and prints the ratio of
+the lone kit resistor's noise to 4kTR in every run (poly_noise_ratio, about
+0.02). Supply rejection is taken on the kit's own resistors, where .ac is
+right.

@@ -105,6 +105,21 @@ def test_parse_args():
             deck.parse_args(bad)
 
 
+def test_assemble_writes_out_the_running_nodesets(env):
+    text = DECK.replace("VBAT vbat 0 {vdd}", "VBAT vbat 0 {vdd}\n.running_nodesets xdut.")
+    out = deck.assemble(text, env, "/run/cells.spice", "case.sp")
+    nodesets = [line for line in out.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 3
+    assert nodesets[0].startswith(".nodeset v(xdut.vg)={vdd-1.25} v(xdut.vbe)=0.64")
+    assert "v(xdut.xstartup.h)={vdd}" in nodesets[2] and ".running_nodesets" not in out
+    plain = deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets"), env,
+                          "/run/cells.spice", "case.sp")
+    assert ".nodeset v(vg)={vdd-1.25} v(vbe)=0.64" in plain
+    with pytest.raises(deck.DeckError):
+        deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets a. b."), env,
+                      "/run/cells.spice", "case.sp")
+
+
 def test_parse_args_cosim():
     name, options = deck.parse_args(["bench/serial.sp", "--cosim"])
     assert name == "bench/serial.sp" and options["cosim"] and not options["powerup"]
