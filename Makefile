@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL_BENCHES := supply vref tc startup mux loop
 
-.PHONY: all netlists layout png sim crossings test signoff check pending clean
+.PHONY: all netlists layout png sim crossings trim-record test signoff check pending clean
 
 all: netlists
 
@@ -43,6 +43,11 @@ sim: netlists layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists layout
 	$(PYTHON) crossings/crossings.py -j 8
+
+# tester's trim search on the model through the controller, at the corners of
+# the model bench's last run (signoff sim signoff/lauvref.toml model -j 2), outside CI
+trim-record:
+	$(PYTHON) bench/trim_record.py build/trim_record.txt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,19 @@
 #!/usr/bin/env python3
 """Command bench `model`: the parameters of ip/lauvref_model.sv from block
-simulations at the corner, and the model against the transistors over the
-64 trim codes at SIGNOFF_TEMP and SIGNOFF_VDD.
+simulations at the corner, written to $SIGNOFF_DIR/model_params.txt, and the
+model in Icarus against the transistors over the 64 trim codes at
+SIGNOFF_TEMP and SIGNOFF_VDD.
 
-Prints error_mv (largest |model - transistors| over the codes) and
-vref_reset_mv (the model's VREF at the reset code). Writes the parameter
-file to $SIGNOFF_DIR/model_params.txt.
+Block runs: the unit pnp at Q1's and a Q2 unit's current at seven
+temperatures; the core and trim switches with every branch node forced, at
+every code and at -40 and 105 C; the loop opened at the amplifier at the
+same three temperatures; VBAT steps of the whole circuit at the reset code.
+
+Prints error_mv (largest |model - transistors| over the codes) and its
+error_code, vref_reset_mv (the model at the reset code), vbe_error_mv,
+error_cold_mv and error_hot_mv (the reset code at -40 and 105 C),
+pnp_fit_mv (the pnp law's largest residual) and resistor_moved_ppm (the
+resistances' change from the estimated to the solved operating point).
 """
 
 import math
@@ -29,11 +37,18 @@ K_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 ITERATIONS = 8
 
-# Q1's emitter current and one Q2 unit's at the design's branch current
+# Q1's emitter current and one Q2 unit's at the design's branch current. The
+# pnp's ideality falls from 1.017 at 20 nA to 1.012 at 0.19 uA (its base
+# current), so a law taken from two currents near 0.19 uA alone misses dVBE by
+# about 0.1 mV, which left VREF 0.5 mV off at tt
 EMITTER_CURRENTS = (0.19e-6, 0.19e-6 / 8)
 PNP_TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 75.0, 105.0)
 RES_TEMPS = (-40.0, 105.0)
 VREF_FORCED = 0.6
+# vg this far above VBAT holds the mirror off: at vg = VBAT the strings leaked
+# some 40 pA into the forced nodes, set by the floating node inside each
+# string, and R2 came out 100 ppm apart between two runs of one point
+MIRROR_OFF_V = 0.5
 
 # a resistance outside these bounds (Ohm) is a false op or a wrong netlist
 PLAUSIBLE = {"R1A": (2e6, 5e6), "R1B": (2e6, 5e6), "R2": (0.9e6, 2.5e6), "R0": (1.5e5, 7e5)}
@@ -119,42 +134,41 @@ def thermal_voltage(temp):
 
 def fit_pnp(points, t_ref):
     """The unit pnp's law VBE = n VT ln(I / Is(T)) from VBE at two currents
-    and several temperatures. Is and n are exact at t_ref; n's slope, XTI
-    and EG are least-squares fits over the other temperatures. Returns the
-    parameters and the largest VBE residual (V)."""
+    and several temperatures: (parameters, largest VBE residual in V). Is
+    and n are exact at t_ref; n's first and second order in temperature,
+    XTI and EG are least-squares fits over the other temperatures."""
     by_temp = {}
     for temp, current, volts in points:
         by_temp.setdefault(temp, {})[current] = volts
     if t_ref not in by_temp or len(by_temp) < 3:
         raise lm.MeasureError("pnp points lack %g C or span fewer than 3 temperatures" % t_ref)
-    ideality = {}
+    n_at = {}
     for temp, pair in by_temp.items():
         if len(pair) != 2:
             raise lm.MeasureError("pnp at %g C: want two currents, got %d" % (temp, len(pair)))
         (i_low, v_low), (i_high, v_high) = sorted(pair.items())
-        ideality[temp] = (v_high - v_low) / (thermal_voltage(temp) * math.log(i_high / i_low))
-        if not 0.9 < ideality[temp] < 1.2:
-            raise lm.MeasureError("pnp ideality %g at %g C" % (ideality[temp], temp))
-    n0 = ideality[t_ref]
+        n_at[temp] = (v_high - v_low) / (thermal_voltage(temp) * math.log(i_high / i_low))
+        if not 0.9 < n_at[temp] < 1.2:
+            raise lm.MeasureError("pnp ideality %g at %g C" % (n_at[temp], temp))
+    n0 = n_at[t_ref]
     i_high = max(by_temp[t_ref])
     log_is0 = math.log(i_high) - by_temp[t_ref][i_high] / (n0 * thermal_voltage(t_ref))
 
-    others = [t for t in by_temp if t != t_ref]
-    n_tc = (sum((ideality[t] - n0) * (t - t_ref) for t in others)
-            / sum((t - t_ref) ** 2 for t in others))
+    n_tc1, n_tc2 = least_squares_2([(t - t_ref, (t - t_ref) ** 2, n_at[t] - n0)
+                                    for t in by_temp if t != t_ref])
+    law = {"PNP_N": n0, "PNP_N_TC1": n_tc1, "PNP_N_TC2": n_tc2}
 
     # n VT (ln I - ln Is0) - VBE = XTI VT ln(T/T0) + EG (T/T0 - 1)
     rows = []
     for temp, pair in by_temp.items():
-        n = n0 + n_tc * (temp - t_ref)
+        n = ideality(law, temp, t_ref)
         vt = thermal_voltage(temp)
         ratio = (temp + KELVIN) / (t_ref + KELVIN)
         for current, volts in pair.items():
             rows.append((vt * math.log(ratio), ratio - 1.0,
                          n * vt * (math.log(current) - log_is0) - volts))
     xti, eg = least_squares_2(rows)
-    params = {"PNP_IS": math.exp(log_is0), "PNP_N": n0, "PNP_N_TC": n_tc,
-              "PNP_XTI": xti, "PNP_EG": eg}
+    params = dict(law, PNP_IS=math.exp(log_is0), PNP_XTI=xti, PNP_EG=eg)
     residual = max(abs(unit_vbe(params, t_ref, temp, current) - volts)
                    for temp, current, volts in points)
     return params, residual
@@ -173,9 +187,14 @@ def least_squares_2(rows):
     return (sxz * syy - syz * sxy) / det, (syz * sxx - sxz * sxy) / det
 
 
+def ideality(p, temp, t_ref=None):
+    dt = temp - (p["T_REF"] if t_ref is None else t_ref)
+    return p["PNP_N"] + p["PNP_N_TC1"] * dt + p["PNP_N_TC2"] * dt * dt
+
+
 def unit_vbe(p, t_ref, temp, current):
     """Emitter voltage of one unit pnp, the model's law."""
-    n = p["PNP_N"] + p["PNP_N_TC"] * (temp - t_ref)
+    n = ideality(p, temp, t_ref)
     vt = thermal_voltage(temp)
     ratio = (temp + KELVIN) / (t_ref + KELVIN)
     log_is = math.log(p["PNP_IS"]) + (p["PNP_XTI"] * math.log(ratio)
@@ -185,9 +204,9 @@ def unit_vbe(p, t_ref, temp, current):
 
 # ---------------------------------------------------------------- resistors
 
-def resistor_deck(env, cells, temp, codes, voltages, units):
+def resistor_deck(env, cells, temp, codes, voltages):
     """The core and the trim switches with every branch node forced:
-    vg at VBAT holds the mirror off, and unit pnps beside the core at the
+    vg above VBAT holds the mirror off, and unit pnps beside the core at the
     same emitter voltages carry what Q1 and Q2 draw. voltages[code] is
     (vbe, vptat, vref), vb at vbe."""
     lines = [
@@ -197,7 +216,7 @@ def resistor_deck(env, cells, temp, codes, voltages, units):
         ".options %s" % lm.OP_OPTIONS,
         "VBAT vbat 0 %r" % env.vdd,
         "VSS vss 0 0",
-        "VG vg vbat 0",
+        "VG vg vbat %r" % MIRROR_OFF_V,
         "Vbe vbe 0 0.6",
         "Vb vb 0 0.6",
         "Vptat vptat 0 0.55",
@@ -255,23 +274,130 @@ def branch_resistances(point, units, vdd18, code, temp):
     return values
 
 
+def run_exact(deck, env, name):
+    """lm.run_ngspice, refusing an op that ngspice took from a pseudo
+    transient: its point is near the solution, not on it."""
+    out = lm.run_ngspice(deck, env, name)
+    if re.search(r"(?im)^\s*note: transient op started", out):
+        raise lm.MeasureError("an op of %s fell back to a transient op" % name)
+    return out
+
+
 def measure_resistors(env, temp, codes, voltages, units, name):
     cells = env.cells(temp)
-    deck, fields = resistor_deck(env, cells, temp, codes, voltages, units)
-    out = lm.run_ngspice(deck, env, name)
+    deck, fields = resistor_deck(env, cells, temp, codes, voltages)
+    out = run_exact(deck, env, name)
     got = lm.parse_points(out, "code", fields, codes)
     return {code: branch_resistances(got[str(code)], units, env.vdd18, code, temp)
             for code in codes}
 
 
-def temperature_coefficients(value, cold, hot, t_ref, t_cold, t_hot):
-    """tc1, tc2 of R(T) = R(t_ref) (1 + tc1 dT + tc2 dT^2) through three points."""
-    d1, d2 = t_cold - t_ref, t_hot - t_ref
-    r1, r2 = cold / value - 1.0, hot / value - 1.0
+def quadratic(d1, y1, d2, y2):
+    """(a, b) of y = a d + b d^2 through (d1, y1) and (d2, y2)."""
     det = d1 * d2 * d2 - d2 * d1 * d1
     if det == 0:
-        raise lm.MeasureError("temperatures %g, %g, %g coincide" % (t_ref, t_cold, t_hot))
-    return (r1 * d2 * d2 - r2 * d1 * d1) / det, (r2 * d1 - r1 * d2) / det
+        raise lm.MeasureError("temperature steps %g and %g leave no quadratic" % (d1, d2))
+    return (y1 * d2 * d2 - y2 * d1 * d1) / det, (y2 * d1 - y1 * d2) / det
+
+
+def temperature_coefficients(value, cold, hot, t_ref, t_cold, t_hot):
+    """tc1, tc2 of R(T) = R(t_ref) (1 + tc1 dT + tc2 dT^2) through three points."""
+    return quadratic(t_cold - t_ref, cold / value - 1.0, t_hot - t_ref, hot / value - 1.0)
+
+
+def temperature_scale(p, name, temp):
+    dt = temp - p["T_REF"]
+    return 1.0 + p[name + "_TC1"] * dt + p[name + "_TC2"] * dt * dt
+
+
+# ---------------------------------------------------------------- mirror and amplifier
+
+def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
+    """The loop opened at the amplifier: vb and vptat forced at the model's
+    operating point, vg moved until the mirror holds vbe there, and the
+    amplifier's input moved until its output sits at vg, with the start-up
+    attached as in the top. vref is forced at each of vrefs in turn."""
+    lines = [
+        "* model bench, loop opened at the amplifier (written by bench/model.py)",
+        ".include %s" % env.header,
+        ".include %s" % cells,
+        ".options %s" % lm.OP_OPTIONS,
+        "VBAT vbat 0 %r" % env.vdd,
+        "VSS vss 0 0",
+        "Vb vb 0 %r" % vbe,
+        "Vptat vptat 0 %r" % vptat,
+        "Vref vref 0 %r" % vrefs[0],
+        "Vqe qe 0 %r" % vbe,
+        "XQE 0 0 qe %s" % PNP,
+        "XCORE %s lauvref_core" % CORE_PORTS,
+        "XTRIM t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 vss lauvref_trim",
+        "* vg follows vbe's distance from its target (the unit pnp's emitter qe), so",
+        "* that the mirror feeds the vbe branch alone",
+        "Vgbase vgbase 0 %r" % (env.vdd - 1.25),
+        "Evg vg vgbase vbe qe 1e6",
+        "* the amplifier's own output carries no current, as in the top, and its",
+        "* positive input follows the output's distance from vg",
+        "Ein inp vbe out vg -1",
+        "XOTA vbat vss inp vbe out cz hold lauvref_ota",
+        "XSTARTUP vbat vss vg cz hold lauvref_startup",
+        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(cz)=0.9 v(xota.x)=0.9 "
+        "v(xota.d)=0.88 v(xota.tail)=1.6 v(xota.pbias)=%r"
+        % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25, env.vdd - 1.15),
+        ".nodeset v(xstartup.h)=%r v(xstartup.k)=%r v(hold)=0" % (env.vdd, env.vdd - 0.8),
+    ]
+    lines += ["Vtrim%d trim%d 0 0" % (k, k) for k in range(lm.TRIM_BITS)]
+    lines += ["Btprobe tprobe 0 V={temper}", "Rtprobe tprobe 0 1k",
+              ".control", "set num_threads=1", "option temp=%r" % temp]
+    lines += lm.set_code_lines(code, env.vdd18)
+    fields = [("iref", "-i(vref)"), ("iqe", "-i(vqe)"), ("target", "v(qe)"),
+              ("outer", "v(out)-v(vg)"), ("error", "v(inp)-v(vbe)"), ("vg", "v(vg)"),
+              ("vbe", "v(vbe)"), ("vref", "v(vref)"), ("tprobe", "v(tprobe)")]
+    for k, volts in enumerate(vrefs):
+        lines += ["alter vref dc=%r" % volts, "destroy all", "op"]
+        lines += ["let pv_%s = %s" % (name, expr) for name, expr in fields]
+        lines.append('echo "pt loop %d %s"' % (k, " ".join(
+            "%s $&pv_%s" % (name, name) for name, _ in fields)))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [name for name, _ in fields]
+
+
+def loop_terms(points, r1a, r2, temp):
+    """The amplifier's input error (V) and the mirror's relative output
+    conductance (1/V) from the opened loop at two or more vref voltages.
+    The vref branch's mirror current is vref/R2 less what the vref source
+    gives; the vbe branch's is vbe/R1a plus what the unit pnp beside it
+    draws at the same emitter voltage."""
+    if len(points) < 2:
+        raise lm.MeasureError("the opened loop needs two vref voltages, got %d" % len(points))
+    rows = []
+    for p in points:
+        if abs(p["tprobe"] - temp) > 1e-3:
+            raise lm.MeasureError("loop at %g C, not %g C" % (p["tprobe"], temp))
+        if abs(p["vbe"] - p["target"]) > 1e-6 or abs(p["outer"]) > 1e-3:
+            raise lm.MeasureError("the opened loop did not balance: vbe %g V from its target, "
+                                  "amplifier output %g V from vg"
+                                  % (p["vbe"] - p["target"], p["outer"]))
+        if abs(p["error"]) > lm.REGULATION_V:
+            raise lm.MeasureError("amplifier input error %g V: not in regulation" % p["error"])
+        mirror = p["vbe"] / r1a + p["iqe"]
+        rows.append((p["vbe"] - p["vref"], (p["vref"] / r2 - p["iref"]) / mirror - 1.0))
+    (x0, y0), (x1, y1) = min(rows), max(rows)
+    if x1 - x0 < 1e-3:
+        raise lm.MeasureError("the vref voltages span %g V" % (x1 - x0))
+    errors = [p["error"] for p in points]
+    return sum(errors) / len(errors), (y1 - y0) / (x1 - x0)
+
+
+def line_slope(points):
+    """Least-squares slope of [(vbat, vref)] in V/V."""
+    if len(points) < 2:
+        raise lm.MeasureError("a line slope needs two points, got %d" % len(points))
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    sxx = sum((x - mean_x) ** 2 for x, _ in points)
+    if sxx <= 0:
+        raise lm.MeasureError("the VBAT values span nothing")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / sxx
 
 
 # ---------------------------------------------------------------- the model in Python
@@ -281,14 +407,11 @@ def solve(p, r0, temp, vbat):
     named parameters, r0 the code's R0 at T_REF."""
     dt = temp - p["T_REF"]
     vt = thermal_voltage(temp)
-    n = p["PNP_N"] + p["PNP_N_TC"] * dt
-
-    def scaled(name):
-        return p[name] * (1.0 + p[name + "_TC1"] * dt + p[name + "_TC2"] * dt * dt)
-
-    ra, rb, rc = scaled("R1A"), scaled("R1B"), scaled("R2")
-    rd = r0 * (1.0 + p["R0_TC1"] * dt + p["R0_TC2"] * dt * dt)
-    e = p["OTA_OFFSET"]
+    n = ideality(p, temp)
+    ra, rb, rc = (p[name] * temperature_scale(p, name, temp) for name in ("R1A", "R1B", "R2"))
+    rd = r0 * temperature_scale(p, "R0", temp)
+    e = p["OTA_OFFSET"] + p["OTA_OFFSET_TC1"] * dt + p["OTA_OFFSET_TC2"] * dt * dt
+    g = p["MIRROR_G"] * temperature_scale(p, "MIRROR_G", temp)
     dv = n * vt * math.log(p["Q2_UNITS"])
     vbe = i1 = vptat = 0.0
     for _ in range(ITERATIONS):
@@ -300,7 +423,7 @@ def solve(p, r0, temp, vbat):
         vptat = unit_vbe(p, p["T_REF"], temp, i2 / p["Q2_UNITS"])
         dv = vbe - vptat
     im = vbe / ra + i1
-    vref = (rc * im * (1.0 + p["MIRROR_G"] * vbe) / (1.0 + p["MIRROR_G"] * rc * im)
+    vref = (rc * im * (1.0 + g * vbe) / (1.0 + g * rc * im)
             + p["LINE"] * (vbat - p["VBAT_REF"]))
     return vref, vbe, vptat
 
@@ -309,39 +432,214 @@ def solve(p, r0, temp, vbat):
 
 def params_text(p, r0, header):
     lines = ["# %s" % line for line in header]
-    order = ["T_REF", "VBAT_REF", "Q2_UNITS", "PNP_IS", "PNP_N", "PNP_N_TC", "PNP_XTI", "PNP_EG",
-             "R1A", "R1A_TC1", "R1A_TC2", "R1B", "R1B_TC1", "R1B_TC2",
-             "R2", "R2_TC1", "R2_TC2", "R0_TC1", "R0_TC2", "OTA_OFFSET", "MIRROR_G", "LINE"]
-    lines += ["%s %s" % (name, fmt_value(p[name])) for name in order]
+    lines += ["%s %s" % (name, fmt_value(p[name])) for name in NAMES]
     lines += ["R0_%d %s" % (code, fmt_value(r0[code])) for code in range(CODES)]
     return "\n".join(lines) + "\n"
 
 
+NAMES = ("T_REF", "VBAT_REF", "Q2_UNITS",
+         "PNP_IS", "PNP_N", "PNP_N_TC1", "PNP_N_TC2", "PNP_XTI", "PNP_EG",
+         "R1A", "R1A_TC1", "R1A_TC2", "R1B", "R1B_TC1", "R1B_TC2",
+         "R2", "R2_TC1", "R2_TC2", "R0_TC1", "R0_TC2",
+         "OTA_OFFSET", "OTA_OFFSET_TC1", "OTA_OFFSET_TC2",
+         "MIRROR_G", "MIRROR_G_TC1", "MIRROR_G_TC2", "LINE")
+
+
+def read_params(text):
+    """A parameter file as the model reads it: (p, r0). Every name once,
+    every R0 code, nothing else."""
+    p, r0 = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise lm.MeasureError("parameter line %d is not NAME VALUE: %r" % (number, line))
+        name, value = words[0], lm._finite(words[1], "parameter %s" % words[0])
+        match = re.fullmatch(r"R0_(0|[1-9]\d?)", name)
+        if match and int(match.group(1)) < CODES:
+            table, key = r0, int(match.group(1))
+        elif name in NAMES:
+            table, key = p, name
+        else:
+            raise lm.MeasureError("unknown parameter %s on line %d" % (name, number))
+        if key in table:
+            raise lm.MeasureError("parameter %s given twice" % name)
+        table[key] = value
+    missing = [n for n in NAMES if n not in p] + ["R0_%d" % c for c in range(CODES) if c not in r0]
+    if missing:
+        raise lm.MeasureError("parameters missing: %s" % ", ".join(missing))
+    return p, r0
+
+
 def extract(env, units):
-    """All parameters at the corner: (p, r0, notes)."""
+    """Every parameter at the corner, from block runs: (p, r0, notes)."""
     t_ref = env.temp
-    out = lm.run_ngspice(pnp_deck(env), env, "model_pnp")
+    codes = list(range(CODES))
+
+    # unit pnp
+    out = run_exact(pnp_deck(env), env, "model_pnp")
     pnp, residual = fit_pnp(pnp_points(out, 2 * len(pnp_temps(env))), t_ref)
-    p = {"T_REF": t_ref, "VBAT_REF": env.vdd, "Q2_UNITS": float(units)}
+    p = {"T_REF": t_ref, "VBAT_REF": env.vdd, "Q2_UNITS": float(units), "LINE": 0.0}
+    for name in ("R1A", "R1B", "R2", "R0", "OTA_OFFSET", "MIRROR_G"):
+        p[name] = p[name + "_TC1"] = p[name + "_TC2"] = 0.0
     p.update(pnp)
 
     def estimate(temp):
         return (unit_vbe(p, t_ref, temp, EMITTER_CURRENTS[0]),
                 unit_vbe(p, t_ref, temp, EMITTER_CURRENTS[1]), VREF_FORCED)
 
-    codes = list(range(CODES))
+    def store(table, code=lm.RESET_CODE):
+        p.update({name: table[code][name] for name in ("R1A", "R1B", "R2")})
+        return {c: table[c]["R0"] for c in table}
+
+    # branch resistances at the estimated voltages, then at the operating
+    # point that they give at each code
     first = measure_resistors(env, t_ref, codes, {c: estimate(t_ref) for c in codes},
-                              units, "model_res")
-    p.update({name: first[lm.RESET_CODE][name] for name in ("R1A", "R1B", "R2")})
-    r0 = {c: first[c]["R0"] for c in codes}
+                              units, "model_res_estimate")
+    r0 = store(first)
+    point = {c: solve(p, r0[c], t_ref, env.vdd) for c in codes}
+    second = measure_resistors(env, t_ref, codes,
+                               {c: (point[c][1], point[c][2], point[c][0]) for c in codes},
+                               units, "model_res")
+    moved = max(abs(second[c][name] / first[c][name] - 1.0)
+                for c in codes for name in ("R1A", "R1B", "R2", "R0"))
+    r0 = store(second)
+
+    # temperature coefficients at the reset code
     t_cold, t_hot = RES_TEMPS
     ends = [measure_resistors(env, temp, [lm.RESET_CODE], {lm.RESET_CODE: estimate(temp)},
                               units, "model_res_%g" % temp)[lm.RESET_CODE] for temp in RES_TEMPS]
     for name in ("R1A", "R1B", "R2", "R0"):
         p[name + "_TC1"], p[name + "_TC2"] = temperature_coefficients(
-            first[lm.RESET_CODE][name], ends[0][name], ends[1][name], t_ref, t_cold, t_hot)
-    p["LINE"] = 0.0
-    p["OTA_OFFSET"] = -0.106e-3
-    p["MIRROR_G"] = 0.016
+            second[lm.RESET_CODE][name], ends[0][name], ends[1][name], t_ref, t_cold, t_hot)
 
-    return p, r0, {"pnp_fit_mv": residual * 1e3}
+    # amplifier and mirror at the reset code's operating point, vref forced
+    # over the trim range, at the three temperatures
+    terms = {}
+    for temp in (t_ref,) + RES_TEMPS:
+        vrefs = [solve(p, r0[c], temp, env.vdd)[0] for c in (0, CODES - 1)]
+        _, vbe, vptat = solve(p, r0[lm.RESET_CODE], temp, env.vdd)
+        deck, fields = loop_deck(env, env.cells(temp), temp, lm.RESET_CODE, vbe, vptat,
+                                 [vrefs[0], vbe, vrefs[1]])
+        got = lm.parse_points(run_exact(deck, env, "model_loop_%g" % temp), "loop", fields,
+                              range(3))
+        terms[temp] = loop_terms([got[str(k)] for k in range(3)],
+                                 p["R1A"] * temperature_scale(p, "R1A", temp),
+                                 p["R2"] * temperature_scale(p, "R2", temp), temp)
+        if temp == t_ref:
+            p["OTA_OFFSET"], p["MIRROR_G"] = terms[temp]
+    p["OTA_OFFSET_TC1"], p["OTA_OFFSET_TC2"] = quadratic(
+        t_cold - t_ref, terms[t_cold][0] - p["OTA_OFFSET"],
+        t_hot - t_ref, terms[t_hot][0] - p["OTA_OFFSET"])
+    p["MIRROR_G_TC1"], p["MIRROR_G_TC2"] = temperature_coefficients(
+        p["MIRROR_G"], terms[t_cold][1], terms[t_hot][1], t_ref, t_cold, t_hot)
+
+    # line: the whole circuit at the reset code over VBAT
+    p["LINE"] = line_slope(tc.line_sweep(env, lm.RESET_CODE, t_ref, "model_line"))
+
+    notes = {"pnp_fit_mv": residual * 1e3, "resistor_moved_ppm": moved * 1e6}
+    return p, r0, notes
+
+
+# ---------------------------------------------------------------- Icarus
+
+def compile_model(env, name="model_sweep"):
+    """The model and its sweep testbench, compiled by Icarus: the vvp path."""
+    vvp = os.path.join(env.dir, name + ".vvp")
+    sources = [os.path.join(env.root, MODEL), os.path.join(env.root, SWEEP_TB)]
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, capture_output=True,
+                               text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise lm.MeasureError("iverilog did not run: %s" % e)
+    if build.returncode != 0:
+        raise lm.MeasureError("iverilog failed: %s" % (build.stdout + build.stderr).strip())
+    return vvp
+
+
+def run_model(env, vvp, params_path, temp, vbat):
+    """The model over every code: {code: (vref, vbe, vptat)}."""
+    try:
+        run = subprocess.run(["vvp", "-n", vvp, "+model_params=%s" % params_path,
+                              "+temp_c=%r" % temp, "+vbat=%r" % vbat],
+                             capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise lm.MeasureError("vvp did not run: %s" % e)
+    out = run.stdout + run.stderr
+    with open(os.path.join(env.dir, "model_sweep_%g.log" % temp), "w") as f:
+        f.write(out)
+    if run.returncode != 0:
+        raise lm.MeasureError("vvp exited %d: %s" % (run.returncode, out.strip()[-500:]))
+    return parse_sweep(out)
+
+
+def parse_sweep(text):
+    """The sweep testbench's lines 'code C vref V vbe V vptat V', every code
+    once; a fatal, error or warning line fails."""
+    bad = re.search(r"(?im)^.*\b(fatal|error|warning)\b.*$", text)
+    if bad:
+        raise lm.MeasureError("model run reported: %s" % bad.group(0).strip())
+    got = lm.parse_points("\n".join("pt " + line for line in text.splitlines()
+                                     if line.startswith("code ")),
+                          "code", ("vref", "vbe", "vptat"), range(CODES))
+    return {c: (got[str(c)]["vref"], got[str(c)]["vbe"], got[str(c)]["vptat"])
+            for c in range(CODES)}
+
+
+# ---------------------------------------------------------------- figures
+
+def worst_error(model, transistors):
+    """Largest |model - transistors| over the codes of both: (V, code).
+    Both must hold the same codes."""
+    if set(model) != set(transistors) or not model:
+        raise lm.MeasureError("model codes %s and transistor codes %s differ"
+                              % (sorted(model), sorted(transistors)))
+    return max((abs(model[c] - transistors[c]), c) for c in sorted(model))
+
+
+def main():
+    try:
+        env = lm.BenchEnv()
+        if env.mismatch:
+            raise lm.MeasureError("the model bench has no mismatch samples")
+        units = q2_units(lm._read(env.netlist))
+        p, r0, notes = extract(env, units)
+        params_path = os.path.join(env.dir, PARAMS)
+        header = ["lauvref_model parameters, written by bench/model.py (bench model) in %s"
+                  % os.path.relpath(env.dir, env.root),
+                  "corner %s: process %s, resistors %s, extracted at %g C and %g V"
+                  % (env.corner or "?", env.process or "?", env.res or "typical",
+                     env.temp, env.vdd)]
+        with open(params_path, "w") as f:
+            f.write(params_text(p, r0, header))
+        vvp = compile_model(env)
+        model = run_model(env, vvp, params_path, env.temp, env.vdd)
+        table = vref.sweep_codes(env, env.temp, env.vdd, "model_codes")
+        error, code = worst_error({c: model[c][0] for c in model},
+                                  {c: table[c]["vref"] for c in table})
+        vbe_error = worst_error({c: model[c][1] for c in model},
+                                {c: table[c]["vbe"] for c in table})[0]
+
+        # the reset code at the ends of the temperature range
+        ends = []
+        for temp in RES_TEMPS:
+            point = vref.code_point(env, temp, env.vdd, lm.RESET_CODE, "model_%g" % temp)
+            ends.append(abs(run_model(env, vvp, params_path, temp, env.vdd)[lm.RESET_CODE][0]
+                            - point["vref"]))
+    except lm.MeasureError as e:
+        print("model bench failed: %s" % e, file=sys.stderr)
+        return 1
+    print("error_mv = %s" % lm.fmt(error * 1e3))
+    print("error_code = %d" % code)
+    print("vref_reset_mv = %s" % lm.fmt(model[lm.RESET_CODE][0] * 1e3))
+    print("vbe_error_mv = %s" % lm.fmt(vbe_error * 1e3))
+    print("error_cold_mv = %s" % lm.fmt(ends[0] * 1e3))
+    print("error_hot_mv = %s" % lm.fmt(ends[1] * 1e3))
+    print("pnp_fit_mv = %s" % lm.fmt(notes["pnp_fit_mv"]))
+    print("resistor_moved_ppm = %.2f" % notes["resistor_moved_ppm"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

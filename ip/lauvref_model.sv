@@ -21,15 +21,18 @@ module lauvref_model (
   // parameters, named as in the file: temperatures in C, resistances in
   // Ohm, the pnp's saturation current in A at T_REF, its gap and the
   // amplifier's input error vb - vbe in V, the mirror's output conductance
-  // relative to its current in 1/V and the line slope in V/V
+  // relative to its current in 1/V and the line slope in V/V; TC1 and TC2
+  // are relative per K and K^2, except the input error's, in V per K and K^2
   typedef enum int {
     T_REF, VBAT_REF, Q2_UNITS,
-    PNP_IS, PNP_N, PNP_N_TC, PNP_XTI, PNP_EG,
+    PNP_IS, PNP_N, PNP_N_TC1, PNP_N_TC2, PNP_XTI, PNP_EG,
     R1A, R1A_TC1, R1A_TC2,
     R1B, R1B_TC1, R1B_TC2,
     R2, R2_TC1, R2_TC2,
     R0_TC1, R0_TC2,
-    OTA_OFFSET, MIRROR_G, LINE,
+    OTA_OFFSET, OTA_OFFSET_TC1, OTA_OFFSET_TC2,
+    MIRROR_G, MIRROR_G_TC1, MIRROR_G_TC2,
+    LINE,
     NAMED
   } name_t;
   real p [NAMED];
@@ -114,7 +117,7 @@ module lauvref_model (
 
   // core solution
   always @(temp_c, vbat, trim, tsel, loaded) begin
-    real tk, dt, vt, n, ra, rb, rc, rd, e, i1, i2, dv, im;
+    real tk, dt, vt, n, ra, rb, rc, rd, e, g, i1, i2, dv, im;
     if (loaded && $isunknown(trim)) begin
       // an unknown code (the controller before its reset) has no VREF
       vref = 0.0;
@@ -123,7 +126,7 @@ module lauvref_model (
       tk = temp_c + KELVIN;
       dt = temp_c - p[T_REF];
       vt = K_OVER_Q * tk;
-      n = p[PNP_N] + p[PNP_N_TC] * dt;
+      n = p[PNP_N] + p[PNP_N_TC1] * dt + p[PNP_N_TC2] * dt * dt;
       ra = p[R1A] * scale(p[R1A_TC1], p[R1A_TC2], dt);
       rb = p[R1B] * scale(p[R1B_TC1], p[R1B_TC2], dt);
       rc = p[R2] * scale(p[R2_TC1], p[R2_TC2], dt);
@@ -132,7 +135,8 @@ module lauvref_model (
       // I1 - I2 = VB/R1b - VBE1/R1a and R0 I2 = VB - VBE8(I2), VB = VBE1 +
       // the amplifier's input error; the PTAT voltage depends on itself
       // only through the log, so each pass shrinks its error about fiftyfold
-      e = p[OTA_OFFSET];
+      e = p[OTA_OFFSET] + p[OTA_OFFSET_TC1] * dt + p[OTA_OFFSET_TC2] * dt * dt;
+      g = p[MIRROR_G] * scale(p[MIRROR_G_TC1], p[MIRROR_G_TC2], dt);
       dv = n * vt * $ln(p[Q2_UNITS]);
       vbe = 0.0;
       i1 = 0.0;
@@ -149,7 +153,7 @@ module lauvref_model (
       // mirror: the vref branch carries the vbe branch's current, changed
       // by its drain voltage's distance from vbe
       im = vbe / ra + i1;
-      vref = rc * im * (1.0 + p[MIRROR_G] * vbe) / (1.0 + p[MIRROR_G] * rc * im)
+      vref = rc * im * (1.0 + g * vbe) / (1.0 + g * rc * im)
              + p[LINE] * (vbat - p[VBAT_REF]);
       case (tsel)
         2'd1: atest = vref;
