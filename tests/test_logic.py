@@ -1,0 +1,113 @@
+"""Tests of bench/logic.py; the Icarus runs fail, not skip, without iverilog."""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import logic  # noqa: E402
+
+CONTROLLER = ("failures", "checks")
+RTL = os.path.join(logic.ROOT, logic.RTL)
+
+
+# parsing
+
+def test_parse_reads_counts_among_other_lines():
+    text = ("mismatch at 40 ns: read-back 0x26, expected 0x27\n"
+            "failures = 3\n"
+            "checks = 412\n"
+            "/work/bench/ctrl_tb.sv:293: $finish called at 198921000 (1ps)\n")
+    assert logic.parse_figures(text, CONTROLLER) == {"failures": 3, "checks": 412}
+
+
+def test_parse_keeps_each_count_with_its_name():
+    text = "checks = 68\nfailures = 136\n"
+    assert logic.parse_figures(text, CONTROLLER) == {"failures": 136, "checks": 68}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "failures = 0\n",
+    "checks = 70\n",
+    "failures = 0\nchecks =\n",
+    "failures = 0\nchecks = 7O\n",
+    "failures = -1\nchecks = 70\n",
+    "failures = 0.5\nchecks = 70\n",
+    "failures = 0\nchecks: 70\n",
+    "failures = 0\nchecks = 70 words\n",
+    "failures = 0\nfailures = 0\nchecks = 70\n",
+    "failures = 0\nfailrues = 1\nchecks = 70\n",
+    "failures = 0\nchecks = 70\x00\n",
+])
+def test_parse_rejects_missing_or_garbled_output(text):
+    with pytest.raises(logic.LogicError):
+        logic.parse_figures(text, CONTROLLER)
+
+
+# Icarus runs of the case testbenches
+
+def test_simulate_returns_the_output(tmp_path):
+    output = logic.simulate([os.path.join(CASES, "logic_counts_tb.sv")], "logic_counts_tb", str(tmp_path))
+    assert logic.parse_figures(output, CONTROLLER) == {"failures": 3, "checks": 412}
+
+
+def test_simulate_fails_on_fatal(tmp_path):
+    with pytest.raises(logic.LogicError, match="vvp failed"):
+        logic.simulate([os.path.join(CASES, "logic_fatal_tb.sv")], "logic_fatal_tb", str(tmp_path))
+
+
+def test_simulate_fails_on_a_compile_error(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken_tb;\n  initial begin\n    $display(\"x\")\nendmodule\n")
+    with pytest.raises(logic.LogicError, match="iverilog failed"):
+        logic.simulate([str(broken)], "broken_tb", str(tmp_path))
+
+
+def test_simulate_fails_on_a_missing_source(tmp_path):
+    with pytest.raises(logic.LogicError, match="does not exist"):
+        logic.simulate([str(tmp_path / "absent.sv")], "absent_tb", str(tmp_path))
+
+
+# reset test on the controller and on copies of it
+
+def controller_copy(tmp_path, old, new):
+    with open(RTL) as source:
+        text = source.read()
+    assert text.count(old) == 1
+    copy = tmp_path / "lauvref_ctrl.sv"
+    copy.write_text(text.replace(old, new))
+    return str(copy)
+
+
+def test_reset_of_the_controller_leaves_nothing_unknown(tmp_path, capsys):
+    assert logic.main(["reset"]) == 0
+    assert capsys.readouterr().out == "unknown_outputs = 0\n"
+
+
+@pytest.mark.parametrize("register", ["shadow  ", "applied ", "readback"])
+def test_reset_counts_a_register_left_without_reset(tmp_path, register):
+    rtl = controller_copy(tmp_path, "      %s <= RESET_WORD;\n" % register, "")
+    _, figures = logic.run_bench("reset", str(tmp_path), rtl=rtl)
+    assert figures["unknown_outputs"] > 0
+
+
+def test_reset_counts_outputs_of_a_synchronous_reset(tmp_path):
+    rtl = controller_copy(tmp_path, "posedge sclk or negedge rst_n", "posedge sclk")
+    _, figures = logic.run_bench("reset", str(tmp_path), rtl=rtl)
+    assert figures["unknown_outputs"] > 0
+
+
+def test_wrapper_exits_non_zero_when_the_controller_does_not_compile(tmp_path, capsys):
+    rtl = controller_copy(tmp_path, "endmodule", "")
+    assert logic.main(["reset", "--rtl", rtl]) == 1
+    assert "iverilog failed" in capsys.readouterr().err
+
+
+def test_controller_bench_needs_the_model_parameters(tmp_path, capsys):
+    assert logic.main(["controller", "--params", str(tmp_path / "absent.txt")]) == 1
+    assert "do not exist" in capsys.readouterr().err
