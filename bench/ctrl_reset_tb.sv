@@ -1,4 +1,4 @@
-// Reset test of the serial test controller: unknown outputs after reset and after the first frame
+// Reset test of the serial test controller, counting unknown outputs
 `timescale 1ns / 1ps
 
 module ctrl_reset_tb;

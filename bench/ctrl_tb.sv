@@ -271,7 +271,7 @@ module ctrl_tb;
     frame(8'h00, applied_word);
   endtask
 
-  // limit by simulated time: several times the length of the sequences
+  // a hung run stops at 20 ms of simulated time, a hundred times the whole sequence
   initial begin
     #20ms;
     $fatal(1, "controller bench did not finish by 20 ms");

@@ -84,7 +84,7 @@ def controller_copy(tmp_path, old, new):
     return str(copy)
 
 
-def test_reset_of_the_controller_leaves_nothing_unknown(tmp_path, capsys):
+def test_reset_of_the_controller_leaves_nothing_unknown(capsys):
     assert logic.main(["reset"]) == 0
     assert capsys.readouterr().out == "unknown_outputs = 0\n"
 
@@ -111,3 +111,17 @@ def test_wrapper_exits_non_zero_when_the_controller_does_not_compile(tmp_path, c
 def test_controller_bench_needs_the_model_parameters(tmp_path, capsys):
     assert logic.main(["controller", "--params", str(tmp_path / "absent.txt")]) == 1
     assert "do not exist" in capsys.readouterr().err
+
+
+# controller bench with the model
+
+def test_controller_bench_passes_the_controller(tmp_path):
+    _, figures = logic.run_bench("controller", str(tmp_path))
+    assert figures["failures"] == 0
+    assert figures["checks"] >= 68
+
+
+def test_controller_bench_counts_a_read_back_from_the_wrong_end(tmp_path):
+    rtl = controller_copy(tmp_path, "assign sdo = readback[7];", "assign sdo = readback[0];")
+    _, figures = logic.run_bench("controller", str(tmp_path), rtl=rtl)
+    assert figures["failures"] > 0
