@@ -288,6 +288,22 @@ def _code_part(line):
     return line[:m.start()] if m else line
 
 
+def statements(lines):
+    """The netlist's statements as lists of indices of their physical lines
+    (a line and its '+' continuations); comments and blank lines are left out."""
+    stmts, cur = [], None
+    for i, raw in enumerate(lines):
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and cur is not None:
+            cur.append(i)
+        else:
+            cur = [i]
+            stmts.append(cur)
+    return stmts
+
+
 def _subckt_of(statement):
     """The subcircuit name an X statement calls (last token not name=value)."""
     s = _code_part(statement)
@@ -309,17 +325,7 @@ def rewrite_netlist(text, polytc=1.0):
     if re.search(r"(?im)^\s*\.param\b.*\b%s\s*=" % POLY_PARAM, text):
         raise MeasureError("the netlist already sets .param %s (rewritten twice?)" % POLY_PARAM)
     lines = text.splitlines(keepends=True)
-    # group physical lines into statements: [start, [indices of its lines]]
-    stmts, cur = [], None
-    for i, raw in enumerate(lines):
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and cur is not None:
-            cur.append(i)
-        else:
-            cur = [i]
-            stmts.append(cur)
+    stmts = statements(lines)
     count = 0
     for idx in stmts:
         first = lines[idx[0]].strip()

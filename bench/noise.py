@@ -50,26 +50,6 @@ BAND_AGREE = 1e-3
 
 # ---------------------------------------------------------------- poly resistors
 
-def _statements(lines):
-    """[[indices of one statement's physical lines]], comments and blank lines left out."""
-    stmts, cur = [], None
-    for i, raw in enumerate(lines):
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and cur is not None:
-            cur.append(i)
-        else:
-            cur = [i]
-            stmts.append(cur)
-    return stmts
-
-
-def _code(line):
-    m = re.search(r"\s\$|;", line)
-    return line[:m.start()] if m else line
-
-
 def _canonical(value):
     try:
         return repr(lm.spice_number(value)[0])
@@ -81,7 +61,7 @@ def parse_instance(text):
     """A res_xhigh_po X statement as (name, (r0, r1, sub), subckt, params),
     params as [(name, value)] in the order written; None for any other
     statement.  Fails on such an instance without exactly three nodes."""
-    s = re.sub(r"\s*=\s*", "=", _code(text).strip())
+    s = re.sub(r"\s*=\s*", "=", lm._code_part(text).strip())
     params = re.findall(r"(\w+)=(\{[^}]*\}|'[^']*'|\S+)", s)
     bare = re.sub(r"\w+=(\{[^}]*\}|'[^']*'|\S+)", " ", s).split()
     bare = [t for t in bare if t.lower() != "params:"]
@@ -106,8 +86,8 @@ def poly_instances(text):
     [(statement line indices, name, nodes, subckt, params)]."""
     lines = text.splitlines(keepends=True)
     found = []
-    for idx in _statements(lines):
-        joined = " ".join(_code(lines[i]).strip().lstrip("+") for i in idx)
+    for idx in lm.statements(lines):
+        joined = " ".join(lm._code_part(lines[i]).strip().lstrip("+") for i in idx)
         inst = parse_instance(joined)
         if inst is not None:
             found.append((idx,) + inst)
@@ -131,7 +111,7 @@ def replace_poly(text, ohms):
     lines = text.splitlines(keepends=True)
     insts = poly_instances(text)
     names = set()
-    for idx in _statements(lines):
+    for idx in lm.statements(lines):
         words = lines[idx[0]].split()
         names.add(words[0].lower())
     for idx, name, nodes, subckt, params in insts:
