@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out ip/lauvref_mux.spice: per path a native 5 V NMOS, gate at VDD18,
-ahead of a 1.8 V transmission gate, and a static CMOS tsel decoder."""
+ahead of a 1.8 V transmission gate (on path 3 through a PMOS current limiter),
+and a static CMOS tsel decoder."""
 import sys
 
 E = 0.29
@@ -39,6 +40,12 @@ W_FILTER = 10   # MOS capacitor, about 0.8 pF
 # With them at VDD18, a path node dipping a few mV below ground during a VBAT
 # ramp or on state entry put more than 1.98 V across the PMOS at fast_hot.
 WD, LD = 0.42, 1
+# Path 3 charges the pin through an lvt PMOS with its gate at vss, so Vsg is
+# vptat itself. Unlimited, a pin at 0 V pulled vptat to 50 mV and the loop ran
+# the mirror at four times its current (VREF 2.5 V). The vbe path is left
+# without a limiter because a limited one held the core at part current for
+# hundreds of us while the pin charged.
+WLIM, LLIM = 1, 4
 
 L = []
 a = L.append
@@ -109,9 +116,14 @@ for k, src in [(1, "vref"), (2, "vbe"), (3, "vptat")]:
     a(f"* path {k}, {src}")
     a(f"XMH{k} {src} vdd18 x{k} vss sky130_fd_pr__nfet_05v0_nvt w={WN_NAT} l={L_NAT} {dio(WN_NAT)}"
       " $ native: passes vbe at slow_cold, keeps x under VDD18")
-    a(f"XMTN{k} x{k} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}"
+    side = f"x{k}"
+    if k == 3:
+        side = "y3"
+        a(f"XML3 y3 vss x3 x3 sky130_fd_pr__pfet_01v8_lvt w={WLIM} l={LLIM} {dio(WLIM)}"
+          " $ W1 L4: 0.06 to 0.18 uA into the pin, about 0.7 MOhm settled")
+    a(f"XMTN{k} {side} en{k} atest vss sky130_fd_pr__nfet_01v8 w={WTN} l={LTN} {dio(WTN)}"
       " $ under 1 MOhm at slow_cold against the 1 GOhm tester")
-    a(f"XMTP{k} x{k} pg{k} atest vpw sky130_fd_pr__pfet_01v8 w={WTP} l={LTP} {dio(WTP)}"
+    a(f"XMTP{k} {side} pg{k} atest vpw sky130_fd_pr__pfet_01v8 w={WTP} l={LTP} {dio(WTP)}"
       " $ same size as the NMOS; well and gate-off level at vpw")
 
 a("* estimated wire loads")
@@ -120,6 +132,7 @@ for s in ["vref", "vbe", "vptat"]:
     a(f"Cw_{s} {s} vss 5f")
 for k in (1, 2, 3):
     a(f"Cw_x{k} x{k} vss 1f")
+a("Cw_y3 y3 vss 1f")
 for n in ["f0", "f1", "s0b", "s1b", "s0", "s1", "vpw"] + [f"{p}{k}" for p in ("enb", "en", "pg") for k in (1, 2, 3)]:
     a(f"Cw_{n} {n} vss 1f")
 a(".ends lauvref_mux")

@@ -64,8 +64,9 @@ XMTN2 x2 en2 atest vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XMTP2 x2 pg2 atest vpw sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as the NMOS; well and gate-off level at vpw
 * path 3, vptat
 XMH3 vptat vdd18 x3 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native: passes vbe at slow_cold, keeps x under VDD18
-XMTN3 x3 en3 atest vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ under 1 MOhm at slow_cold against the 1 GOhm tester
-XMTP3 x3 pg3 atest vpw sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as the NMOS; well and gate-off level at vpw
+XML3 y3 vss x3 x3 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W1 L4: 0.06 to 0.18 uA into the pin, about 0.7 MOhm settled
+XMTN3 y3 en3 atest vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ under 1 MOhm at slow_cold against the 1 GOhm tester
+XMTP3 y3 pg3 atest vpw sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as the NMOS; well and gate-off level at vpw
 * estimated wire loads
 Cw_atest atest vss 30f
 Cw_vref vref vss 5f
@@ -74,6 +75,7 @@ Cw_vptat vptat vss 5f
 Cw_x1 x1 vss 1f
 Cw_x2 x2 vss 1f
 Cw_x3 x3 vss 1f
+Cw_y3 y3 vss 1f
 Cw_f0 f0 vss 1f
 Cw_f1 f1 vss 1f
 Cw_s0b s0b vss 1f
