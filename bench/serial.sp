@@ -1,8 +1,8 @@
 lauvref serial: a code and a tsel state loaded through the test controller, against the same code set directly
 .param code=45 tsel=1
 * tester clock 25 MHz, 2 ns edges; the frame starts at t0, well after start-up,
-* and both VREFs are read 1 ms in
-.param period=40n edge=2n t0=200u
+* and both VREFs are read 0.75 ms in
+.param period=40n edge=2n t0=150u
 .param tcommit={t0+8.5*period}
 
 VBAT vbat 0 DC {vdd} PWL(0 0 10u {vdd})
@@ -10,7 +10,7 @@ VDD18 vdd18 0 {vdd18}
 
 * tester: reset low from time zero, then one frame (tsel[1:0], then trim[5:0]
 * MSB first, sdi changing on falling sclk edges) and a commit edge
-Vrst rst_n 0 PWL(0 0 150u 0 {150u+edge} {vdd18})
+Vrst rst_n 0 PWL(0 0 100u 0 {100u+edge} {vdd18})
 Vsclk sclk 0 PULSE(0 {vdd18} {t0+period/2-edge/2} {edge} {edge} {period/2-edge} {period} 9)
 Vsen sen 0 PWL(0 0 {t0} 0 {t0+edge} {vdd18} {t0+8*period} {vdd18} {t0+8*period+edge} 0)
 Vcommit commit 0 PWL(0 0 {t0+8*period} 0 {t0+8*period+edge} {vdd18} {t0+9*period} {vdd18} {t0+9*period+edge} 0)
@@ -95,10 +95,10 @@ Cd_tester d_atest 0 30p
 set num_threads=1
 save v(s_vref) v(d_vref) v(s_atest) v(d_atest) v(s_trim5) v(s_trim0) v(s_tsel0) v(sdo)
 option reltol=1e-4 vntol=1e-7 abstol=1e-13
-tran 0.1u 1m
-meas tran vref_serial find v(s_vref) at=1m
-meas tran vref_direct find v(d_vref) at=1m
-meas tran atest_serial find v(s_atest) at=1m
+tran 0.1u 0.75m
+meas tran vref_serial find v(s_vref) at=0.75m
+meas tran vref_direct find v(d_vref) at=0.75m
+meas tran atest_serial find v(s_atest) at=0.75m
 let vref_serial_mv = vref_serial*1e3
 let vref_direct_mv = vref_direct*1e3
 let serial_error_mv = abs(vref_serial - vref_direct)*1e3

@@ -20,7 +20,8 @@ TABLE = "doc/crossings_table.rst"
 BENCHES = (("vref", "lauvref_core, lauvref_trim"),
            ("loop", "lauvref_ota"),
            ("startup", "lauvref_startup"),
-           ("mux", "lauvref_mux"))
+           ("mux", "lauvref_mux"),
+           ("mux_entry", "lauvref_mux"))
 
 STATUS = re.compile(r"^(met|missed|not met|not measured|failed)\b")
 

@@ -94,4 +94,24 @@ runs. What it shows beside the sign-off corners:
   was stopped by signoff's time-out. The rows that these runs hold were not
   measured there.
 
+The cases that gave no figure were run again on commit db8b4e3, after the
+benches' nodesets had lost the start-up's detector and seed gate (commit
+848bae8) and the vptat path of the mux had gained its current limiter
+(commit cb62176), with ``signoff sim crossings/lauvref_crossings.toml``:
+
+- ss_passives_low, loop at tsel 1 and 3: phase margin 87.0 and 86.5 deg,
+  gain margin 15.4 and 15.7 dB.
+- ss_passives_low, start-up with +1.5 mV of offset: every start-up row met,
+  one rise, settled within 72 us, peak 0.97 V, running VREF 607.1 mV.
+- ff_passives_high, mux at tsel 2: mux_atest_cold_low 0.088 mV at -40 C and
+  VDD18 1.62 V, mux_load 0.34 mV, mux_vref_peak 661 mV; mux_stress reads
+  1.98002 V, as at fast_hot.
+- ff_hot_2v2, mux at tsel 0: the run finished in about 3 minutes, mux_load
+  0.006 mV, mux_recovery 0.005 mV, mux_vref_peak 597 mV.
+
+The mux bench has since been split into its operating points (``mux``) and
+the entry transient (``mux_entry``), with the same decks' contents; the
+crossings have not been run in full since, so the table still shows
+mux_vref_peak as missed at the crossings of commit 790c596.
+
 .. include:: crossings_table.rst
