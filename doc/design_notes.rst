@@ -458,3 +458,23 @@ corner, checks that the operating point is unchanged, and prints the ratio of
 the lone kit resistor's noise to 4kTR in every run (poly_noise_ratio, about
 0.02). Supply rejection is taken on the kit's own resistors, where .ac is
 right.
+
+VREF at 2.5 V when the tester selects vptat
+-------------------------------------------
+
+In the CI run of commit 848bae8 VREF reached 2504 mV at tt when tsel 3 was
+entered from a test pin at 0 V, and 3.1 V at -40 C with VDD18 at 1.62 V. The
+path pulled vptat to 50 mV through the tester's 30 pF, vb followed it through
+R0, and the amplifier ran the mirror at about four times its current until the
+pin was charged, about 25 us; VREF is that current times R2. A series
+resistor cannot serve both ends: 1.5 MOhm brought the peak down to 0.84 V at
+tt, but the 1 mV rows on the settled pin leave room for about 1 MOhm at
+slow_cold. The path now charges the pin through a pfet_01v8_lvt of W = 1,
+L = 4 with its gate at ground and its well at its source, so that its Vsg is
+vptat itself. VBE and the threshold both fall with temperature, which keeps
+the current into a pin at 0 V between 0.03 uA (ss, 105 C) and 0.5 uA (ff,
+-40 C), and its settled resistance under 0.7 MOhm where it matters. VREF now
+rises smoothly to at most 0.69 V at the sign-off corners while the pin
+charges (0.15 ms at tt, 0.38 ms at slow_cold) and the pin settles within
+0.7 mV of vptat. The vbe path keeps no limiter: one held the core at part
+current for hundreds of microseconds at slow_cold.

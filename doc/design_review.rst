@@ -25,15 +25,15 @@ Findings of the first review
      - high
      - Nulling resistor in series with the Miller capacitor, and a lower core gain.
      - ``loop`` bench, every corner and tsel (loop_phase_margin,
-       loop_gain_margin). The planted fault that shorts the nulling resistor
-       comes with the faults (pending).
+       loop_gain_margin); the planted fault shorted_nulling_resistor, which
+       fails loop_phase_margin.
    * - 2
      - A 5 to 20 kHz crossover needed 63 to 250 pF of compensation, more area
        than the core, and 146 us of linear settling at 5 kHz.
      - medium
      - Core gain near 0.7, degenerated input pair, Cc of 10 to 15 pF of MIM.
-     - ``loop`` and ``startup`` benches at slow_cold. Area comes with the layout
-       (pending).
+     - ``loop`` and ``startup`` benches at slow_cold. The drawn core takes
+       0.0157 mm2 (README).
    * - 3
      - A weak-inversion mirror gave 1.3 to 1.6% current mismatch, about 15 mV
        of untrimmed sigma and up to 100 ppm/C of slope after trim.
@@ -48,9 +48,8 @@ Findings of the first review
      - medium
      - R2/R1 set from the ``tc`` bench with the TC restored by rewriting each
        res_xhigh_po length.
-     - ``tc`` bench, every corner; the one-resistor test of the rewrite at -40
-       and 105 C in ``tests/test_measure.py``. The extracted run comes with the
-       layout (pending).
+     - ``tc`` bench, every corner, on the extracted core; the one-resistor test
+       of the rewrite at -40 and 105 C in ``tests/test_measure.py``.
    * - 5
      - The ladder was centred on a VBE of 0.62 V, so trim_down missed at every
        corner with the kit's 0.637 V.
@@ -80,9 +79,13 @@ Findings of the first review
        vref up by hundreds of mV before the amplifier recovers.
      - high
      - Series NMOS ahead of each gate, continuous start-up sensing, every mux
-       state entered from a pin at 0 V.
-     - ``mux`` bench, every corner and tsel (mux_load, mux_stress,
-       mux_recovery).
+       state entered from a pin at 0 V. Built, VREF still reached 2.5 V at tt
+       with tsel 3 (CI run of commit 848bae8), so the vptat path now charges
+       the pin through an lvt PMOS whose gate is at ground, which limits the
+       pin current to 0.03 to 0.5 uA over the corners and temperature (design
+       notes).
+     - ``mux`` bench, every corner and tsel (mux_vref_peak, mux_load,
+       mux_stress, mux_recovery), CI run of commit db8b4e3.
    * - 9
      - Read-back showed the shadow register, not the applied word, so a lost
        commit went unseen.
@@ -90,7 +93,8 @@ Findings of the first review
      - Read-back through its own 8-bit register, loaded with the applied word
        on every edge with sen low; the shadow register holds on idle edges
        (second review, case 2).
-     - Controller bench (pending, with the controller).
+     - ``controller`` bench, read-back of every applied word
+       (controller_bench, controller_checks), CI run of commit db8b4e3.
    * - 10
      - A plain binary search can stop a whole step away from 600 mV.
      - medium
@@ -132,8 +136,8 @@ Cases from the second review
      - high
      - The shadow register holds on idle edges; read-back comes from its own
        register loaded with the applied word.
-     - Controller bench with commits after zero, one and several idle edges
-       (pending, with the controller).
+     - ``controller`` bench, with commits after zero, one and three idle
+       edges on both sides (controller_bench), CI run of commit db8b4e3.
    * - 3
      - No row checked that the selected node reaches the test pin, so a mux
        that never closes passes mux_load.

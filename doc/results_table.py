@@ -66,16 +66,27 @@ def benches_of(top, specs):
     return {"drawn": drawn, "benches": benches, "rows": rows}
 
 
+# what the benches without transistor cells simulate
+LOGIC_SOURCES = {"controller": "RTL with the model (Icarus)", "reset": "RTL (Icarus)",
+                 "flow": "routed controller (OpenSTA)"}
+
+
 def drawn_label(row, config):
     """'extracted core' and the like for a row whose bench holds a drawn
-    cell, else 'schematic'."""
+    cell, else 'schematic'; the model's rows say so, and the logic's name
+    what they simulate."""
     bench = config["rows"].get(row)
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     cells = config["benches"].get(bench, [])
     drawn = [c for c in cells if c in config["drawn"]]
-    if not drawn:
-        return "schematic"
-    short = [c.replace("lauvref_", "") for c in drawn]
-    return "extracted %s, others schematic" % ", ".join(short)
+    label = "schematic"
+    if drawn:
+        short = [c.replace("lauvref_", "") for c in drawn]
+        label = "extracted %s, others schematic" % ", ".join(short)
+    if bench == "model":
+        label = "model, parameters from %s" % label
+    return label
 
 
 def span(values):

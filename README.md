@@ -18,11 +18,16 @@ mux routes to the analog test pin.
 Every analog block is a transistor netlist, and the core (pnp array,
 resistors, mirror) is drawn by a klayout.db script, passes Magic DRC and
 netgen LVS, and is simulated extracted in every bench that holds it. The other
-cells are simulated as schematics with estimated wire loads. The behavioural
-model and the test controller are not built yet. The start-up rises once and
-settles within 150 us except after a 1 ms ramp to 3.6 V, where the end of the
-ramp moves VREF by about 11 mV for 20 us; `signoff/pending` lists that and the
-other open rows with their figures.
+cells are simulated as schematics with estimated wire loads. A real-number
+SystemVerilog model of VREF (`ip/lauvref_model.sv`) takes its parameters from
+block simulations at each corner and is compared with the transistors over all
+64 codes. The serial test controller (`ip/lauvref_ctrl.sv`) has a
+self-checking testbench around the model, an Icarus reset test and a routed
+sky130_fd_sc_hd flow, and it drives the transistor macro through d_cosim in the
+serial bench. The start-up rises once and settles within 150 us except after a
+1 ms ramp to 3.6 V, where the end of the ramp moves VREF by about 11 mV for
+20 us; `signoff/pending` lists that and the other open rows with their
+figures. The datasheet for the integrating team is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -43,8 +48,11 @@ other open rows with their figures.
                trim switches (trim[5:0], VDD18)   |
                                                  |
      vref, vbe, vptat --> native 5 V NMOS --> 1.8 V transmission gate --> atest
-                              (PMOS well and off level on vpw, one diode below VDD18)
+                              (PMOS well and off level on vpw, one diode below VDD18;
+                               vptat through an lvt PMOS current limiter)
                               tsel[1:0] static CMOS decoder on VDD18
+
+     tester --> rst_n sclk sen sdi commit --> lauvref_ctrl --> trim[5:0] tsel[1:0], sdo
 ```
 
 ## Cells and ports
@@ -57,6 +65,8 @@ other open rows with their figures.
 | lauvref_startup | branch-current sense, seed current into cz, vg pull-up and hold signal while VBAT ramps fast | vbat vss vg cz hold |
 | lauvref_trim | six nfet_01v8_lvt segment switches | t6..t0 trim5..trim0 vss |
 | lauvref_mux | three protected transmission-gate paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
+| lauvref_ctrl | serial test controller, `ip/lauvref_ctrl.sv`: shadow, applied and read-back registers | rst_n sclk sen sdi commit sdo trim[5:0] tsel[1:0] |
+| lauvref_model | real-number model of VREF and atest, `ip/lauvref_model.sv`, parameters read from a file | temp_c vbat trim[5:0] tsel[1:0] vref atest |
 
 The test mux states are tsel 0 idle, 1 vref, 2 vbe and 3 vptat. A higher trim
 code shorts more of R0 and raises VREF; the reset code is 38.
@@ -162,18 +172,27 @@ core_ratio, R2/R1a of the drawn core against the schematic at each corner.
 
 ## Use
 
-Two commands set the flow up and run it from the project root:
+The flow runs from the project root:
 
     make sim      # the typical benches one after another, then their tables (about 5 min)
     make layout   # the core's GDS, build/layout/lauvref_core.gds, with KLayout's $PYTHON_EXE
     make check    # the tests, then signoff run on each configuration, then signoff/pending
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make trim-record  # the tester's trim search on the model through the controller, per corner
+
+`make trim-record` reads the model bench's parameter files of the last
+`signoff sim signoff/lauvref.toml model` run (`python3 bench/trim_record.py
+OUT RUNS` takes another run's folders). `python3 doc/datasheet_plots.py
+build/signoff/lauvref/spec` draws the datasheet's curves from a finished
+`signoff run`; it needs matplotlib, which the checks do not use.
 
 `make check` is the test command, and `.ci/run` installs what it needs (pytest)
 and calls it.
 
 The project needs the sign-off command `signoff`, installed on the machine,
-with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of
+with ngspice 45 (with its d_cosim library for Icarus), Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python as `$PYTHON_EXE`
+and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is a sign-off. Until every item of
 `signoff/pending` is closed, the run ends with `SIGNOFF OPEN`.
 
@@ -181,10 +200,11 @@ with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 
 | path | what |
 | --- | --- |
-| `ip/` | the netlists; `gen_*.py` type out the regular ones (core, trim, mux, start-up) |
-| `bench/` | ngspice decks, the trim and temperature command benches and their measurement library |
+| `ip/` | the netlists (`gen_*.py` type out the regular ones: core, trim, mux, start-up), the controller's RTL and the model |
+| `bench/` | ngspice decks, the command benches (trim, temperature, model, noise) and their measurement library, and the controller's testbenches (`logic.py` runs them in Icarus) |
+| `flow/` | `run_flow.py` takes the controller through OpenROAD-flow-scripts on sky130_fd_sc_hd and times it with OpenSTA at the slow and fast corners |
 | `layout/` | `lauvref_core.py` draws the core from `ip/core_units.py`; `render_core.py` draws its picture, `doc/lauvref_core_layout.png` |
 | `signoff/` | the configurations (the macro, and the drawn core alone), the locked limits (copied from the specification's lock) and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and `crossings.py`, which runs them and types out their table |
 | `tests/` | pytest tests of the measurement scripts, with inputs in `tests/cases/`; the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, the crossings, the layout picture, and `results_table.py`, which types out the table of results from a run |
+| `doc/` | the datasheet and its curves (`datasheet_plots.py`), the design review table, the design notes, the crossings, the layout picture, and `results_table.py`, which types out the table of results from a run |
