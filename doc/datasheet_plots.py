@@ -33,15 +33,13 @@ class PlotError(Exception):
     pass
 
 
-def folder(spec, bench, corner, pattern=""):
-    """The one run folder of bench at corner whose name matches pattern."""
-    names = sorted(glob.glob(os.path.join(spec, bench, corner + "*")))
-    names = [n for n in names if re.search(pattern, os.path.basename(n))
-             and os.path.basename(n).split("_vdd")[0].split("_tsel")[0].split("_temp")[0]
-             .split("_ramp")[0] == corner]
-    if len(names) != 1:
-        raise PlotError("%s at %s (%r): %d run folders, expected one" % (bench, corner, pattern, len(names)))
-    return names[0]
+def folder(spec, bench, name):
+    """One run folder, named as signoff names it (corner, then the row's
+    conditions), e.g. tc/tt_vdd_3.3."""
+    path = os.path.join(spec, bench, name)
+    if not os.path.isdir(path):
+        raise PlotError("no run folder %s" % path)
+    return path
 
 
 def points(path, key, expect):
@@ -52,7 +50,7 @@ def points(path, key, expect):
 def vref_against_temperature(spec, out):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        run = folder(spec, "tc", corner)
+        run = folder(spec, "tc", corner + "_vdd_3.3")
         curve = []
         for log in glob.glob(os.path.join(run, "tc_temp_*.log")):
             temp = float(re.search(r"tc_temp_(-?[\d.]+)\.log$", log).group(1))
@@ -71,7 +69,7 @@ def vref_against_temperature(spec, out):
 def vref_against_code(spec, out):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        run = folder(spec, "vref", corner)
+        run = folder(spec, "vref", corner + "_temp_27_vdd_3.3")
         codes = range(2 ** lm.TRIM_BITS)
         got = points(os.path.join(run, "vref_codes.log"), "code", codes)
         axis.plot(codes, [got[str(code)]["vref"] * 1e3 for code in codes], marker=".",
@@ -84,10 +82,10 @@ def vref_against_code(spec, out):
     save(fig, out, "datasheet_vref_code.png")
 
 
-def power_up(spec, out, pattern):
+def power_up(spec, out):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        run = folder(spec, "startup", corner, pattern)
+        run = folder(spec, "startup", corner + "_vdd_2.2")
         waves, times = stress.read_raw(os.path.join(run, "stress.raw"))
         for node, style in (("vref", "-"), ("vbat", ":")):
             if node not in waves:
@@ -105,7 +103,7 @@ def power_up(spec, out, pattern):
 def loop_gain(spec, out):
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
     for corner in CORNERS:
-        run = folder(spec, "loop", corner, r"_tsel_0")
+        run = folder(spec, "loop", corner + "_tsel_0")
         rows = []
         with open(os.path.join(run, "loop_gain.txt")) as handle:
             for line in handle:
@@ -142,7 +140,7 @@ def main(argv):
     try:
         vref_against_temperature(spec, out)
         vref_against_code(spec, out)
-        power_up(spec, out, r"_ramp_us_10(\.0)?_.*offset_mv_0(\.0)?$")
+        power_up(spec, out)
         loop_gain(spec, out)
     except (PlotError, lm.MeasureError, stress.StressError, OSError) as err:
         print("datasheet plots failed: %s" % err, file=sys.stderr)

@@ -1,0 +1,588 @@
+lauvref: 0.600 V trimmed bandgap reference
+===========================================
+
+lauvref is a 0.600 V reference for the always-on domain of a battery-powered
+microcontroller on SKY130. It runs from the battery rail VBAT (2.2 to 3.6 V)
+over -40 to 105 C and draws about 2.9 uA. A 6-bit trim code and a test mux
+select come from a small serial test controller on the 1.8 V logic rail
+(VDD18), so that the production tester can trim each part and look at VREF,
+VBE and the PTAT node on one analog test pin.
+
+The core is a current-mode (Banba) reference. An error amplifier holds the
+emitter of one pnp (Q1, node vbe) and the top of the PTAT resistor R0 above an
+8-unit pnp (Q2, node vptat) at the same voltage. R1a and R1b carry VBE / R1
+from those nodes to ground, R0 carries VT ln 8 / R0, and a PMOS mirror copies
+the sum of the two currents into R2:
+
+.. code-block:: text
+
+   VREF = R2 (VBE / R1 + VT ln 8 / R0)
+
+R2 / R1 sets the zero of the temperature coefficient, and the trim shorts
+segments of R0 to set 600 mV. A start-up circuit senses a copy of the branch
+current and seeds the amplifier until the core runs.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                VBAT
+                 |
+     +-----------+------------+---------------------+
+     |           |            |                     |
+   start-up   mirror M1 M2 M3 (gates at vg)      amplifier
+   (senses vg, |      |      |                   (inp vb, inn vbe, out vg)
+    seeds cz)  vbe    vb     vref --- R2 --- vss
+     |         |      |
+     +-- vg    Q1,R1a R0 (trim[5:0]), R1b
+                      |
+                    vptat --- Q2 (8x)
+
+   vref, vbe, vptat --> native 5 V NMOS --> 1.8 V transmission gate --> atest
+                        (vptat path through a current limiter)
+   tsel[1:0] --> static CMOS decoder on VDD18
+
+   tester --> sclk, sen, sdi, commit, rst_n --> lauvref_ctrl --> trim[5:0], tsel[1:0]
+                                                            --> sdo
+
+Pins
+----
+
+The analog macro, lauvref:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 58
+
+   * - Pin
+     - Type
+     - Domain
+     - Function
+   * - vbat
+     - supply
+     - VBAT
+     - Battery rail, 2.2 to 3.6 V.
+   * - vdd18
+     - supply
+     - VDD18
+     - 1.8 V logic rail. It holds the trim code and powers the test mux.
+   * - vss
+     - ground
+     -
+     - Ground and substrate.
+   * - vref
+     - analog out
+     - VBAT
+     - Reference output, 0.600 V after trim. The output is the top of R2, so
+       its source resistance is about 1.4 MOhm: load it only with gates or a
+       filter capacitor. A 1 GOhm load moves it by 0.6 to 0.8 mV.
+   * - atest
+     - analog out
+     - VDD18
+     - Test pin. Floating with tsel 0, else VREF, VBE or vptat.
+   * - trim5..trim0
+     - digital in
+     - VDD18
+     - Trim code, from lauvref_ctrl. A higher code raises VREF.
+   * - tsel1, tsel0
+     - digital in
+     - VDD18
+     - Test mux select: 0 idle, 1 vref, 2 vbe, 3 vptat.
+
+The test controller, lauvref_ctrl (sky130_fd_sc_hd, on VDD18):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Loads the reset word 0x26 (tsel 0,
+       code 38) into all three registers.
+   * - sclk
+     - in
+     - Tester clock, 25 MHz at most. Every action happens on its rising edge.
+   * - sen
+     - in
+     - Shift enable. High: sdi shifts into the shadow register.
+   * - sdi
+     - in
+     - Serial data, tsel[1] first.
+   * - commit
+     - in
+     - With sen low, a rising sclk edge applies the shadow register to trim
+       and tsel. Ignored while sen is high.
+   * - sdo
+     - out
+     - Read-back of the applied word, MSB first.
+   * - trim[5:0], tsel[1:0]
+     - out
+     - To the macro's pins of the same names. They change only on a commit
+       edge or at reset.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VBAT
+     - 2.2
+     - 3.3
+     - 3.6
+     - V
+   * - VDD18
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Load on vref
+     - 1
+     -
+     -
+     - GOhm
+   * - Tester load on atest
+     -
+     - 1 GOhm with 30 pF
+     -
+     -
+   * - sclk frequency
+     -
+     -
+     - 25
+     - MHz
+
+VREF is specified only while both rails are up, because VDD18 holds the trim
+code. The core starts and nothing is overstressed with VDD18 absent, but the
+trim inputs then read code 0.
+
+Serial interface
+----------------
+
+The tester loads an 8-bit word into the shadow register while sen is high,
+one bit on each rising sclk edge, tsel[1] first and trim[0] last. A rising
+edge with commit high and sen low then copies the shadow register to the
+outputs. Edges with both sen and commit low (idle edges) change nothing that
+the macro sees, so the tester may stop or run the clock between frames, and
+may put any number of idle edges between a frame and its commit.
+
+.. list-table:: Frame, in shift order
+   :header-rows: 1
+   :widths: 12 12 12 12 12 12 12 12
+
+   * - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - tsel[1]
+     - tsel[0]
+     - trim[5]
+     - trim[4]
+     - trim[3]
+     - trim[2]
+     - trim[1]
+     - trim[0]
+
+The read-back register is loaded on every edge with sen low with the word
+that the outputs hold after that edge, and shifts out on sdo, MSB first,
+during the next frame. The tester samples sdo before each rising edge while
+sen is high, so a frame also reads back the word applied before it, even when
+it follows its commit with no idle edge. The registers are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Register
+     - Bits
+     - Reset
+     - Loaded
+   * - shadow
+     - 8
+     - 0x26
+     - Shifts in sdi on each edge with sen high.
+   * - applied
+     - 8
+     - 0x26
+     - From shadow on an edge with commit high and sen low. Drives tsel and
+       trim.
+   * - read-back
+     - 8
+     - 0x26
+     - Shifts towards sdo on each edge with sen high, else loads the applied
+       word (the shadow register on a commit edge).
+
+Timing: change sen, sdi and commit on the falling edge of sclk. The flow
+constrains them with 8 ns of input delay on a 40 ns clock, and the routed
+controller meets setup and hold at ss_n40C_1v60 and ff_n40C_1v95 with a 5%
+derate (figures below). A word takes 9 edges, 360 ns at 25 MHz. A state
+entered with tsel puts the tester's 30 pF on the node it selects: in the
+serial bench, where code 45 and tsel 1 are committed together, VREF dips as
+the pin charges through R2 and settles in about 0.3 ms at tt and slow_cold.
+
+Trim procedure
+--------------
+
+Each part is trimmed once at 27 C and 3.3 V, with the tester reading VREF
+on atest (tsel 1) through its 1 GOhm, 30 pF input. VREF rises monotonically
+with the code, in steps of 1.3 to 3.2 mV, so a binary search converges. The
+tester measures codes 0 and 63, then halves the bracket around 600 mV until
+two adjacent codes remain, and keeps the one nearer to 600 mV; the last
+comparison of both bracketing codes keeps the error within half a step,
+where a plain binary search could stop a whole step away. Each visited code
+is one frame and one commit, and the tester waits for atest to settle (about
+0.3 ms after the first entry into tsel 1, less after a code step) before it
+reads. Note that the tester's own 1 GOhm input draws VREF's current through
+R2 while it reads, which lowers VREF by 0.6 to 0.8 mV (the mux_load figures
+with tsel 1), so the tester should aim at 600 mV plus that drop, or read with
+a higher input resistance. The chosen code is stored in the SoC's trim memory and loaded through
+the same interface at every power-up; until then the macro runs at the reset
+code 38.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run, ``.ci/run`` on a clean clone of commit
+87ec22c (2026-12-26), except the noise and supply rejection, which come from
+``signoff sim signoff/lauvref.toml noise`` on the same commit (the bench has no
+row, so ``signoff run`` leaves it out). Min and max are taken over the
+sign-off corners tt (27 C, 3.3 V), slow_cold (ss, -40 C, 2.2 V, high
+passives) and fast_hot (ff, 105 C, 3.6 V, low passives) and, where a sample
+count is given, over 30 fixed-seed mismatch samples at tt; typical is tt.
+Source says what was simulated: the drawn core's capacitance extraction with
+the other cells as schematics and estimated wire loads (extracted), the
+real-number model (model), or the controller's RTL and routed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 9 9 9 8 11
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - VBAT current
+     - 3.3 V, 27 C, tt only
+     -
+     - 2.86
+     -
+     - uA
+     - extracted
+   * - VREF after trim
+     - 27 C, 3.3 V, corners and 30 samples
+     - 599.0
+     - 600.8
+     - 601.1
+     - mV
+     - extracted
+   * - VREF at the reset code (38)
+     - 27 C, 3.3 V, 30 samples
+     - 582.9
+     - 598.6
+     - 609.0
+     - mV
+     - extracted
+   * - Untrimmed spread
+     - sigma of the above
+     -
+     - 6.4
+     -
+     - mV
+     - extracted
+   * - Trim range above the reset code
+     - code 63 minus code 38
+     - 66.7
+     - 66.8
+     - 67.0
+     - mV
+     - extracted
+   * - Trim range below the reset code
+     - code 38 minus code 0
+     - 65.2
+     - 65.25
+     - 65.3
+     - mV
+     - extracted
+   * - Trim step
+     - adjacent codes
+     - 1.33
+     -
+     - 3.21
+     - mV
+     - extracted
+   * - Temperature coefficient
+     - box method, -40 to 105 C, 3.3 V, trimmed
+     - 9.5
+     - 9.5
+     - 18.3
+     - ppm/C
+     - extracted
+   * - Temperature coefficient, 30 samples
+     - as above, each sample trimmed
+     - 6.7
+     -
+     - 117.0
+     - ppm/C
+     - extracted
+   * - Line regulation
+     - VBAT 2.2 to 3.6 V, at -40 C and 105 C
+     - 0.12
+     - 0.20
+     - 0.204
+     - mV
+     - extracted
+   * - Start-up time
+     - from VBAT at 2.2 V to within 6 mV, 10 us ramps to 2.2 and 3.6 V, 1 ms ramp to 2.2 V
+     - 0
+     - 86
+     - 124
+     - us
+     - extracted
+   * - Start-up time, 1 ms ramp to 3.6 V
+     - as above
+     - 402
+     - 402
+     - 408
+     - us
+     - extracted
+   * - VREF peak during power-up
+     - every ramp and VBAT end
+     - 0.61
+     - 0.75
+     - 0.98
+     - V
+     - extracted
+   * - Start-up current left running
+     - share of one branch current
+     -
+     - 0.0003
+     - 0.0005
+     - %
+     - extracted
+   * - Loop phase margin
+     - tester on atest, each tsel
+     - 75
+     - 88
+     -
+     - deg
+     - extracted
+   * - Loop gain margin
+     - tester on atest, each tsel
+     - 12.1
+     - 14.6
+     -
+     - dB
+     - extracted
+   * - Loop crossover
+     - each tsel
+     - 21
+     - 23
+     - 29
+     - kHz
+     - extracted
+   * - Output noise
+     - 0.1 to 10 Hz, reset code
+     - 95
+     - 109
+     - 124
+     - uV rms
+     - extracted, linear resistors
+   * - Output noise density
+     - 1 kHz, reset code
+     - 1.65
+     - 1.85
+     - 2.08
+     - uV/sqrt(Hz)
+     - extracted, linear resistors
+   * - Supply rejection
+     - 100 Hz
+     - 66.0
+     - 69.7
+     - 71.3
+     - dB
+     - extracted
+   * - Supply rejection
+     - 10 kHz
+     - 11.2
+     - 12.4
+     - 12.4
+     - dB
+     - extracted
+   * - VREF shift with the tester on atest
+     - 1 GOhm, 30 pF, each tsel, 105 C
+     - 0.002
+     -
+     - 0.78
+     - mV
+     - extracted
+   * - atest against the selected node
+     - 1 GOhm, 30 pF, tsel 1 to 3, at the corner, at 105 C and at -40 C with VDD18 at 1.62 V
+     - 0.04
+     -
+     - 0.77
+     - mV
+     - extracted
+   * - VREF peak on entering a state
+     - pin at 0 V, each tsel
+     - 597
+     -
+     - 690
+     - mV
+     - extracted
+   * - VREF after a serial load
+     - code 45 and tsel 1 through the controller, against the code set directly
+     - 0
+     - 0
+     - 0.0004
+     - mV
+     - extracted, RTL in d_cosim
+   * - Model against transistors
+     - 64 codes, 27 C, 3.3 V
+     -
+     - 0.21
+     - 0.27
+     - mV
+     - model
+   * - Controller setup and hold slack
+     - 25 MHz, 5% derate, ss_n40C_1v60 and ff_n40C_1v95
+     - 0.23
+     -
+     -
+     - ns
+     - routed controller
+
+The line regulation is taken on the trimmed part over VBAT at both
+temperature ends. The start-up time is counted from the moment VBAT first
+reaches 2.2 V, so on the 1 ms ramp to 3.6 V it includes the 390 us that VBAT
+still takes to reach 3.6 V: VREF follows the ramp within a few mV, and the
+end of the ramp moves it by about 11 mV for 20 us (an open row, below).
+
+Typical curves
+--------------
+
+VREF against temperature after trim at 27 C, at each corner (tc bench):
+
+.. image:: datasheet_vref_temperature.png
+
+VREF against the trim code at 27 C and 3.3 V (vref bench); the grey line is
+the reset code:
+
+.. image:: datasheet_vref_code.png
+
+Power-up on a 10 us ramp to 2.2 V from zero node voltages (startup bench):
+
+.. image:: datasheet_powerup.png
+
+Loop gain and phase with the loop broken at the amplifier's output, mux idle
+(loop bench):
+
+.. image:: datasheet_loop_gain.png
+
+The curves are drawn by ``doc/datasheet_plots.py`` from the run folders of
+the run named above.
+
+Noise and supply rejection
+--------------------------
+
+The output noise is dominated by the pnp flicker noise of the kit's model
+acting on the base currents: Q1 gives about 86 uV of the 109 uV rms from 0.1
+to 10 Hz at tt, the eight Q2 units about 23 uV each, the amplifier 14 uV and
+the poly resistors about 1 uV. The flicker figure is only as good as the
+kit's pnp model. ngspice's .noise finds the kit's res_xhigh_po silent (a lone
+resistor makes 2% of its 4kTR noise, because its body is a behavioural
+source), so the noise bench replaces every poly resistor with a linear one of
+the same value at the corner, checks that the operating point does not move,
+and prints that ratio in every run. Noise is not simulated in transient.
+
+The supply rejection falls from about 70 dB at 100 Hz to 12 dB at 10 kHz, as
+the loop gain falls towards its 21 to 29 kHz crossover. VREF has no internal
+filter, and its source resistance is about 1.4 MOhm, so a filter capacitor on
+vref at the consumer helps against both: 100 pF puts a pole near 1 kHz.
+
+Trim record on the model
+------------------------
+
+``make trim-record`` runs the trim procedure above in Icarus on the model,
+through the controller's RTL at 25 MHz, with each corner's parameters from
+the model bench of the run named above (``python3 bench/trim_record.py
+build/trim_record.txt`` with that run's model folders). The model picks the
+same code as the transistor trim search of the vref bench at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 52 12 20
+
+   * - Corner
+     - Visited codes, in order
+     - Chosen
+     - Model VREF (transistors)
+   * - tt
+     - 0, 63, 31, 47, 39, 35, 37, 38
+     - 39
+     - 600.85 mV (600.77)
+   * - slow_cold
+     - 0, 63, 31, 47, 39, 35, 37, 38
+     - 38
+     - 598.97 mV (599.00)
+   * - fast_hot
+     - 0, 63, 31, 47, 39, 35, 37, 38
+     - 39
+     - 600.43 mV (600.29)
+
+The model (``ip/lauvref_model.sv``) solves the core's own equations at each
+code: the amplifier holds vb at vbe, the mirror gives the three branches one
+current, and R0 carries Q2's share. Its parameters (the unit pnp's saturation
+current and ideality over temperature, R1a, R1b, R2 and R0 at every code with
+the switches, the amplifier's input error, the mirror's output conductance
+and the line slope) come from block simulations at the same corner, not from
+a fit to the sweep it is compared with. It agrees with the transistors within
+0.27 mV over the 64 codes at 27 C and 3.3 V, and within 0.44 mV at the reset
+code at -40 and 105 C.
+
+Layout
+------
+
+The core (pnp array, resistors and mirror) is drawn in 111.35 x 141.41 um
+(0.0157 mm2), passes Magic DRC and netgen LVS, and is simulated from its
+capacitance extraction in every bench. The amplifier, start-up, trim switches
+and mux are not drawn yet.
+
+.. image:: lauvref_core_layout.png
+
+Open items
+----------
+
+- After a 1 ms VBAT ramp to 3.6 V VREF needs about 405 us from the moment
+  VBAT reaches 2.2 V to stay within 6 mV, against a target of 150 us, because
+  the end of the ramp moves it by about 11 mV for 20 us. Every other power-up
+  settles within 124 us.
+- At fast_hot, where VDD18 is itself 1.98 V, the worst 1.8 V device sees
+  1.98003 V during power-up and on a mux state change, 30 uV over the 1.98 V
+  stress limit.
+- The worst of 30 mismatch samples has a temperature coefficient of 117 ppm/C
+  after trim, against a goal of 100 ppm/C; its slope comes from the core's own
+  mismatch.
+- Only the core is drawn. The mux and the controller's routed block are not
+  yet placed beside it, and nothing is simulated with the routed controller.

@@ -74,86 +74,103 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-848bae8, 2026-12-25, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
-(only items of `signoff/pending` failing, faults 2 of 2 caught) and SIGNOFF
-PASS for `signoff/lauvref_core.toml`, in about 29 minutes on 8 cores (report:
-`build/signoff/lauvref/report.json`, figures:
+87ec22c, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+(only the three out-of-reach rows of `signoff/pending` failing, faults 4 of 4
+caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
+on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
 below it were typed out by `doc/results_table.py` from that run. Its netlist
 column is taken from the configuration, since signoff labels a figure by
-configuration: every bench simulates the extraction of the drawn core and the
-schematics of the other four cells. A status of fail is an item of
-`signoff/pending`; startup_stress, startup_settle and mux_stress are out of
-reach, with their three attempts in `signoff/attempts/`.
+configuration: every transistor bench simulates the extraction of the drawn
+core and the schematics of the other four cells, the model's rows compare the
+model with those, and the controller's rows come from its RTL and its routed
+netlist. A status of fail is an item of `signoff/pending`: startup_stress,
+startup_settle and mux_stress are out of reach, with their three attempts in
+`signoff/attempts/`.
 
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | supply_current | at most 4.5 | uA | 2.863 |  |  |  | extracted core, others schematic | pass |
 | vref_trimmed | at least 597, at most 603 | mV | 600.8 | 599 | 600.3 |  | extracted core, others schematic | pass |
-| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 599 to 601.3 (30) | extracted core, others schematic | pass |
+| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 599.1 to 601.1 (30) | extracted core, others schematic | pass |
 | temperature_coefficient | at most 80 | ppm/C | 9.475 | 18.28 | 10.15 |  | extracted core, others schematic | pass |
-| line_cold | at most 3 | mV | 0.187 | 0.123 | 0.118 |  | extracted core, others schematic | pass |
+| line_cold | at most 3 | mV | 0.122 | 0.123 | 0.118 |  | extracted core, others schematic | pass |
 | line_hot | at most 3 | mV | 0.201 | 0.204 | 0.193 |  | extracted core, others schematic | pass |
-| startup | at most 6 | mV | 0.023 | 0.0231 | 0.002 |  | extracted core, others schematic | pass |
-| mux_load | at most 2 | mV | 0.004246 to 0.6911 | 0.002333 to 0.7831 | 0.005188 to 0.595 |  | extracted core, others schematic | pass |
+| startup | at most 6 | mV | 0.023 | 0.0232 | 0.002 |  | extracted core, others schematic | pass |
+| mux_load | at most 2 | mV | 0.004245 to 0.6911 | 0.002334 to 0.7831 | 0.005188 to 0.595 |  | extracted core, others schematic | pass |
 | vref_centre | at least 580, at most 620 | mV | 598.6 |  |  |  | extracted core, others schematic | pass |
 | trim_up | at least 60 | mV | 66.83 | 66.66 | 66.96 |  | extracted core, others schematic | pass |
 | trim_down | at least 60 | mV | 65.25 | 65.16 | 65.32 |  | extracted core, others schematic | pass |
 | trim_step_max | at most 3.5 | mV | 3.198 | 3.182 | 3.212 |  | extracted core, others schematic | pass |
 | trim_step_min | at least 1 | mV | 1.337 | 1.327 | 1.341 |  | extracted core, others schematic | pass |
-| loop_phase_margin | at least 45 | deg | 80.63 to 98.81 | 88.67 to 104.6 | 69.27 to 83.71 |  | extracted core, others schematic | pass |
-| loop_gain_margin | at least 10 | dB | 14.57 to 18.66 | 12.09 to 15.51 | 19.17 to 22.87 |  | extracted core, others schematic | pass |
+| loop_phase_margin | at least 45 | deg | 88.24 to 98.8 | 96.29 to 104.6 | 75.32 to 83.71 |  | extracted core, others schematic | pass |
+| loop_gain_margin | at least 10 | dB | 14.57 to 17.17 | 12.09 to 14.31 | 19.17 to 21.4 |  | extracted core, others schematic | pass |
 | startup_residual | at most 1 | % | 0.0002998 | 0.0004396 | 0.0003756 |  | extracted core, others schematic | pass |
-| model_agreement | at most 1.5 | mV |  |  |  |  | none | fail |
-| controller_bench | at most 0 |  |  |  |  |  | none | fail |
-| controller_checks | at least 68 |  |  |  |  |  | none | fail |
-| controller_reset | at most 0 |  |  |  |  |  | none | fail |
-| flow_violations | at most 0 |  |  |  |  |  | none | fail |
-| setup_slack_slow | at least 0 | ns |  |  |  |  | none | fail |
-| hold_slack_slow | at least 0 | ns |  |  |  |  | none | fail |
-| setup_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
-| hold_slack_fast | at least 0 | ns |  |  |  |  | none | fail |
-| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 6.586 to 129.1 (30) | extracted core, others schematic | printed only |
-| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 6.655 |  |  |  | extracted core, others schematic | printed only |
+| model_agreement | at most 1.5 | mV | 0.2094 | 0.2037 | 0.2686 |  | model, parameters from extracted core, others schematic | pass |
+| controller_bench | at most 0 |  | 0 |  |  |  | RTL with the model (Icarus) | pass |
+| controller_checks | at least 68 |  | 1952 |  |  |  | RTL with the model (Icarus) | pass |
+| controller_reset | at most 0 |  | 0 |  |  |  | RTL (Icarus) | pass |
+| flow_violations | at most 0 |  | 0 |  |  |  | routed controller (OpenSTA) | pass |
+| setup_slack_slow | at least 0 | ns | 28.3 |  |  |  | routed controller (OpenSTA) | pass |
+| hold_slack_slow | at least 0 | ns | 0.844 |  |  |  | routed controller (OpenSTA) | pass |
+| setup_slack_fast | at least 0 | ns | 30.81 |  |  |  | routed controller (OpenSTA) | pass |
+| hold_slack_fast | at least 0 | ns | 0.2255 |  |  |  | routed controller (OpenSTA) | pass |
+| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 6.666 to 117 (30) | extracted core, others schematic | printed only |
+| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 6.435 |  |  |  | extracted core, others schematic | printed only |
 | startup_stress | at most 1.98 | V | 1.8 to 1.8 | 1.62 to 1.622 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
 | startup_slow_ramp | at most 6 | mV | 0.008 to 0.0115 | 0.007 to 0.0104 | 0.0021 |  | extracted core, others schematic | pass |
-| startup_high | at most 6 | mV | 0.0142 | 0.013 | 0.0003 |  | extracted core, others schematic | pass |
+| startup_high | at most 6 | mV | 0.0142 | 0.013 | 0.0004 |  | extracted core, others schematic | pass |
 | startup_running | at least 540, at most 660 | mV | 598.5 to 598.6 | 599.2 to 599.3 | 596.5 to 596.7 |  | extracted core, others schematic | pass |
 | startup_offset | at least 540, at most 660 | mV | 558.7 to 637.7 | 559.8 to 638.1 | 556.6 to 636.1 |  | extracted core, others schematic | pass |
 | startup_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
 | startup_offset_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
 | startup_settle | at most 150 | us | 26.65 to 401.7 | 0 to 405.6 | 25.35 to 408 |  | extracted core, others schematic | fail |
-| startup_offset_settle | at most 150 | us | 85.47 to 86.91 | 122.6 to 125.7 | 67.29 to 67.6 |  | extracted core, others schematic | pass |
-| startup_peak | at most 1 | V | 0.6563 to 0.7523 | 0.7697 to 0.966 | 0.6409 to 0.6971 |  | extracted core, others schematic | pass |
-| startup_offset_peak | at most 1 | V | 0.717 to 0.7627 | 0.8098 to 0.8479 | 0.6144 to 0.6847 |  | extracted core, others schematic | pass |
+| startup_offset_settle | at most 150 | us | 85.46 to 86.84 | 122.6 to 125.7 | 67.29 to 67.6 |  | extracted core, others schematic | pass |
+| startup_peak | at most 1 | V | 0.6564 to 0.7529 | 0.7698 to 0.9752 | 0.6413 to 0.6972 |  | extracted core, others schematic | pass |
+| startup_offset_peak | at most 1 | V | 0.7173 to 0.763 | 0.8102 to 0.8481 | 0.6146 to 0.6848 |  | extracted core, others schematic | pass |
 | mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.626 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
-| mux_vref_peak | at most 1000 | mV | 598.6 to 2504 | 599.2 to 2122 | 596.7 to 1547 |  | extracted core, others schematic | fail |
-| mux_atest | at most 1 | mV | 0.046 to 0.05405 | 0.05002 to 0.1317 | 0.03013 to 0.05008 |  | extracted core, others schematic | pass |
-| mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.1055 | 0.05002 to 0.1317 | 0.04143 to 0.08796 |  | extracted core, others schematic | pass |
-| mux_recovery | at most 1 | mV | 0.0001007 to 0.0004943 | 3.033e-05 to 0.004593 | 4.163e-06 to 0.004058 |  | extracted core, others schematic | pass |
+| mux_vref_peak | at most 1000 | mV | 598.6 to 689 | 599.2 to 659 | 596.7 to 690.1 |  | extracted core, others schematic | pass |
+| mux_atest | at most 1 | mV | 0.04797 to 0.4006 | 0.05002 to 0.6804 | 0.03715 to 0.2706 |  | extracted core, others schematic | pass |
+| mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.3819 | 0.05002 to 0.6804 | 0.04143 to 0.2707 |  | extracted core, others schematic | pass |
+| mux_recovery | at most 1 | mV | 0.0001447 to 0.0005351 | 2.949e-05 to 0.005103 | 6.811e-05 to 0.004065 |  | extracted core, others schematic | pass |
+| serial_load | at most 0.5 | mV | 0 | 0.0004 | 0.0004 |  | extracted core, others schematic | pass |
+| model_vref_reset | at least 580, at most 620 | mV | 598.7 |  |  |  | model, parameters from extracted core, others schematic | pass |
 
-Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.425 mV, mean -0.182 mV.
+Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.425 mV, mean -0.183 mV.
 
 What the run shows beside the table:
 
 - Every locked row is met at the three corners on the extracted core:
   trimmed VREF 599.0 to 600.8 mV, box TC 9.5 to 18.3 ppm/C, line regulation
-  under 0.21 mV, phase margin at least 69.3 deg, gain margin at least 12.1 dB.
-- Start-up: VREF rises once in every condition and peaks at 0.97 V at most.
+  under 0.21 mV, phase margin at least 75.3 deg, gain margin at least
+  12.1 dB.
+- Start-up: VREF rises once in every condition and peaks at 0.98 V at most.
   It settles within 126 us except on the 1 ms ramp to 3.6 V, where the end of
   the ramp moves it about 11 mV for 20 us (about 405 us at every corner, out
   of reach). The stress rows read 1.98003 V at fast_hot, where VDD18 is itself
-  1.98 V. VREF reaches 2.5 V after tsel 3 is entered (mux_vref_peak, open).
+  1.98 V.
+- Test mux: with the current limiter in the vptat path, VREF peaks at 690 mV
+  when a state is entered from a pin at 0 V (2504 mV before), and the pin
+  settles within 0.68 mV of the selected node.
 - Mismatch: the amplifier's input error sigma is 0.425 mV and the untrimmed
-  sigma 6.66 mV (stretch goal 13.33 mV, met). Every sample trims to 599.0 to
-  601.3 mV; the box TC after trim is 6.6 to 129.1 ppm/C over the 30 samples,
-  the worst (sample 23) with 0.3 mV of input error, so set by the core's own
-  mismatch.
-- The planted faults are caught: one R2 unit dropped (vref_centre), the Miller
-  nulling resistor shorted (loop_phase_margin), and a resistor unit drawn into
-  the wrong branch (LVS of the core).
+  sigma 6.44 mV (stretch goal 13.33 mV, met). Every sample trims to 599.1 to
+  601.1 mV; the box TC after trim is 6.7 to 117.0 ppm/C over the 30 samples,
+  two of them over the 100 ppm/C stretch goal, the worst (sample 23) set by
+  the core's own mismatch.
+- The model matches the transistors within 0.27 mV over the 64 codes, the
+  controller's bench checks 1952 words with no failure, and the routed
+  controller has no violation and at least 0.23 ns of hold and 28.3 ns of
+  setup slack. Loaded through the controller in d_cosim, VREF lands within
+  0.4 uV of the same code set directly.
+- The planted faults are caught: one R2 unit dropped (vref_centre, and the
+  model's model_vref_reset), the Miller nulling resistor shorted
+  (loop_phase_margin), a commit taken with sen high (controller_bench), and a
+  resistor unit drawn into the wrong branch (LVS of the core).
+
+Noise and supply rejection are in the datasheet, from `signoff sim
+signoff/lauvref.toml noise` on the same commit, since no row uses that bench.
 
 ## Core layout
 
