@@ -59,11 +59,8 @@ def vref_against_temperature(spec, out):
             raise PlotError("tc at %s: only %d temperature points" % (corner, len(curve)))
         curve.sort()
         axis.plot(*zip(*curve), marker=".", color=COLOURS[corner], label=corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("VREF (mV), trimmed at 27 C")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    save(fig, out, "datasheet_vref_temperature.png")
+    finish(fig, axis, "temperature (C)", "VREF (mV), trimmed at 27 C", out,
+           "datasheet_vref_temperature.png")
 
 
 def vref_against_code(spec, out):
@@ -75,11 +72,7 @@ def vref_against_code(spec, out):
         axis.plot(codes, [got[str(code)]["vref"] * 1e3 for code in codes], marker=".",
                   color=COLOURS[corner], label=corner)
     axis.axvline(lm.RESET_CODE, color="grey", lw=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("VREF (mV) at 27 C, 3.3 V")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    save(fig, out, "datasheet_vref_code.png")
+    finish(fig, axis, "trim code", "VREF (mV) at 27 C, 3.3 V", out, "datasheet_vref_code.png")
 
 
 def power_up(spec, out):
@@ -93,11 +86,7 @@ def power_up(spec, out):
             axis.plot([t * 1e6 for t in times], waves[node], style, color=COLOURS[corner],
                       label="%s %s" % (node.upper(), corner))
     axis.set_xlim(0, 300)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    save(fig, out, "datasheet_powerup.png")
+    finish(fig, axis, "time (us)", "V", out, "datasheet_powerup.png", fontsize=7, ncol=2)
 
 
 def loop_gain(spec, out):
@@ -122,6 +111,14 @@ def loop_gain(spec, out):
         axis.grid(alpha=0.3, which="both")
     gain.legend()
     save(fig, out, "datasheet_loop_gain.png")
+
+
+def finish(fig, axis, xlabel, ylabel, out, name, **legend):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+    axis.legend(**legend)
+    save(fig, out, name)
 
 
 def save(fig, out, name):

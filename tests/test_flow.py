@@ -4,6 +4,8 @@ import sys
 
 import pytest
 
+from helpers import case
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "flow"))
 import run_flow  # noqa: E402
@@ -11,11 +13,6 @@ from run_flow import FlowError  # noqa: E402
 
 # The cases are the tools' own output on the controller: the detailed router's report after
 # its first pass, and the logs of routed.tcl and of sta.tcl at the slow corner.
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as handle:
-        return handle.read()
 
 
 def paths(text, section):

@@ -14,6 +14,8 @@ import sys
 
 import pytest
 
+from helpers import PDK_ROOT, case
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
@@ -21,12 +23,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 import lauvref_measure as lm  # noqa: E402
 import vref  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 
-
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
 
 
 # ------------------------------------------------------------------ the kit's tc

@@ -12,6 +12,8 @@ import sys
 
 import pytest
 
+from helpers import case
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 CASES = os.path.join(HERE, "cases")
@@ -22,10 +24,6 @@ import model  # noqa: E402
 
 TT_PARAMS = os.path.join(CASES, "model_params_tt.txt")
 
-
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
 
 
 # ------------------------------------------------------------------ netlist

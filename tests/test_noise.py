@@ -9,6 +9,8 @@ import types
 
 import pytest
 
+from helpers import PDK_ROOT, case
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
@@ -16,12 +18,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 import lauvref_measure as lm  # noqa: E402
 import noise  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 
-
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
 
 
 def grid(low=0.1, high=10.0, per_decade=20):
