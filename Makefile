@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-TYPICAL_BENCHES := supply vref tc startup mux loop
+TYPICAL_BENCHES := supply vref tc startup mux mux_entry loop serial model noise controller reset
 
 .PHONY: all netlists layout png sim crossings trim-record test signoff check pending clean
 

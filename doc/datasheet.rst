@@ -168,8 +168,8 @@ Operating conditions
      - MHz
 
 VREF is specified only while both rails are up, because VDD18 holds the trim
-code. The core starts and nothing is overstressed with VDD18 absent, but the
-trim inputs then read code 0.
+code. Every power-up transient here has VDD18 up from the start; power-up with
+VDD18 absent has not been simulated.
 
 Serial interface
 ----------------

@@ -191,7 +191,7 @@ core_ratio, R2/R1a of the drawn core against the schematic at each corner.
 
 The flow runs from the project root:
 
-    make sim      # the typical benches one after another, then their tables (about 5 min)
+    make sim      # every corner bench at tt, one after another, then their tables (about 10 min)
     make layout   # the core's GDS, build/layout/lauvref_core.gds, with KLayout's $PYTHON_EXE
     make check    # the tests, then signoff run on each configuration, then signoff/pending
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
