@@ -74,11 +74,13 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-87ec22c, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+c1a6fc6, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
 (only the three out-of-reach rows of `signoff/pending` failing, faults 4 of 4
 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
 on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
-`build/signoff/lauvref/spec/values.csv`). Each cell gives the range of the
+`build/signoff/lauvref/spec/values.csv`). The commits after it change the
+README, the datasheet, the pending reasons and the list of `make sim` only.
+Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
 below it were typed out by `doc/results_table.py` from that run. Its netlist
@@ -170,7 +172,8 @@ What the run shows beside the table:
   resistor unit drawn into the wrong branch (LVS of the core).
 
 Noise and supply rejection are in the datasheet, from `signoff sim
-signoff/lauvref.toml noise` on the same commit, since no row uses that bench.
+signoff/lauvref.toml noise` on commit 87ec22c (the same circuits and benches),
+since no row uses that bench.
 
 ## Core layout
 
