@@ -478,3 +478,24 @@ rises smoothly to at most 0.69 V at the sign-off corners while the pin
 charges (0.15 ms at tt, 0.38 ms at slow_cold) and the pin settles within
 0.7 mV of vptat. The vbe path keeps no limiter: one held the core at part
 current for hundreds of microseconds at slow_cold.
+
+The mirror sets the TC spread after trim
+----------------------------------------
+
+In the CI run of commit c1a6fc6 two of the 30 mismatch samples (23 and 17)
+have a box TC over the 100 ppm/C stretch goal after trim. The trim moves only
+the PTAT part, so the untrimmed error comes back as slope, and the TC follows
+the untrimmed error (correlation 0.66). Of its 6.4 mV sigma, the amplifier's
+input error accounts for 2.6 mV. To find the rest, the vref bench's decks of
+the 30 samples at the reset code were run again with ngspice outside signoff,
+each time with one device type's mismatch coefficient set to zero in a copy of
+the kit's models_global.spice. That run draws other samples than signoff's
+(its sigma with every coefficient in place is 7.5 mV), but it compares the
+device types: without the threshold mismatch of pfet_g5v0d10v5 the sigma fell
+to 4.0 mV, without the poly resistors' to 6.8 mV and without the pnp's to
+7.4 mV. The mirror (two strings of two W 8, L 20 fingers at about 0.25 V of
+overdrive) therefore carries about 6 mV of sigma, a current mismatch near 1%
+where the plan budgeted 0.4%. It is not changed yet: more area or more
+overdrive on M1, M2 and M3 also moves the vg node's pole, the start-up's sense
+copy and the amplifier's bias copy, and needs the loop and start-up benches
+and the layout again.
