@@ -79,7 +79,8 @@ c1a6fc6, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
 on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet, the pending reasons and the list of `make sim` only.
+README, the datasheet, the design notes, the pending reasons and the list of
+`make sim` only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
