@@ -72,46 +72,35 @@ a crossing sets the rest.
 Results
 -------
 
-``make crossings`` ran in full on commit 790c596 (about 50 minutes on 8
-cores); the table below is typed out by ``crossings/crossings.py`` from those
-runs. What it shows beside the sign-off corners:
+``make crossings`` ran in full on commit bf754dd (about 48 minutes on 8
+cores, one bench after another); the table below is typed out by
+``crossings/crossings.py`` from those runs. What it shows beside the sign-off
+corners:
 
-- The core, the trim and the loop meet their rows at every crossing where they
-  ran, and the start-up rises once and peaks under 1 V at every crossing.
-- Missed as at the sign-off corners: mux_vref_peak at every crossing,
-  startup_settle on the 1 ms ramp to 3.6 V at three crossings, and
-  startup_stress and mux_stress at 1.98 V (a few tens of uV over) where the
-  transistors are ff and VDD18 is at 1.98 V. These rows are in
+- The core, the trim, the loop and the settled mux rows are met at every
+  crossing, and the start-up rises once and peaks under 1 V at every crossing.
+- With the current limiter in the vptat path, VREF peaks at 716 mV at most
+  when a mux state is entered from a pin at 0 V (ff_passives_high, tsel 3).
+- Missed as at the sign-off corners, and listed in ``signoff/pending`` as out
+  of reach: startup_settle on the 1 ms ramp to 3.6 V (ff_hot_2v2,
+  tt_passives_low and ff_passives_high, 401 to 418 us), and startup_stress
+  and mux_stress at 1.98 V (tens of uV over) where the transistors are ff and
+  VDD18 is at 1.98 V.
+- At ss_passives_low the entry deck's running op at tsel 0 landed on the
+  zero-current state (VREF 0 V, vb - vbe 25 mV) after every retry and the
+  transient op, so mux_stress, mux_vref_peak and mux_recovery have no figure
+  there for tsel 0; tsel 1 to 3 ran (peaks 600 to 652 mV). That deck holds
+  the core's nodes at 0 V with .ic for its uic power-up, and ngspice holds
+  .ic nodes in the op too; the settled mux deck, which has no .ic, reached the
+  running point at the same crossing. This case is listed in
   ``signoff/pending``.
-- At ss_passives_low (ss, -40 C, 2.2 V, low passives) the running op of the
-  loop deck at tsel 1 and 3 and of the start-up deck with +1.5 mV of offset
-  landed on the zero-current state in every retry, so those rows were not
-  measured there; the start-up transients at that crossing all rise once and
-  settle within 73 us, so this is the op's convergence, not a state the
-  circuit stays in.
-- At ff_passives_high the mux deck's op at -40 C, tsel 2 and VDD18 at
-  1.62 V failed the same way, and at ff_hot_2v2 the mux run at 105 C, tsel 0
-  was stopped by signoff's time-out. The rows that these runs hold were not
-  measured there.
 
-The cases that gave no figure were run again on commit db8b4e3, after the
-benches' nodesets had lost the start-up's detector and seed gate (commit
-848bae8) and the vptat path of the mux had gained its current limiter
-(commit cb62176), with ``signoff sim crossings/lauvref_crossings.toml``:
-
-- ss_passives_low, loop at tsel 1 and 3: phase margin 87.0 and 86.5 deg,
-  gain margin 15.4 and 15.7 dB.
-- ss_passives_low, start-up with +1.5 mV of offset: every start-up row met,
-  one rise, settled within 72 us, peak 0.97 V, running VREF 607.1 mV.
-- ff_passives_high, mux at tsel 2: mux_atest_cold_low 0.088 mV at -40 C and
-  VDD18 1.62 V, mux_load 0.34 mV, mux_vref_peak 661 mV; mux_stress reads
-  1.98002 V, as at fast_hot.
-- ff_hot_2v2, mux at tsel 0: the run finished in about 3 minutes, mux_load
-  0.006 mV, mux_recovery 0.005 mV, mux_vref_peak 597 mV.
-
-The mux bench has since been split into its operating points (``mux``) and
-the entry transient (``mux_entry``), with the same decks' contents; the
-crossings have not been run in full since, so the table still shows
-mux_vref_peak as missed at the crossings of commit 790c596.
+An earlier full run, on commit 790c596 before the limiter and before the
+benches' nodesets lost the start-up's detector and seed gate (commit 848bae8),
+missed mux_vref_peak at every crossing and gave no figure for the loop at
+tsel 1 and 3 and the start-up with +1.5 mV of offset at ss_passives_low, for
+the mux op at ff_passives_high (tsel 2, -40 C, VDD18 1.62 V) and for the mux
+run at ff_hot_2v2, tsel 0, which signoff's time-out stopped. Those cases ran
+with figures, all met, on commit db8b4e3 and again in the run above.
 
 .. include:: crossings_table.rst
