@@ -2,9 +2,8 @@ lauvref mux entry: each mux state entered from a test pin at 0 V, after power-up
 .include $ROOT/ip/lauvref.spice
 .include $ROOT/bench/fixture.spice
 
-* The transient powers up from zero node voltages, which puts the test pin at
-* 0 V, and enters the state under test at 400 us. A transient from a computed
-* operating point can start from a false op of the kit's poly resistor.
+* The transient powers up from its own op with VBAT at 0 V, which puts the test
+* pin at 0 V, and enters the state under test at 400 us.
 VBAT vbat 0 DC {vdd} PWL(0 0 10u {vdd})
 VDD18 vdd18 0 {vdd18}
 * tsel from standard-cell outputs, idle until 400 us, then the state under test
@@ -17,13 +16,8 @@ Ctsel0 tsel0 0 2f
 Vstate state 0 {tsel}
 XDUT vbat vdd18 0 vref atest trim5 trim4 trim3 trim2 trim1 trim0 tsel1 tsel0 lauvref
 .running_nodesets xdut.
-* With uic a nodeset is taken as the initial value, so the transient would start
-* from the running point; .ic 0 on the same nodes keeps zero node voltages. The
-* .ic nodes are held in this deck's ops too (design notes), which have reached
-* the running point at the three corners with them.
-.ic v(xdut.vg)=0 v(xdut.vbe)=0 v(xdut.vb)=0 v(xdut.vptat)=0 v(vref)=0
-.ic v(xdut.cz)=0 v(xdut.xota.x)=0 v(xdut.xota.d)=0 v(xdut.xota.tail)=0 v(xdut.xota.pbias)=0
-.ic v(xdut.xstartup.h)=0 v(xdut.xstartup.k)=0
+* No .ic: ngspice holds .ic nodes in the running op as well, which then landed
+* on the zero-current state at ss, -40 C, 2.2 V with low passives (design notes).
 
 .control
 set num_threads=1
@@ -37,7 +31,7 @@ set vref_loaded = "$&vref_loaded"
 * power-up, then the state under test from a pin at 0 V
 save all
 option reltol=1e-4 vntol=1e-7
-tran 0.2u 2.4m uic
+tran 0.2u 2.4m
 write stress.raw
 let vref_settled = v(vref)[length(v(vref))-1]
 let settle_mv = abs(vref_settled - $vref_loaded)*1e3

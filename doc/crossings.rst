@@ -88,12 +88,16 @@ corners:
   VDD18 is at 1.98 V.
 - At ss_passives_low the entry deck's running op at tsel 0 landed on the
   zero-current state (VREF 0 V, vb - vbe 25 mV) after every retry and the
-  transient op, so mux_stress, mux_vref_peak and mux_recovery have no figure
-  there for tsel 0; tsel 1 to 3 ran (peaks 600 to 652 mV). That deck holds
-  the core's nodes at 0 V with .ic for its uic power-up, and ngspice holds
-  .ic nodes in the op too; the settled mux deck, which has no .ic, reached the
-  running point at the same crossing. This case is listed in
-  ``signoff/pending``.
+  transient op, so mux_stress, mux_vref_peak and mux_recovery had no figure
+  there for tsel 0; tsel 1 to 3 ran (peaks 600 to 652 mV). That deck held the
+  core's nodes at 0 V with .ic for its uic power-up, and ngspice holds .ic
+  nodes in the op too. The deck now powers up from its own op with VBAT at
+  0 V and sets no .ic, as the startup deck does; run again that way
+  (``signoff sim crossings/lauvref_crossings.toml mux_entry --corner
+  ss_passives_low --at tsel=0``, after commit cb7f071) the case gave
+  mux_vref_peak 598 mV, mux_recovery 0.002 mV and mux_stress 1.62 V, and the
+  three sign-off corners gave the figures they had before within 1 uV of
+  VREF peak.
 
 An earlier full run, on commit 790c596 before the limiter and before the
 benches' nodesets lost the start-up's detector and seed gate (commit 848bae8),

@@ -499,3 +499,17 @@ where the plan budgeted 0.4%. It is not changed yet: more area or more
 overdrive on M1, M2 and M3 also moves the vg node's pole, the start-up's sense
 copy and the amplifier's bias copy, and needs the loop and start-up benches
 and the layout again.
+
+The entry deck's op held at zero by its .ic lines
+-------------------------------------------------
+
+In the full crossings run of commit bf754dd the mux entry deck's running op
+at ss, -40 C, 2.2 V with low passives and tsel 0 ended on the zero-current
+state after every retry. The deck set .ic 0 on the core's nodes for its uic
+power-up, and ngspice applies .ic in the op as well, as the startup deck had
+shown before ("Transients that did not start from zero"). The entry deck now
+has no .ic and no uic: its transient starts from its own op with VBAT at 0 V,
+like the startup deck's. The case then converged, and the figures at the three
+sign-off corners stayed as they were (VREF peak 688.93 against 688.95 mV at
+tt, tsel 3); the power-up in its transient still starts with every core node
+near 0 V.
