@@ -262,10 +262,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run, ``.ci/run`` on a clean clone of commit
-c1a6fc6 (2026-12-26), except the noise and supply rejection, which come from
+ec4e1bb (2026-12-26), except the noise and supply rejection, which come from
 ``signoff sim signoff/lauvref.toml noise`` on commit 87ec22c, whose circuits and
-benches are those of c1a6fc6 (the noise bench has no row, so ``signoff run``
-leaves it out). Min and max are taken over the
+noise bench are those of ec4e1bb (the noise bench has no row, so ``signoff
+run`` leaves it out). Min and max are taken over the
 sign-off corners tt (27 C, 3.3 V), slow_cold (ss, -40 C, 2.2 V, high
 passives) and fast_hot (ff, 105 C, 3.6 V, low passives) and, where a sample
 count is given, over 30 fixed-seed mismatch samples at tt; typical is tt.

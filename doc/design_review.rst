@@ -85,7 +85,7 @@ Findings of the first review
        pin current to 0.03 to 0.5 uA over the corners and temperature (design
        notes).
      - ``mux`` bench, every corner and tsel (mux_vref_peak, mux_load,
-       mux_stress, mux_recovery), CI run of commit c1a6fc6.
+       mux_stress, mux_recovery), CI run of commit ec4e1bb.
    * - 9
      - Read-back showed the shadow register, not the applied word, so a lost
        commit went unseen.
@@ -94,7 +94,7 @@ Findings of the first review
        on every edge with sen low; the shadow register holds on idle edges
        (second review, case 2).
      - ``controller`` bench, read-back of every applied word
-       (controller_bench, controller_checks), CI run of commit c1a6fc6.
+       (controller_bench, controller_checks), CI run of commit ec4e1bb.
    * - 10
      - A plain binary search can stop a whole step away from 600 mV.
      - medium
@@ -137,7 +137,7 @@ Cases from the second review
      - The shadow register holds on idle edges; read-back comes from its own
        register loaded with the applied word.
      - ``controller`` bench, with commits after zero, one and three idle
-       edges on both sides (controller_bench), CI run of commit c1a6fc6.
+       edges on both sides (controller_bench), CI run of commit ec4e1bb.
    * - 3
      - No row checked that the selected node reaches the test pin, so a mux
        that never closes passes mux_load.

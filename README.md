@@ -74,13 +74,12 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-c1a6fc6, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
+ec4e1bb, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
 (only the three out-of-reach rows of `signoff/pending` failing, faults 4 of 4
 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
 on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
-`build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet, the design notes, the pending reasons and the list of
-`make sim` only.
+`build/signoff/lauvref/spec/values.csv`). The commit after it changes the
+README, the datasheet, the design review and the pending reasons only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
@@ -134,10 +133,10 @@ startup_settle and mux_stress are out of reach, with their three attempts in
 | startup_peak | at most 1 | V | 0.6564 to 0.7529 | 0.7698 to 0.9752 | 0.6413 to 0.6972 |  | extracted core, others schematic | pass |
 | startup_offset_peak | at most 1 | V | 0.7173 to 0.763 | 0.8102 to 0.8481 | 0.6146 to 0.6848 |  | extracted core, others schematic | pass |
 | mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.626 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
-| mux_vref_peak | at most 1000 | mV | 598.6 to 689 | 599.2 to 659 | 596.7 to 690.1 |  | extracted core, others schematic | pass |
+| mux_vref_peak | at most 1000 | mV | 598.6 to 688.9 | 599.2 to 659 | 596.7 to 690 |  | extracted core, others schematic | pass |
 | mux_atest | at most 1 | mV | 0.04797 to 0.4006 | 0.05002 to 0.6804 | 0.03715 to 0.2706 |  | extracted core, others schematic | pass |
 | mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.3819 | 0.05002 to 0.6804 | 0.04143 to 0.2707 |  | extracted core, others schematic | pass |
-| mux_recovery | at most 1 | mV | 0.0001447 to 0.0005351 | 2.949e-05 to 0.005103 | 6.811e-05 to 0.004065 |  | extracted core, others schematic | pass |
+| mux_recovery | at most 1 | mV | 0.0002223 to 0.001062 | 0.0001351 to 0.004265 | 8.372e-05 to 0.002804 |  | extracted core, others schematic | pass |
 | serial_load | at most 0.5 | mV | 0 | 0.0004 | 0.0004 |  | extracted core, others schematic | pass |
 | model_vref_reset | at least 580, at most 620 | mV | 598.7 |  |  |  | model, parameters from extracted core, others schematic | pass |
 
