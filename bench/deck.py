@@ -135,16 +135,11 @@ def run(deck_path, env):
 def compile_cosim(env):
     """Icarus image of the controller in SIGNOFF_DIR, named as the deck's
     d_cosim model names it (COSIM_TOP.vvp)."""
-    image = os.path.join(env.dir, COSIM_TOP + ".vvp")
     sources = [os.path.join(env.root, source) for source in COSIM_SOURCES]
     try:
-        result = subprocess.run(["iverilog", "-g2012", "-s", COSIM_TOP, "-o", image] + sources,
-                                capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as err:
-        raise DeckError("iverilog did not run: %s" % err)
-    if result.returncode != 0 or not os.path.isfile(image):
-        raise DeckError("iverilog failed on the controller:\n%s" % (result.stdout + result.stderr))
-    return image
+        return lm.compile_verilog(sources, os.path.join(env.dir, COSIM_TOP + ".vvp"), COSIM_TOP)
+    except lm.MeasureError as err:
+        raise DeckError("the controller for d_cosim: %s" % err)
 
 
 def figures(out):

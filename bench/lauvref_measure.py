@@ -618,6 +618,36 @@ class BenchEnv:
         return path
 
 
+def compile_verilog(sources, image, top=None):
+    """Icarus (-g2012) image of sources at image, with top as the root
+    module if given: the image path."""
+    command = ["iverilog", "-g2012"] + (["-s", top] if top else []) + ["-o", image] + list(sources)
+    try:
+        build = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise MeasureError("iverilog did not run: %s" % e)
+    if build.returncode != 0 or not os.path.isfile(image):
+        raise MeasureError("iverilog failed: %s" % (build.stdout + build.stderr).strip())
+    return image
+
+
+def run_vvp(image, plusargs=(), log=None):
+    """An Icarus image's run, with its output also written to log if given:
+    the output.  A non-zero exit fails."""
+    try:
+        done = subprocess.run(["vvp", "-n", image] + list(plusargs), capture_output=True,
+                              text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise MeasureError("vvp did not run: %s" % e)
+    out = done.stdout + done.stderr
+    if log is not None:
+        with open(log, "w") as f:
+            f.write(out)
+    if done.returncode != 0:
+        raise MeasureError("vvp exited %d: %s" % (done.returncode, out.strip()[-500:]))
+    return out
+
+
 def running_nodesets(prefix, supply):
     """.nodeset lines near the running point: the top's inner nets under
     prefix ('xdut.', or '' where a deck wires the leaves itself), with vg

@@ -19,7 +19,6 @@ resistances' change from the estimated to the solved operating point).
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -546,31 +545,15 @@ def extract(env, units):
 
 def compile_model(env, name="model_sweep"):
     """The model and its sweep testbench, compiled by Icarus: the vvp path."""
-    vvp = os.path.join(env.dir, name + ".vvp")
     sources = [os.path.join(env.root, MODEL), os.path.join(env.root, SWEEP_TB)]
-    try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, capture_output=True,
-                               text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise lm.MeasureError("iverilog did not run: %s" % e)
-    if build.returncode != 0:
-        raise lm.MeasureError("iverilog failed: %s" % (build.stdout + build.stderr).strip())
-    return vvp
+    return lm.compile_verilog(sources, os.path.join(env.dir, name + ".vvp"))
 
 
 def run_model(env, vvp, params_path, temp, vbat):
     """The model over every code: {code: (vref, vbe, vptat)}."""
-    try:
-        run = subprocess.run(["vvp", "-n", vvp, "+model_params=%s" % params_path,
-                              "+temp_c=%r" % temp, "+vbat=%r" % vbat],
-                             capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise lm.MeasureError("vvp did not run: %s" % e)
-    out = run.stdout + run.stderr
-    with open(os.path.join(env.dir, "model_sweep_%g.log" % temp), "w") as f:
-        f.write(out)
-    if run.returncode != 0:
-        raise lm.MeasureError("vvp exited %d: %s" % (run.returncode, out.strip()[-500:]))
+    out = lm.run_vvp(vvp, ["+model_params=%s" % params_path, "+temp_c=%r" % temp,
+                           "+vbat=%r" % vbat],
+                     log=os.path.join(env.dir, "model_sweep_%g.log" % temp))
     return parse_sweep(out)
 
 

@@ -7,7 +7,6 @@ usage: trim_record.py OUTPUT [RUNS]
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -74,15 +73,7 @@ def check_record(visits, chosen):
 
 
 def run(vvp, params):
-    try:
-        done = subprocess.run(["vvp", "-n", vvp, "+model_params=%s" % params],
-                              capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise lm.MeasureError("vvp did not run: %s" % e)
-    out = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise lm.MeasureError("vvp exited %d: %s" % (done.returncode, out.strip()[-500:]))
-    return out
+    return lm.run_vvp(vvp, ["+model_params=%s" % params])
 
 
 def main(argv):
@@ -100,10 +91,7 @@ def main(argv):
                                       "first" % params[corner])
         os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
         vvp = os.path.splitext(output)[0] + ".vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-o", vvp] + list(SOURCES),
-                               capture_output=True, text=True, timeout=300)
-        if build.returncode != 0:
-            raise lm.MeasureError("iverilog failed: %s" % (build.stdout + build.stderr).strip())
+        lm.compile_verilog(SOURCES, vvp)
         lines = ["# tester trim procedure on lauvref_model through lauvref_ctrl at 27 C, 3.3 V,"
                  " written by bench/trim_record.py"]
         for corner in CORNERS:
@@ -112,7 +100,7 @@ def main(argv):
             lines.append("corner %s, parameters %s" % (corner, params[corner]))
             lines += ["  visit code %d vref_mv %.4f" % visit for visit in visits]
             lines.append("  chosen code %d vref_mv %.4f" % chosen)
-    except (lm.MeasureError, OSError, subprocess.TimeoutExpired) as e:
+    except (lm.MeasureError, OSError) as e:
         print("trim record failed: %s" % e, file=sys.stderr)
         return 1
     with open(output, "w") as f:
