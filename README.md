@@ -78,8 +78,12 @@ ec4e1bb, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
 (only the three out-of-reach rows of `signoff/pending` failing, faults 4 of 4
 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
 on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
-`build/signoff/lauvref/spec/values.csv`). The commit after it changes the
-README, the datasheet, the design review and the pending reasons only.
+`build/signoff/lauvref/spec/values.csv`). The commits after it change the
+README, the datasheet, the design review and the pending reasons, and fold
+the Icarus compile and run of the serial deck, the model bench and the trim
+record into `bench/lauvref_measure.py`; after that fold the tests, the serial
+bench at tt, the model bench at the three corners and the trim record were
+run again with the same figures, but not the whole CI.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
