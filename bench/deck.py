@@ -36,9 +36,10 @@ def param_names(text):
     return names
 
 
-def expand_ops(control, what):
-    """Each 'checked_op VB VBE' line becomes the shared op ladder; the lines
-    between a preceding 'op_setup' and it are its setup."""
+def expand_ops(control, what, regulation=lm.REGULATION_V):
+    """Each 'checked_op VB VBE' line becomes the shared op ladder, gating vb -
+    vbe at regulation; the lines between a preceding 'op_setup' and it are
+    its setup."""
     out, setup = [], None
     for line in control:
         words = line.split()
@@ -50,7 +51,7 @@ def expand_ops(control, what):
         elif head == "checked_op":
             if len(words) != 3:
                 raise DeckError("checked_op takes the vb and vbe nets: %r" % line)
-            out += lm.op_ladder(setup or [], words[1], words[2], what)
+            out += lm.op_ladder(setup or [], words[1], words[2], what, regulation=regulation)
             setup = None
         elif setup is not None:
             setup.append(line)
@@ -81,7 +82,7 @@ def assemble(deck_text, env, cells, name):
             continue
         if word == ".endc":
             in_control = False
-            body += expand_ops(control, name)
+            body += expand_ops(control, name, env.regulation)
             control = []
             body.append(line)
             continue

@@ -20,6 +20,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 # the kit's leff = l - 0.0592 (um), in .subckt sky130_fd_pr__res_xhigh_po
 L_END_UM = 0.0592
@@ -27,10 +28,13 @@ POLY_PARAM = "polytc"
 XHIGH_SUBCKT = "sky130_fd_pr__res_xhigh_po"
 XHIGH_RS = "sw_sky130_fd_pr__res_xhigh_po_rs"
 
-# vb - vbe is the amplifier offset plus the mirror error referred to the input
-# (up to 9.6 mV in the first 30-sample mismatch run); a false point is off by
-# 50 mV or more
-REGULATION_V = 25e-3
+# vb - vbe is the amplifier's input error, a false point is off by 50 mV or
+# more.  At a corner the error is systematic only (under 0.5 mV over every
+# code, temperature and VBAT of the benches), so the gate is a few times the
+# mismatch sigma of 0.43 mV; a mismatch sample adds its own offset (up to
+# 0.78 mV in the 30 samples) and gets a wider gate
+REGULATION_V = 2e-3
+REGULATION_SAMPLE_V = 5e-3
 VREF_MIN_V = 0.3
 VREF_MAX_V = 1.0
 # itl1=500: with the default 100 Newton iterations, an op that needs more
@@ -50,6 +54,9 @@ RETRY_OPTIONS = ("reltol=1e-6 vntol=1e-9 abstol=1e-14 itl1=500",
 # last fifth
 SETTLE_TRAN = ("0.5u", "1m", "0.8m")
 SETTLED_V = 20e-6
+# the ladder's tries: 0 the first op, then each of RETRY_OPTIONS, then the
+# transient, whose point is printed for the record but gives no figure
+FALLBACK_TRY = len(RETRY_OPTIONS) + 1
 
 # SIGNOFF_RES (or a plain name) -> the kit's parameters_res_<x>.spice
 RES_FILES = {"typ": "nom", "typical": "nom", "nom": "nom", "nominal": "nom",
@@ -489,10 +496,11 @@ def parse_points(text, key, fields, expect):
     return got
 
 
-def check_op(point, vbat, nodes, vref_min=VREF_MIN_V, vref_max=VREF_MAX_V, margin=0.01):
+def check_op(point, vbat, nodes, vref_min=VREF_MIN_V, vref_max=VREF_MAX_V, margin=0.01,
+             regulation=REGULATION_V):
     """Sanity of one operating point: VREF within vref_min..vref_max V (not
     the zero-current state, not a false op of the behavioural resistor), the
-    loop in regulation (vb within REGULATION_V of vbe, where both are given),
+    loop in regulation (vb within `regulation` of vbe, where both are given),
     and each node of `nodes` within the rails 0..vbat (+- margin V)."""
     vref = _finite(point.get("vref"), "VREF")
     if not vref_min <= vref <= vref_max:
@@ -500,8 +508,9 @@ def check_op(point, vbat, nodes, vref_min=VREF_MIN_V, vref_max=VREF_MAX_V, margi
                            % (vref, vref_min, vref_max))
     if "vb" in point and "vbe" in point:
         error = _finite(point["vb"], "vb") - _finite(point["vbe"], "vbe")
-        if abs(error) > REGULATION_V:
-            raise MeasureError("vb - vbe = %g V: the loop is out of regulation" % error)
+        if abs(error) > regulation:
+            raise MeasureError("vb - vbe = %g V: the loop is out of regulation (gate %g V)"
+                               % (error, regulation))
     for n in nodes:
         v = _finite(point.get(n), "node %s" % n)
         if not -margin <= v <= vbat + margin:
@@ -597,6 +606,7 @@ class BenchEnv:
         # a mismatch sample: the header switches the kit's mismatch on
         self.mismatch = bool(re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\b",
                                        _read(self.header)))
+        self.regulation = REGULATION_SAMPLE_V if self.mismatch else REGULATION_V
 
     def polytc(self, temp):
         return poly_scale(temp, self.tc.tc1, self.tc.tc2, self.tc.tnom)
@@ -713,13 +723,20 @@ def set_code_lines(code, vdd18):
             for k in range(TRIM_BITS)]
 
 
+def set_tsel_lines(state, vdd18):
+    if state not in range(4):
+        raise MeasureError("tsel state %r out of range" % state)
+    return ["alter vtsel%d dc = %s" % (k, repr(vdd18) if state >> k & 1 else "0")
+            for k in range(2)]
+
+
 def _point_fields():
     nets = _PRINTED + tuple("xdut." + i for i in INNER)
     return [(n.split(".")[-1], n.replace(".", "_"), n) for n in nets]
 
 
 def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
-              transient=False, keep=()):
+              transient=False, keep=(), regulation=REGULATION_V):
     """Control lines that bring the circuit to its running operating point,
     shared by every deck and command bench.
 
@@ -731,36 +748,39 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
     so setup is replayed, with each of RETRY_OPTIONS in turn.  With
     transient, a last try runs a transient from the nodesets (uic) into the
     running point; its last point then stands for the op, once VREF has
-    moved less than SETTLED_V over the last fifth.  The final gate echoes
+    moved less than SETTLED_V over the last fifth, and the try is
+    FALLBACK_TRY, which the command benches reject.  The final gate echoes
     what failed and quits with 1 unless VREF lies within VREF_MIN_V to
-    VREF_MAX_V and vb within REGULATION_V of vbe.
+    VREF_MAX_V and vb within regulation of vbe; otherwise it echoes the try
+    that reached the point.
 
-    After every try the vectors opv_vref and opv_error (vb - vbe), and each
-    (name, net) of keep as a vector of that name, hold the try's values, so
-    that a transient's last point reads like an op."""
+    After every try the vectors opv_vref, opv_error (vb - vbe) and opv_try,
+    and each (name, net) of keep as a vector of that name, hold the try's
+    values, so that a transient's last point reads like an op."""
     values = [("opv_vref", "vref"), ("opv_b", vb), ("opv_be", vbe)] + list(keep)
 
-    def take(index):
+    def take(index, attempt):
         # an op that failed leaves no vectors, so its lets fail: the
         # defaults then stand and fail the gate
         form = "v(%s)[length(v(%s))-1]" if index else "v(%s)"
-        lets = ["let opv_vref = -1", "let opv_b = 1", "let opv_be = 0"]
+        lets = ["let opv_vref = -1", "let opv_b = 1", "let opv_be = 0",
+                "let opv_try = %d" % attempt]
         lets += ["let %s = %s" % (name, form % ((net, net) if index else net))
                  for name, net in values]
         return lets + ["let opv_error = opv_b - opv_be"]
 
     bad = ("abs(opv_error) > %g or opv_vref < %g or opv_vref > %g"
-           % (REGULATION_V, VREF_MIN_V, VREF_MAX_V))
-    lines = list(setup) + ["option %s" % OP_OPTIONS, "destroy all", "op"] + take(False)
-    for options in RETRY_OPTIONS:
+           % (regulation, VREF_MIN_V, VREF_MAX_V))
+    lines = list(setup) + ["option %s" % OP_OPTIONS, "destroy all", "op"] + take(False, 0)
+    for attempt, options in enumerate(RETRY_OPTIONS, 1):
         lines += ["if %s" % bad, "reset"] + list(setup) + [
-            "option %s" % options, "destroy all", "op"] + take(False) + ["end"]
+            "option %s" % options, "destroy all", "op"] + take(False, attempt) + ["end"]
     if transient:
         step, stop, check = SETTLE_TRAN
         lines += ["if %s" % bad, "reset"] + list(setup) + [
             "option %s" % OP_OPTIONS, "destroy all",
             "tran %s %s uic" % (step, stop),
-            "meas tran opv_check find v(vref) at=%s" % check] + take(True) + [
+            "meas tran opv_check find v(vref) at=%s" % check] + take(True, FALLBACK_TRY) + [
             "if abs(opv_vref - opv_check) > %g" % SETTLED_V,
             "let opv_vref = -1",
             "end",
@@ -770,20 +790,23 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
     lines += ["if %s" % bad,
               'echo "%s failed: vref $&opv_vref V, vb - vbe $&opv_error V"' % what,
               "quit 1",
-              "end"]
+              "end",
+              'echo "%s: reached on try $&opv_try"' % what]
     return lines
 
 
-def op_lines(key, k, setup):
+def op_lines(key, k, setup, regulation):
     """setup (the control lines that put the circuit at this point), then
-    the op ladder with its transient fallback, then echo one point line;
-    'destroy all' ahead of each try leaves no stale vectors (the echo then
-    fails to parse).  check_op still judges the printed point."""
+    the op ladder with its transient fallback and the given vb - vbe gate,
+    then echo one point line with the try that reached it; 'destroy all'
+    ahead of each try leaves no stale vectors (the echo then fails to
+    parse).  check_point still judges the printed point."""
     fields = _point_fields()
     keep = [("pv_%s" % var, net) for _, var, net in fields]
     echo = " ".join("%s $&pv_%s" % (name, var) for name, var, _ in fields)
-    lines = op_ladder(setup, what="%s %s" % (key, k), transient=True, keep=keep)
-    return lines + ['echo "pt %s %s %s"' % (key, k, echo)]
+    lines = op_ladder(setup, what="%s %s" % (key, k), transient=True, keep=keep,
+                      regulation=regulation)
+    return lines + ['echo "pt %s %s %s try $&opv_try"' % (key, k, echo)]
 
 
 def temp_lines(temp):
@@ -798,12 +821,26 @@ def run_points(env, temp, vbat, body, name, key, expect):
     ctl = [".control", "set num_threads=1"] + body
     ctl += [".endc", ".end"]
     out = run_ngspice(bench_circuit(env, cells, vbat) + "\n".join(ctl) + "\n", env, name)
-    return parse_points(out, key, POINT_FIELDS, expect)
+    points = parse_points(out, key, LADDER_FIELDS, expect)
+    print("%s: %s" % (name, try_summary(points)), file=sys.stderr)
+    return points
 
 
-_PRINTED = ("vref", "vbat", "vdd18", "tprobe", "pprobe") + tuple(
-    "dtrim%d" % k for k in range(TRIM_BITS))
+def try_summary(points):
+    """Which ladder try reached the points: 'N ops on try K, ...'."""
+    counts = {}
+    for p in points.values():
+        attempt = int(p["try"])
+        counts[attempt] = counts.get(attempt, 0) + 1
+    return ", ".join("%d op%s on try %d%s" % (n, "" if n == 1 else "s", t,
+                                            " (transient fallback)" if t == FALLBACK_TRY else "")
+                     for t, n in sorted(counts.items()))
+
+
+_PRINTED = ("vref", "atest", "vbat", "vdd18", "tprobe", "pprobe") + tuple(
+    "dtrim%d" % k for k in range(TRIM_BITS)) + ("dtsel0", "dtsel1")
 POINT_FIELDS = _PRINTED + INNER
+LADDER_FIELDS = POINT_FIELDS + ("try",)
 
 
 def run_ngspice(deck_text, env, name):
@@ -829,14 +866,25 @@ def run_ngspice(deck_text, env, name):
     return out
 
 
-def check_point(p, env, temp, vbat, polytc, code, what):
-    """check_op, plus: the circuit ran at the asked temperature, VBAT and
-    polytc, with the trim inputs at the asked code (catches an alter or
-    alterparam that did not apply)."""
+def check_point(p, env, temp, vbat, polytc, code, what, tsel=0, ladder=True):
+    """check_op at the bench's vb - vbe gate, plus: the circuit ran at the
+    asked temperature, VBAT and polytc, with the trim and tsel inputs at the
+    asked code and state (catches an alter or alterparam that did not
+    apply).  A point of the op ladder (ladder) must carry its try, and one
+    that only the transient fallback reached fails."""
     try:
-        check_op(p, vbat, NODES)
+        check_op(p, vbat, NODES, regulation=env.regulation)
     except MeasureError as e:
         raise MeasureError("%s: %s" % (what, e))
+    if ladder:
+        if "try" not in p:
+            raise MeasureError("%s: the point does not say which op try reached it" % what)
+        if p["try"] == FALLBACK_TRY:
+            raise MeasureError("%s: no op try reached the running point; the transient "
+                               "fallback ended at VREF %g V, which gives no figure"
+                               % (what, p["vref"]))
+        if p["try"] not in range(FALLBACK_TRY):
+            raise MeasureError("%s: op try %r is not one of the ladder's" % (what, p["try"]))
     if abs(p["tprobe"] - temp) > 1e-3:
         raise MeasureError("%s: circuit at %g C, not %g C" % (what, p["tprobe"], temp))
     if abs(p["vbat"] - vbat) > 1e-4:
@@ -847,6 +895,9 @@ def check_point(p, env, temp, vbat, polytc, code, what):
         seen = sum(1 << k for k in range(TRIM_BITS) if p["dtrim%d" % k] > env.vdd18 / 2)
         if seen != code:
             raise MeasureError("%s: trim inputs show code %d, not %d" % (what, seen, code))
+    state = sum(1 << k for k in range(2) if p["dtsel%d" % k] > env.vdd18 / 2)
+    if state != tsel:
+        raise MeasureError("%s: tsel inputs show state %d, not %d" % (what, state, tsel))
 
 
 def fmt(x):

@@ -351,7 +351,7 @@ def macro_run(env, cells, temp, name, analyses):
     Returns (ngspice output, the ladder's point, the point after)."""
     setup = lm.temp_lines(temp) + lm.set_code_lines(lm.RESET_CODE, env.vdd18)
     control = [".control", "set num_threads=1"]
-    control += lm.op_lines("point", "ladder", setup)
+    control += lm.op_lines("point", "ladder", setup, env.regulation)
     control += ["alter vbat ac = 1"] + analyses + ["op"] + point_lines("point", "after")
     control += [".endc", ".end"]
     deck = lm.bench_circuit(env, cells, env.vdd) + "\n".join(control) + "\n"
@@ -359,7 +359,7 @@ def macro_run(env, cells, temp, name, analyses):
     points = lm.parse_points(out, "point", lm.POINT_FIELDS, ["ladder", "after"])
     for k in ("ladder", "after"):
         lm.check_point(points[k], env, temp, env.vdd, env.polytc(temp), lm.RESET_CODE,
-                       "%s, %s point" % (name, k))
+                       "%s, %s point" % (name, k), ladder=(k == "ladder"))
     moved = abs(points["after"]["vref"] - points["ladder"]["vref"])
     if moved > SAME_POINT_V:
         raise lm.MeasureError("%s: VREF moved %g V between the checked op and the one after "

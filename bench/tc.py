@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Command bench `tc`: temperature coefficient and line regulation, trimmed.
 
-Run 1 (shared with bench/vref.py): the trim search at 27 C and 3.3 V, one
-op a visited code.  Then, at the chosen code, one ngspice run a temperature with polytc
+Run 1 (shared with bench/vref.py): the tester's trim procedure at 27 C and
+3.3 V, one op a visited code on atest with tsel 1, then the chosen code with
+tsel 0.  Then, at the chosen code, one ngspice run a temperature with polytc
 fixed for it: VREF at 27 C, 3.3 V again (must agree with run 1 within
 0.05 mV: the same mismatch sample), -40..105 C at 3.3 V, and VBAT from 3.6
 down to 2.2 V in 0.2 V steps at -40 C and at 105 C.  Prints box_ppm (box
@@ -24,15 +25,30 @@ TEMPS = [-40.0 + 10 * i for i in range(15)] + [105.0]    # -40 .. 100, 105 C
 VBAT_HIGH = 3.6
 VBATS = [round(VBAT_HIGH - 0.2 * i, 3) for i in range(8)]    # 3.6 .. 2.2 V
 RECHECK_MV = 0.05
-# A point this far off the mean of its neighbours is a false op, not the circuit
+# A point this far off the line through its neighbours is a false op, not the circuit
 KINK_MV = 1.0
 
 
+def _on_line(x, x1, v1, x2, v2):
+    return v1 + (v2 - v1) * (x - x1) / (x2 - x1)
+
+
 def check_smooth(points, what):
-    """points: [(x, vref)] in sweep order.  Fails on an inner point more than
-    KINK_MV off the mean of its two neighbours."""
-    for (_, before), (x, here), (_, after) in zip(points, points[1:], points[2:]):
-        kink = abs(here - (before + after) / 2) * 1e3
+    """points: [(x, vref)] in sweep order, at least three.  Fails on a point
+    more than KINK_MV off the straight line through its two neighbours, or,
+    for an end point (which often sets the box TC), through the next two
+    points inwards."""
+    if len(points) < 3:
+        raise lm.MeasureError("%s: %d points, need three to judge smoothness"
+                              % (what, len(points)))
+    for i, (x, here) in enumerate(points):
+        if i == 0:
+            (x1, v1), (x2, v2) = points[1], points[2]
+        elif i == len(points) - 1:
+            (x1, v1), (x2, v2) = points[-2], points[-3]
+        else:
+            (x1, v1), (x2, v2) = points[i - 1], points[i + 1]
+        kink = abs(here - _on_line(x, x1, v1, x2, v2)) * 1e3
         if kink > KINK_MV:
             raise lm.MeasureError("%s at %g: VREF %.3f mV off its neighbours (false op?)"
                                   % (what, x, kink))
@@ -40,7 +56,7 @@ def check_smooth(points, what):
 
 def temperature_point(env, code, temp, label):
     setup = lm.temp_lines(temp) + lm.set_code_lines(code, env.vdd18)
-    body = lm.op_lines("id", 0, setup)
+    body = lm.op_lines("id", 0, setup, env.regulation)
     p = lm.run_points(env, temp, TRIM_VBAT, body, "tc_%s_%g" % (label, temp), "id", [0])["0"]
     lm.check_point(p, env, temp, TRIM_VBAT, env.polytc(temp), code,
                    "%s point at %g C, %g V" % (label, temp, TRIM_VBAT))
@@ -57,7 +73,7 @@ def line_sweep(env, code, temp, label):
         # follows it; the probes check that each value took
         setup = (["alterparam vbat_bench=%r" % vbat, "reset"] + lm.temp_lines(temp)
                  + lm.set_code_lines(code, env.vdd18))
-        body += lm.op_lines("id", i, setup)
+        body += lm.op_lines("id", i, setup, env.regulation)
     got = lm.run_points(env, temp, VBAT_HIGH, body, "tc_%s" % label, "id", range(len(VBATS)))
     res = []
     for i, vbat in enumerate(VBATS):
@@ -71,8 +87,8 @@ def line_sweep(env, code, temp, label):
 def main():
     try:
         env = lm.BenchEnv()
-        code, first_mv, _ = vref.search(env, TRIM_TEMP, TRIM_VBAT, "tc_search")
-        first = first_mv / 1e3
+        code, in_use, _ = vref.search(env, TRIM_TEMP, TRIM_VBAT, "tc_search")
+        first = in_use["vref"]
         again = temperature_point(env, code, TRIM_TEMP, "check")
         if abs(again - first) * 1e3 > RECHECK_MV:
             raise lm.MeasureError(

@@ -22,7 +22,7 @@ def env(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp -40\n.param vdd=2.2\n.param vdd18=1.62\n.param ramp_us=1000\n")
     return types.SimpleNamespace(header=str(header), root="/project",
-                                 top="/project/ip/lauvref.spice")
+                                 top="/project/ip/lauvref.spice", regulation=lm.REGULATION_V)
 
 
 DECK = """lauvref case: a deck as the benches write it
@@ -152,6 +152,7 @@ def test_ladder_reaches_the_true_point_by_transient(tmp_path):
     found = dict(deck.figures(result.stdout))
     assert found["vref_found"] == pytest.approx(0.6, abs=2e-3)
     assert abs(found["error_found"]) < 1e-3
+    assert "case point: reached on try %d" % lm.FALLBACK_TRY in result.stdout
 
 
 def test_ladder_without_transient_fails_at_the_false_point(tmp_path):

@@ -374,9 +374,7 @@ def test_vref_figures_step_min_is_signed():
     mv = [505.0 + STEP * c for c in range(64)]
     mv[2] = mv[1] - 0.5                      # a falling step away from the searched codes
     table = {c: {"vref": v / 1e3, "vb": 0.6, "vbe": 0.6} for c, v in enumerate(mv)}
-    code, figs = vref.figures(table)
-    figs = dict(figs)
-    assert code == 38
+    figs = dict(vref.figures(table))
     assert figs["step_min_mv"] == pytest.approx(-0.5)
     assert figs["step_max_mv"] == pytest.approx(2 * STEP + 0.5)
     assert figs["untrimmed_mv"] == pytest.approx(mv[38])
@@ -388,9 +386,56 @@ def test_vref_input_error_is_vb_minus_vbe_at_the_reset_code():
     table = {c: {"vref": (505.0 + STEP * c) / 1e3, "vb": 0.600, "vbe": 0.600} for c in range(64)}
     table[38] = dict(table[38], vb=0.6004, vbe=0.6010)
     table[37] = dict(table[37], vb=0.7, vbe=0.6)       # a neighbour must not be read
-    assert dict(vref.figures(table)[1])["input_error_mv"] == pytest.approx(-0.6)
+    assert dict(vref.figures(table))["input_error_mv"] == pytest.approx(-0.6)
     table[38] = dict(table[38], vb=0.6010, vbe=0.6004)
-    assert dict(vref.figures(table)[1])["input_error_mv"] == pytest.approx(0.6)
+    assert dict(vref.figures(table))["input_error_mv"] == pytest.approx(0.6)
+
+
+# the tester's procedure: each code read on atest with tsel 1, the tester's
+# pull on VREF 1.2 mV, then the chosen code in use with tsel 0
+PULL_MV = 1.2
+
+
+def fake_code_point(calls, offset=500.0):
+    def code_point(env, temp, vbat, code, name, tsel=0):
+        calls.append((code, tsel))
+        in_use = offset + STEP * code
+        vref_mv = in_use - (PULL_MV if tsel == 1 else 0.0)
+        return {"vref": vref_mv / 1e3, "atest": (vref_mv - 0.05) / 1e3 if tsel else 0.0}
+    return code_point
+
+
+def test_vref_search_reads_atest_with_tsel1_and_uses_tsel0(monkeypatch):
+    calls = []
+    monkeypatch.setattr(vref, "code_point", fake_code_point(calls))
+    code, in_use, read = vref.search(None, 27.0, 3.3)
+    # atest at code c is 500 + 2.5 c - 1.25 mV; the target 599.16 mV lies
+    # between codes 40 (599.75) and 39 (597.25): 40 is nearer
+    assert code == 40
+    assert in_use["vref"] * 1e3 == pytest.approx(600.0)
+    assert calls[-1] == (40, 0)
+    assert all(tsel == 1 for _, tsel in calls[:-1]) and set(read) == {c for c, _ in calls[:-1]}
+    figs = dict(vref.trim_figures(code, in_use, read[code]))
+    assert figs["trimmed_mv"] == pytest.approx(600.0)
+    assert figs["atest_trim_mv"] == pytest.approx(598.75)
+    assert figs["tester_drop_mv"] == pytest.approx(1.25)
+    assert figs["trim_code"] == 40
+
+
+def test_vref_search_aims_below_600_by_the_tester_drop(monkeypatch):
+    # VREF in use is 598.8 mV at code 39 and 601.3 at 40, so a search on VREF
+    # at 600 mV picks 39; the pin reads 597.55 and 600.05 mV, and aimed at
+    # 599.16 mV the tester picks 40
+    calls = []
+    monkeypatch.setattr(vref, "code_point", fake_code_point(calls, offset=501.3))
+    code, in_use, _ = vref.search(None, 27.0, 3.3)
+    assert code == 40 and in_use["vref"] * 1e3 == pytest.approx(601.3)
+    assert lm.trim_search(lambda c: 501.3 + STEP * c, lm.TARGET_MV, 0, 63)[0] == 39
+
+
+def test_tester_target_is_600_less_the_drop():
+    assert lm.TESTER_TARGET_MV == pytest.approx(lm.TARGET_MV - lm.TESTER_DROP_MV)
+    assert 0.3 < lm.TESTER_DROP_MV < 2.0
 
 
 def test_vref_input_error_needs_both_nodes():
@@ -520,9 +565,107 @@ def test_check_op_insane_raises(change):
 
 
 def test_check_op_regulation_bound_both_signs():
-    # a 3 sigma sample (6.5 mV) and the bound itself pass, either sign
-    for vb in (0.6465, 0.6335, 0.6649, 0.6151):
-        assert lm.check_op(dict(OK_PT, vb=vb), 3.3, ("vg", "vbe", "vb", "vptat"))
+    # just inside each gate passes and just outside fails, either sign
+    nodes = ("vg", "vbe", "vb", "vptat")
+    for gate in (lm.REGULATION_V, lm.REGULATION_SAMPLE_V):
+        for sign in (1, -1):
+            assert lm.check_op(dict(OK_PT, vb=0.64 + sign * 0.95 * gate), 3.3, nodes,
+                               regulation=gate)
+            with pytest.raises(lm.MeasureError):
+                lm.check_op(dict(OK_PT, vb=0.64 + sign * 1.05 * gate), 3.3, nodes,
+                            regulation=gate)
+
+
+def test_regulation_gates_are_a_few_sigma():
+    # input error sigma 0.43 mV over 30 samples; a corner has no offset
+    assert 1e-3 <= lm.REGULATION_V <= 2.5e-3
+    assert lm.REGULATION_V < lm.REGULATION_SAMPLE_V <= 6e-3
+    assert lm.check_op(OK_PT, 3.3, ("vg",))
+    with pytest.raises(lm.MeasureError):
+        lm.check_op(dict(OK_PT, vb=0.643), 3.3, ("vg",))
+
+
+def good_point(**change):
+    point = dict(OK_PT, atest=0.0, vbat=3.3, vdd18=1.8, tprobe=27.0, pprobe=1.0,
+                 dtsel0=0.0, dtsel1=0.0, vptat=0.59)
+    point.update({"dtrim%d" % k: 1.8 if 38 >> k & 1 else 0.0 for k in range(6)})
+    point["try"] = 0
+    point.update(change)
+    return point
+
+
+def env_at(mismatch=False):
+    import types
+    return types.SimpleNamespace(vdd18=1.8, regulation=lm.REGULATION_SAMPLE_V if mismatch
+                                 else lm.REGULATION_V)
+
+
+def test_check_point_good_on_every_ordinary_try():
+    for attempt in range(lm.FALLBACK_TRY):
+        lm.check_point(good_point(**{"try": attempt}), env_at(), 27.0, 3.3, 1.0, 38, "case")
+
+
+def test_check_point_fails_the_transient_fallback():
+    with pytest.raises(lm.MeasureError, match="fallback"):
+        lm.check_point(good_point(**{"try": lm.FALLBACK_TRY}), env_at(), 27.0, 3.3, 1.0, 38,
+                       "case")
+
+
+@pytest.mark.parametrize("attempt", [None, -1, lm.FALLBACK_TRY + 1, 1.5])
+def test_check_point_fails_a_missing_or_unknown_try(attempt):
+    point = good_point()
+    if attempt is None:
+        del point["try"]
+    else:
+        point["try"] = attempt
+    with pytest.raises(lm.MeasureError):
+        lm.check_point(point, env_at(), 27.0, 3.3, 1.0, 38, "case")
+
+
+def test_check_point_plain_op_needs_no_try():
+    point = good_point()
+    del point["try"]
+    lm.check_point(point, env_at(), 27.0, 3.3, 1.0, 38, "case", ladder=False)
+
+
+def test_check_point_tsel_both_ways():
+    tsel1 = good_point(dtsel0=1.8)
+    lm.check_point(tsel1, env_at(), 27.0, 3.3, 1.0, 38, "case", tsel=1)
+    with pytest.raises(lm.MeasureError, match="tsel"):
+        lm.check_point(tsel1, env_at(), 27.0, 3.3, 1.0, 38, "case", tsel=0)
+    with pytest.raises(lm.MeasureError, match="tsel"):
+        lm.check_point(good_point(), env_at(), 27.0, 3.3, 1.0, 38, "case", tsel=1)
+    with pytest.raises(lm.MeasureError, match="tsel"):
+        lm.check_point(good_point(dtsel1=1.8), env_at(), 27.0, 3.3, 1.0, 38, "case", tsel=1)
+
+
+def test_check_point_gate_follows_the_sample():
+    point = good_point(vb=0.6435)
+    lm.check_point(point, env_at(mismatch=True), 27.0, 3.3, 1.0, 38, "case")
+    with pytest.raises(lm.MeasureError, match="regulation"):
+        lm.check_point(point, env_at(), 27.0, 3.3, 1.0, 38, "case")
+
+
+def test_set_tsel_lines():
+    assert lm.set_tsel_lines(1, 1.8) == ["alter vtsel0 dc = 1.8", "alter vtsel1 dc = 0"]
+    assert lm.set_tsel_lines(2, 1.62) == ["alter vtsel0 dc = 0", "alter vtsel1 dc = 1.62"]
+    for bad in (-1, 4):
+        with pytest.raises(lm.MeasureError):
+            lm.set_tsel_lines(bad, 1.8)
+
+
+def test_try_summary_counts_each_try():
+    points = {"0": {"try": 0.0}, "1": {"try": 2.0}, "2": {"try": 0.0},
+              "3": {"try": float(lm.FALLBACK_TRY)}}
+    assert lm.try_summary(points) == ("2 ops on try 0, 1 op on try 2, 1 op on try %d "
+                                      "(transient fallback)" % lm.FALLBACK_TRY)
+
+
+def test_op_lines_print_the_try_and_the_gate():
+    text = "\n".join(lm.op_lines("code", 3, ["option temp=27.0"], 1.5e-3))
+    assert "abs(opv_error) > 0.0015" in text
+    assert text.rstrip().endswith("try $&opv_try\"")
+    assert "let opv_try = %d" % lm.FALLBACK_TRY in text
 
 
 def test_check_op_missing_node_raises():
@@ -550,10 +693,30 @@ def test_check_smooth_passes_a_parabola():
     tc.check_smooth(points, "parabola")
 
 
-@pytest.mark.parametrize("where", [1, 3, 7])
+@pytest.mark.parametrize("where", [0, 1, 3, 7, 9])
 def test_check_smooth_catches_a_kink_either_sign(where):
     for sign in (1, -1):
         points = [(t, 0.6) for t in range(10)]
         points[where] = (where, 0.6 + sign * 1.2e-3)
         with pytest.raises(lm.MeasureError):
             tc.check_smooth(points, "kink")
+
+
+def test_check_smooth_follows_uneven_spacing():
+    # the sweep's last step is 5 C: a straight line stays smooth there
+    points = [(t, 0.6 + 2e-5 * t) for t in [-40.0 + 10 * i for i in range(15)] + [105.0]]
+    tc.check_smooth(points, "line")
+    points[-1] = (105.0, points[-1][1] + 1.1e-3)
+    with pytest.raises(lm.MeasureError, match="105"):
+        tc.check_smooth(points, "end")
+
+
+def test_check_smooth_end_kink_just_inside_passes():
+    points = [(t, 0.6) for t in range(6)]
+    points[0] = (0, 0.6 + 0.9e-3)
+    tc.check_smooth(points, "end")
+
+
+def test_check_smooth_needs_three_points():
+    with pytest.raises(lm.MeasureError):
+        tc.check_smooth([(0, 0.6), (1, 0.6)], "two")

@@ -59,7 +59,7 @@ def test_sample_28_cold_high_reaches_the_running_point(env):
     assert env.mismatch
     setup = (["alterparam vbat_bench=%r" % VBAT, "reset"] + lm.temp_lines(TEMP)
              + lm.set_code_lines(CODE, env.vdd18))
-    body = lm.op_lines("id", 0, setup)
+    body = lm.op_lines("id", 0, setup, env.regulation)
     point = lm.run_points(env, TEMP, tc.VBAT_HIGH, body, "sample28", "id", [0])["0"]
     lm.check_point(point, env, TEMP, VBAT, env.polytc(TEMP), CODE, "sample 28")
     assert 0.55 < point["vref"] < 0.65
