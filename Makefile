@@ -3,7 +3,6 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-TYPICAL_BENCHES := supply vref tc startup mux mux_entry loop serial model noise controller reset
 
 .PHONY: all netlists layout png sim crossings trim-record test signoff check pending clean
 
@@ -30,15 +29,9 @@ build/layout/lauvref_core.gds: layout/lauvref_core.py ip/core_units.py
 png: layout
 	$(PYTHON_EXE) layout/render_core.py
 
-# typical benches, one after another, then their rows as a table
+# every bench at tt, one after another, each table, then one summary line
 sim: netlists layout
-	@for bench in $(TYPICAL_BENCHES); do \
-	  signoff sim signoff/lauvref.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(TYPICAL_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  cat build/signoff/lauvref.sim.$$bench/spec/table.md || exit 1; \
-	done
+	$(PYTHON) bench/sim_all.py signoff/lauvref.toml signoff/pending --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists layout
