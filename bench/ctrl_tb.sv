@@ -3,10 +3,10 @@
 
 module ctrl_tb;
 
-  // 25 MHz tester clock: inputs change 10 ns before the rising edge and hold 30 ns after it
-  localparam realtime SETUP = 10ns;
+  // 25 MHz tester clock: inputs change at the falling edge, 20 ns before the rising edge
+  localparam realtime LOW = 20ns;
   localparam realtime HIGH = 20ns;
-  localparam realtime LOW_REST = 10ns;
+  localparam realtime SETTLE = 3ns;
 
   localparam logic [7:0] RESET_WORD = 8'h26;
   localparam int RANDOM_FRAMES = 300;
@@ -107,11 +107,13 @@ module ctrl_tb;
 
   // tester side
 
+  // one period from a falling edge to the next, sdo sampled at the rising edge
   task automatic tick(input logic shift, input logic apply, input logic data);
     sen = shift;
     commit = apply;
     sdi = data;
-    #(SETUP);
+    #(LOW);
+    check_outputs("just before a rising edge", applied_word);
     sampled = sdo;
     sclk = 1'b1;
     if (shift) begin
@@ -123,13 +125,19 @@ module ctrl_tb;
     end else begin
       readback_word = applied_word;
     end
-    #(HIGH);
+    #(SETTLE);
+    check_outputs("3 ns after a rising edge", applied_word);
+    #(HIGH - SETTLE);
     sclk = 1'b0;
-    #(LOW_REST);
   endtask
 
+  // sdi is random on every edge that does not shift
+  function automatic logic random_bit();
+    return 1'($random(seed));
+  endfunction
+
   task automatic idle(input int edges);
-    repeat (edges) tick(1'b0, 1'b0, 1'b0);
+    repeat (edges) tick(1'b0, 1'b0, random_bit());
   endtask
 
   // commit_edge is the shift edge (0 to 7) that has commit high, or -1 for none
@@ -143,12 +151,12 @@ module ctrl_tb;
   endtask
 
   task automatic apply_word(input string what, input logic [7:0] expected);
-    tick(1'b0, 1'b1, 1'b0);
+    tick(1'b0, 1'b1, random_bit());
     check_outputs(what, expected);
     check_model(what);
   endtask
 
-  // reset asserted and released while sclk is low, clear of both edges
+  // reset asserted at a falling edge and released at the next one, with sclk held low
   task automatic reset_pulse(input string what);
     rst_n = 1'b0;
     shadow_word = RESET_WORD;
@@ -156,9 +164,8 @@ module ctrl_tb;
     readback_word = RESET_WORD;
     #5ns;
     check_outputs({what, ", reset held"}, RESET_WORD);
-    #15ns;
+    #(LOW + HIGH - 5ns);
     rst_n = 1'b1;
-    #20ns;
   endtask
 
   // words for the sweep and for the random part
@@ -216,6 +223,19 @@ module ctrl_tb;
     end
   endtask
 
+  // two to five commits in a row, then idle edges and a read-back
+  task automatic run_commit_repeats();
+    logic [7:0] word;
+    for (int count = 2; count <= 5; count++) begin
+      word = {2'(count), 6'(11 * count)};
+      frame(word, readback_word);
+      repeat (count) apply_word("commit repeated", word);
+      idle(count - 2);
+      frame(~word, word);
+      check_outputs("frame after repeated commits", word);
+    end
+  endtask
+
   task automatic run_reset_in_frame();
     logic [7:0] word;
     for (int bits = 1; bits < 8; bits++) begin
@@ -254,8 +274,12 @@ module ctrl_tb;
       frame(word, readback_word, commit_edge);
       check_outputs("random frame", applied_word);
       idle(before_commit);
-      if (skip_commit) check_outputs("random frame without commit", applied_word);
-      else apply_word("random commit", word);
+      if (skip_commit) begin
+        check_outputs("random frame without commit", applied_word);
+      end else begin
+        apply_word("random commit", word);
+        repeat (draw(3)) apply_word("random commit repeated", word);
+      end
       idle(after_commit);
       check_outputs("random idle edges", applied_word);
 
@@ -271,7 +295,7 @@ module ctrl_tb;
     frame(8'h00, applied_word);
   endtask
 
-  // a hung run stops at 20 ms of simulated time, a hundred times the whole sequence
+  // a hung run stops at 20 ms of simulated time, about ninety times the whole sequence
   initial begin
     #20ms;
     $fatal(1, "controller bench did not finish by 20 ms");
@@ -283,6 +307,7 @@ module ctrl_tb;
     run_reset_word();
     run_sweep();
     run_commit_with_sen();
+    run_commit_repeats();
     run_reset_in_frame();
     run_random();
 

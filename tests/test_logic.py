@@ -1,6 +1,7 @@
 """Tests of bench/logic.py; the Icarus runs fail, not skip, without iverilog."""
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -13,6 +14,7 @@ import logic  # noqa: E402
 
 CONTROLLER = ("failures", "checks")
 RTL = os.path.join(logic.ROOT, logic.RTL)
+FAULTS = os.path.join(HERE, "faults")
 
 
 # parsing
@@ -123,5 +125,31 @@ def test_controller_bench_passes_the_controller(tmp_path):
 
 def test_controller_bench_counts_a_read_back_from_the_wrong_end(tmp_path):
     rtl = controller_copy(tmp_path, "assign sdo = readback[7];", "assign sdo = readback[0];")
+    _, figures = logic.run_bench("controller", str(tmp_path), rtl=rtl)
+    assert figures["failures"] > 0
+
+
+# faulty controllers
+
+def patched_controller(tmp_path, patch):
+    with open(RTL) as source:
+        text = source.read()
+    copy = tmp_path / "ip" / "lauvref_ctrl.sv"
+    copy.parent.mkdir()
+    copy.write_text(text)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", patch], check=True)
+    assert copy.read_text() != text
+    return str(copy)
+
+
+@pytest.mark.parametrize("patch", [
+    os.path.join(CASES, "ctrl_shift_on_idle.patch"),
+    os.path.join(CASES, "ctrl_commit_dropped_with_sdi.patch"),
+    os.path.join(CASES, "ctrl_commit_clears_shadow.patch"),
+    os.path.join(CASES, "ctrl_falling_edge.patch"),
+    os.path.join(FAULTS, "commit_with_sen.patch"),
+])
+def test_controller_bench_counts_a_faulty_controller(tmp_path, patch):
+    rtl = patched_controller(tmp_path, patch)
     _, figures = logic.run_bench("controller", str(tmp_path), rtl=rtl)
     assert figures["failures"] > 0
