@@ -13,6 +13,8 @@ module ctrl_tb;
   localparam int SEED = 38;
   localparam real VREF_LOW = 0.4;
   localparam real VREF_HIGH = 0.8;
+  localparam real ATEST_WINDOW = 2e-3;
+  localparam int CODES = 64;
 
   logic rst_n = 1'b1;
   logic sclk = 1'b0;
@@ -33,12 +35,21 @@ module ctrl_tb;
   logic [7:0] applied_word = RESET_WORD;
   logic [7:0] readback_word = RESET_WORD;
 
+  // the twin follows the expected word, except while the trim procedure scans it
+  logic scanning = 1'b0;
+  logic [7:0] scan_word = RESET_WORD;
+  wire [7:0] reference_word = scanning ? scan_word : applied_word;
+
   logic sampled;
   int failures = 0;
   int checks = 0;
   int seed = SEED;
   bit code_seen[64];
   bit state_seen[4];
+
+  real target_mv;
+  real trim_reading_mv[CODES];
+  bit trim_visited[CODES];
 
   lauvref_ctrl dut (
       .rst_n(rst_n),
@@ -64,8 +75,8 @@ module ctrl_tb;
   lauvref_model reference (
       .temp_c(temp_c),
       .vbat(vbat),
-      .trim(applied_word[5:0]),
-      .tsel(applied_word[7:6]),
+      .trim(reference_word[5:0]),
+      .tsel(reference_word[7:6]),
       .vref(expected_vref),
       .atest(expected_atest)
   );
@@ -97,8 +108,10 @@ module ctrl_tb;
     endcase
 
     // a model left at zero or NaN matches its twin, so VREF gets a window too
-    if (vref != expected_vref || atest != expected_atest || atest != selected
-        || !(vref > VREF_LOW && vref < VREF_HIGH)) begin
+    if (vref != expected_vref || atest != expected_atest
+        || !(vref > VREF_LOW && vref < VREF_HIGH)
+        || (applied_word[7:6] == 2'd0 && atest != 0.0)
+        || !(atest > selected - ATEST_WINDOW && atest < selected + ATEST_WINDOW)) begin
       failures++;
       $display("mismatch at %0t: %s: model at trim %0d tsel %0d gives vref %.6f atest %.6f, expected %.6f and %.6f",
                $time, what, applied_word[5:0], applied_word[7:6], vref, atest, expected_vref, selected);
@@ -295,6 +308,107 @@ module ctrl_tb;
     frame(8'h00, applied_word);
   endtask
 
+  // tester trim procedure
+
+  // a visited code is loaded with tsel 1 through a frame and a commit, and read on atest
+  task automatic trim_measure(input int code);
+    logic [7:0] word;
+    if (trim_visited[code]) return;
+    word = {2'd1, 6'(code)};
+    frame(word, readback_word);
+    apply_word("trim procedure visit", word);
+    trim_reading_mv[code] = atest * 1e3;
+    trim_visited[code] = 1'b1;
+    $display("trim visit code %0d atest_mv %.6f", code, trim_reading_mv[code]);
+    for (int other = 0; other < CODES; other++)
+      if (trim_visited[other] && other != code
+          && ((other < code) != (trim_reading_mv[other] < trim_reading_mv[code])
+              || trim_reading_mv[other] == trim_reading_mv[code])) begin
+        failures++;
+        $display("mismatch at %0t: trim procedure reads %.6f mV at code %0d and %.6f mV at code %0d",
+                 $time, trim_reading_mv[other], other, trim_reading_mv[code], code);
+      end
+  endtask
+
+  // binary search, ending on the nearer code of the bracket (the lower on a tie)
+  task automatic trim_search(output int chosen);
+    int low, high, middle;
+    low = 0;
+    high = CODES - 1;
+    trim_measure(low);
+    trim_measure(high);
+    if (target_mv <= trim_reading_mv[low]) begin
+      chosen = low;
+    end else if (target_mv >= trim_reading_mv[high]) begin
+      chosen = high;
+    end else begin
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        trim_measure(middle);
+        if (trim_reading_mv[middle] <= target_mv) low = middle;
+        else high = middle;
+      end
+      chosen = (target_mv - trim_reading_mv[low] <= trim_reading_mv[high] - target_mv) ? low : high;
+    end
+  endtask
+
+  // every code of the twin with tsel 1, and the same rule over the whole scan
+  task automatic trim_scan(output int expected);
+    real scan_mv[CODES];
+    int low;
+    scanning = 1'b1;
+    for (int code = 0; code < CODES; code++) begin
+      scan_word = {2'd1, 6'(code)};
+      #1ns;
+      scan_mv[code] = expected_atest * 1e3;
+      checks++;
+      if (code > 0 && !(scan_mv[code] > scan_mv[code-1])) begin
+        failures++;
+        $display("mismatch: twin reads %.6f mV at code %0d and %.6f mV at code %0d",
+                 scan_mv[code-1], code - 1, scan_mv[code], code);
+      end
+      if (trim_visited[code] && trim_reading_mv[code] != scan_mv[code]) begin
+        failures++;
+        $display("mismatch: trim procedure reads %.6f mV at code %0d, the twin %.6f mV",
+                 trim_reading_mv[code], code, scan_mv[code]);
+      end
+    end
+    scanning = 1'b0;
+    #1ns;
+
+    if (target_mv <= scan_mv[0]) begin
+      expected = 0;
+    end else if (target_mv >= scan_mv[CODES-1]) begin
+      expected = CODES - 1;
+    end else begin
+      low = 0;
+      while (scan_mv[low+1] <= target_mv) low++;
+      expected = (target_mv - scan_mv[low] <= scan_mv[low+1] - target_mv) ? low : low + 1;
+    end
+  endtask
+
+  task automatic run_tester_trim();
+    int chosen;
+    int expected;
+    logic [7:0] word;
+    trim_search(chosen);
+    trim_scan(expected);
+    $display("trim chosen code %0d target_mv %.6f", chosen, target_mv);
+    checks++;
+    if (chosen != expected) begin
+      failures++;
+      $display("mismatch at %0t: trim procedure chose code %0d, the scan of the twin code %0d",
+               $time, chosen, expected);
+    end
+
+    word = {2'd0, 6'(chosen)};
+    frame(word, readback_word);
+    apply_word("trimmed code with tsel 0", word);
+    idle(1);
+    frame(8'h00, word);
+    check_outputs("trimmed code after a read-back", word);
+  endtask
+
   // a hung run stops at 20 ms of simulated time, about ninety times the whole sequence
   initial begin
     #20ms;
@@ -302,13 +416,17 @@ module ctrl_tb;
   end
 
   initial begin
+    string target_text, rest;
     $timeformat(-9, 0, " ns", 0);
+    if (!$value$plusargs("target_mv=%s", target_text) || $sscanf(target_text, "%f%s", target_mv, rest) != 1)
+      $fatal(1, "controller bench: no +target_mv=MV, or MV is not a number");
     #1ns;
     run_reset_word();
     run_sweep();
     run_commit_with_sen();
     run_commit_repeats();
     run_reset_in_frame();
+    run_tester_trim();
     run_random();
 
     foreach (code_seen[code])

@@ -9,6 +9,8 @@ import subprocess
 import sys
 import tempfile
 
+import lauvref_measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = "ip/lauvref_ctrl.sv"
 MODEL = "ip/lauvref_model.sv"
@@ -16,9 +18,9 @@ PARAMS = "tests/cases/model_params_tt.txt"
 
 BENCHES = {
     "controller": {"top": "ctrl_tb", "testbench": "bench/ctrl_tb.sv",
-                   "model": True, "figures": ("failures", "checks")},
+                   "model": True, "target": True, "figures": ("failures", "checks")},
     "reset": {"top": "ctrl_reset_tb", "testbench": "bench/ctrl_reset_tb.sv",
-              "model": False, "figures": ("unknown_outputs",)},
+              "model": False, "target": False, "figures": ("unknown_outputs",)},
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -83,9 +85,10 @@ def simulate(sources, top, workdir, plusargs=()):
     return run.stdout
 
 
-def run_bench(name, workdir, rtl=RTL, model=MODEL, params=PARAMS):
+def run_bench(name, workdir, rtl=RTL, model=MODEL, params=PARAMS,
+              target_mv=lauvref_measure.TESTER_TARGET_MV, testbench=None):
     bench = BENCHES[name]
-    sources = [os.path.join(ROOT, bench["testbench"]), os.path.join(ROOT, rtl)]
+    sources = [os.path.join(ROOT, testbench or bench["testbench"]), os.path.join(ROOT, rtl)]
     plusargs = []
     if bench["model"]:
         sources.append(os.path.join(ROOT, model))
@@ -93,6 +96,8 @@ def run_bench(name, workdir, rtl=RTL, model=MODEL, params=PARAMS):
         if not os.path.isfile(params):
             raise LogicError("model parameters %s do not exist" % params)
         plusargs.append("+model_params=" + params)
+    if bench["target"]:
+        plusargs.append("+target_mv=%r" % float(target_mv))
     output = simulate(sources, bench["top"], workdir, plusargs)
     return output, parse_figures(output, bench["figures"])
 

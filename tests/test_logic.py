@@ -1,6 +1,7 @@
 """Tests of bench/logic.py; the Icarus runs fail, not skip, without iverilog."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -10,11 +11,16 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
+import lauvref_measure  # noqa: E402
 import logic  # noqa: E402
 
 CONTROLLER = ("failures", "checks")
 RTL = os.path.join(logic.ROOT, logic.RTL)
+MODEL = os.path.join(logic.ROOT, logic.MODEL)
+TESTBENCH = os.path.join(logic.ROOT, logic.BENCHES["controller"]["testbench"])
 FAULTS = os.path.join(HERE, "faults")
+VISIT = re.compile(r"^trim visit code (\d+) atest_mv (\S+)$", re.M)
+CHOSEN = re.compile(r"^trim chosen code (\d+) target_mv (\S+)$", re.M)
 
 
 # parsing
@@ -153,3 +159,92 @@ def test_controller_bench_counts_a_faulty_controller(tmp_path, patch):
     rtl = patched_controller(tmp_path, patch)
     _, figures = logic.run_bench("controller", str(tmp_path), rtl=rtl)
     assert figures["failures"] > 0
+
+
+# tester trim procedure
+
+def trim_record(output):
+    visits = {int(code): float(mv) for code, mv in VISIT.findall(output)}
+    chosen = CHOSEN.findall(output)
+    assert len(chosen) == 1
+    return visits, int(chosen[0][0]), float(chosen[0][1])
+
+
+def test_trim_procedure_aims_at_the_tester_target(tmp_path):
+    output, figures = logic.run_bench("controller", str(tmp_path))
+    visits, chosen, target = trim_record(output)
+    assert figures["failures"] == 0
+    assert target == pytest.approx(lauvref_measure.TESTER_TARGET_MV, abs=1e-6)
+    assert lauvref_measure.trim_search(visits.__getitem__, target) == (chosen, visits[chosen])
+
+
+@pytest.mark.parametrize("target_mv, end", [(-1.0, 0), (10000.0, 63)])
+def test_trim_procedure_ends_on_a_code_range_end(tmp_path, target_mv, end):
+    output, figures = logic.run_bench("controller", str(tmp_path), target_mv=target_mv)
+    visits, chosen, _ = trim_record(output)
+    assert figures["failures"] == 0
+    assert sorted(visits) == [0, 63]
+    assert chosen == end
+
+
+@pytest.mark.parametrize("fraction, upper", [(0.3, False), (0.7, True)])
+def test_trim_procedure_takes_the_nearer_code(tmp_path, fraction, upper):
+    visits, low, _ = trim_record(logic.run_bench("controller", str(tmp_path))[0])
+    if low + 1 not in visits:
+        low -= 1
+    step = visits[low + 1] - visits[low]
+    assert 1.0 < step < 3.5
+    target_mv = visits[low] + fraction * step
+    output, figures = logic.run_bench("controller", str(tmp_path), target_mv=target_mv)
+    assert figures["failures"] == 0
+    assert trim_record(output)[1] == low + upper
+
+
+def test_trim_scan_counts_a_search_that_keeps_the_lower_code(tmp_path):
+    # a deliberate test bug in a copy of the bench: the search ends on the lower code of
+    # the bracket, which the scan of the twin must count at a target near the upper code
+    visits, low, _ = trim_record(logic.run_bench("controller", str(tmp_path))[0])
+    if low + 1 not in visits:
+        low -= 1
+    text = open(TESTBENCH).read()
+    old = "trim_reading_mv[high] - target_mv) ? low : high;"
+    assert text.count(old) == 1
+    bench = tmp_path / "ctrl_tb.sv"
+    bench.write_text(text.replace(old, "trim_reading_mv[high] - target_mv) ? low : low;"))
+    target_mv = visits[low] + 0.7 * (visits[low + 1] - visits[low])
+    _, figures = logic.run_bench("controller", str(tmp_path), target_mv=target_mv,
+                                 testbench=str(bench))
+    assert figures["failures"] > 0
+
+
+@pytest.mark.parametrize("target", [None, "+target_mv=", "+target_mv=abc", "+target_mv=599.16mV"])
+def test_controller_bench_fails_without_a_target(tmp_path, target):
+    plusargs = ["+model_params=" + os.path.join(logic.ROOT, logic.PARAMS)]
+    if target is not None:
+        plusargs.append(target)
+    with pytest.raises(logic.LogicError, match="target_mv"):
+        logic.simulate([TESTBENCH, RTL, MODEL], "ctrl_tb", str(tmp_path), plusargs)
+
+
+# test pin against the twin
+
+def model_copy(tmp_path, old, new):
+    with open(MODEL) as source:
+        text = source.read()
+    assert text.count(old) == 1
+    copy = tmp_path / "lauvref_model.sv"
+    copy.write_text(text.replace(old, new))
+    return str(copy)
+
+
+@pytest.mark.parametrize("old, new, fails", [
+    ("2'd1: atest = vref;", "2'd1: atest = vref - 1.5e-3;", False),
+    ("2'd2: atest = vbe;", "2'd2: atest = vbe - 1.5e-3;", False),
+    ("2'd1: atest = vref;", "2'd1: atest = vref - 2.5e-3;", True),
+    ("2'd3: atest = vptat;", "2'd3: atest = vptat + 2.5e-3;", True),
+    ("default: atest = 0.0;", "default: atest = 1e-9;", True),
+])
+def test_controller_bench_holds_atest_to_the_selected_node(tmp_path, old, new, fails):
+    model = model_copy(tmp_path, old, new)
+    _, figures = logic.run_bench("controller", str(tmp_path), model=model)
+    assert (figures["failures"] > 0) == fails
