@@ -40,16 +40,15 @@ module ctrl_reset_tb;
     end
   endtask
 
-  // one 25 MHz period, inputs set 10 ns ahead of the rising edge
+  // one 25 MHz period from a falling edge, inputs set at the falling edge, 20 ns ahead of the rising edge
   task automatic tick(input logic shift, input logic apply, input logic data);
     sen = shift;
     commit = apply;
     sdi = data;
-    #10ns;
+    #20ns;
     sclk = 1'b1;
     #20ns;
     sclk = 1'b0;
-    #10ns;
   endtask
 
   initial begin
@@ -65,13 +64,14 @@ module ctrl_reset_tb;
     repeat (2) tick(1'bx, 1'bx, 1'bx);
     count_unknown("reset held through clock edges");
 
+    // released at a falling edge, with the inputs, and sclk held low for one period
     sen = 1'b0;
     commit = 1'b0;
     sdi = 1'b0;
-    #10ns;
     rst_n = 1'b1;
     #10ns;
     count_unknown("after reset");
+    #30ns;
 
     // a commit straight after reset applies the shadow register's reset word
     tick(1'b0, 1'b1, 1'b0);

@@ -91,20 +91,20 @@ def test_routed_log_cut_short_fails():
 # slack
 
 def test_worst_slacks_of_known_report():
-    assert run_flow.worst_slacks(case("flow_sta_slow.log")) == (28.3028, 0.8440)
+    assert run_flow.worst_slacks(case("flow_sta_slow.log")) == (16.2989, 0.8384)
 
 
 def test_worst_slack_in_either_order():
     text = case("flow_sta_slow.log")
     setup, hold = paths(text, "setup"), paths(text, "hold")
     assert len(setup) == 2 and len(hold) == 2
-    assert run_flow.worst_slacks(sta_log(setup, hold)) == (28.3028, 0.8440)
-    assert run_flow.worst_slacks(sta_log(setup[::-1], hold[::-1])) == (28.3028, 0.8440)
+    assert run_flow.worst_slacks(sta_log(setup, hold)) == (16.2989, 0.8384)
+    assert run_flow.worst_slacks(sta_log(setup[::-1], hold[::-1])) == (16.2989, 0.8384)
 
 
 def test_violated_slack_is_negative():
-    text = case("flow_sta_slow.log").replace("0.8440   slack (MET)", "-0.8440   slack (VIOLATED)")
-    assert run_flow.worst_slacks(text) == (28.3028, -0.8440)
+    text = case("flow_sta_slow.log").replace("0.8384   slack (MET)", "-0.8384   slack (VIOLATED)")
+    assert run_flow.worst_slacks(text) == (16.2989, -0.8384)
 
 
 def test_unconstrained_endpoints_fail():
@@ -122,7 +122,7 @@ def test_no_paths_fails():
 
 
 def test_garbled_slack_fails():
-    text = case("flow_sta_slow.log").replace("28.3028   slack (MET)", "28.3O28   slack (MET)")
+    text = case("flow_sta_slow.log").replace("16.2989   slack (MET)", "16.2O89   slack (MET)")
     with pytest.raises(FlowError):
         run_flow.worst_slacks(text)
 
