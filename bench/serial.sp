@@ -9,24 +9,26 @@ VBAT vbat 0 DC {vdd} PWL(0 0 10u {vdd})
 VDD18 vdd18 0 {vdd18}
 
 * tester: reset low from time zero, then one frame (tsel[1:0], then trim[5:0]
-* MSB first, sdi changing on falling sclk edges) and a commit edge
+* MSB first) and a commit edge; sen, sdi and commit cross VDD18/2 with the
+* falling sclk edge, 20 ns before the rising edge that takes them
+.param td={t0-edge/2}
 Vrst rst_n 0 PWL(0 0 100u 0 {100u+edge} {vdd18})
 Vsclk sclk 0 PULSE(0 {vdd18} {t0+period/2-edge/2} {edge} {edge} {period/2-edge} {period} 9)
-Vsen sen 0 PWL(0 0 {t0} 0 {t0+edge} {vdd18} {t0+8*period} {vdd18} {t0+8*period+edge} 0)
-Vcommit commit 0 PWL(0 0 {t0+8*period} 0 {t0+8*period+edge} {vdd18} {t0+9*period} {vdd18} {t0+9*period+edge} 0)
+Vsen sen 0 PWL(0 0 {td} 0 {td+edge} {vdd18} {td+8*period} {vdd18} {td+8*period+edge} 0)
+Vcommit commit 0 PWL(0 0 {td+8*period} 0 {td+8*period+edge} {vdd18} {td+9*period} {vdd18} {td+9*period+edge} 0)
 .param b7={floor(tsel/2)} b6={tsel-2*floor(tsel/2)}
 .param b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-Vsdi sdi 0 PWL(0 0 {t0} 0 {t0+edge} {vdd18*b7}
-+ {t0+period} {vdd18*b7} {t0+period+edge} {vdd18*b6}
-+ {t0+2*period} {vdd18*b6} {t0+2*period+edge} {vdd18*b5}
-+ {t0+3*period} {vdd18*b5} {t0+3*period+edge} {vdd18*b4}
-+ {t0+4*period} {vdd18*b4} {t0+4*period+edge} {vdd18*b3}
-+ {t0+5*period} {vdd18*b3} {t0+5*period+edge} {vdd18*b2}
-+ {t0+6*period} {vdd18*b2} {t0+6*period+edge} {vdd18*b1}
-+ {t0+7*period} {vdd18*b1} {t0+7*period+edge} {vdd18*b0}
-+ {t0+8*period} {vdd18*b0} {t0+8*period+edge} 0)
+Vsdi sdi 0 PWL(0 0 {td} 0 {td+edge} {vdd18*b7}
++ {td+period} {vdd18*b7} {td+period+edge} {vdd18*b6}
++ {td+2*period} {vdd18*b6} {td+2*period+edge} {vdd18*b5}
++ {td+3*period} {vdd18*b5} {td+3*period+edge} {vdd18*b4}
++ {td+4*period} {vdd18*b4} {td+4*period+edge} {vdd18*b3}
++ {td+5*period} {vdd18*b3} {td+5*period+edge} {vdd18*b2}
++ {td+6*period} {vdd18*b2} {td+6*period+edge} {vdd18*b1}
++ {td+7*period} {vdd18*b1} {td+7*period+edge} {vdd18*b0}
++ {td+8*period} {vdd18*b0} {td+8*period+edge} 0)
 
 * controller in Icarus through d_cosim
 * The inputs switch at VDD18/2 with no undefined band: an edge through an
