@@ -29,10 +29,10 @@ XHIGH_SUBCKT = "sky130_fd_pr__res_xhigh_po"
 XHIGH_RS = "sw_sky130_fd_pr__res_xhigh_po_rs"
 
 # vb - vbe is the amplifier's input error, a false point is off by 50 mV or
-# more.  At a corner the error is systematic only (under 0.5 mV over every
-# code, temperature and VBAT of the benches), so the gate is a few times the
-# mismatch sigma of 0.43 mV; a mismatch sample adds its own offset (up to
-# 0.78 mV in the 30 samples) and gets a wider gate
+# more.  At a corner the error is systematic only (at most 0.16 mV over the
+# tc bench's temperatures and VBAT at the three corners), so the gate is a
+# few times the mismatch sigma of 0.43 mV; a mismatch sample adds its own
+# offset (up to 0.78 mV in the 30 samples) and gets a wider gate
 REGULATION_V = 2e-3
 REGULATION_SAMPLE_V = 5e-3
 VREF_MIN_V = 0.3
