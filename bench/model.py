@@ -7,13 +7,20 @@ SIGNOFF_TEMP and SIGNOFF_VDD.
 Block runs: the unit pnp at Q1's and a Q2 unit's current at seven
 temperatures; the core and trim switches with every branch node forced, at
 every code and at -40 and 105 C; the loop opened at the amplifier at the
-same three temperatures; VBAT steps of the whole circuit at the reset code.
+same three temperatures; VBAT steps of the whole circuit at the reset code;
+the test mux alone with its inputs held at the reset code's operating point
+and the tester on atest, in each state.
 
-Prints error_mv (largest |model - transistors| over the codes) and its
-error_code, vref_reset_mv (the model at the reset code), vbe_error_mv,
-error_cold_mv and error_hot_mv (the reset code at -40 and 105 C),
-pnp_fit_mv (the pnp law's largest residual) and resistor_moved_ppm (the
-resistances' change from the estimated to the solved operating point).
+Prints error_mv (largest |model - transistors| of VREF in use, tsel 0, over
+the codes) and its error_code, vref_reset_mv (the model at the reset code),
+vbe_error_mv, error_cold_mv and error_hot_mv (the reset code at -40 and
+105 C), pnp_fit_mv (the pnp law's largest residual), resistor_moved_ppm (the
+resistances' change from the estimated to the solved operating point), and
+at the reset code with tsel 1 and the tester: tester_drop_mv (the model's
+VREF in use less its atest), vref_sag_mv (the model's VREF in use less its
+VREF while read), atest_error_mv (the model's atest less the whole
+circuit's) and circuit_drop_mv (the whole circuit's VREF in use less its
+atest).
 """
 
 import math
@@ -51,6 +58,17 @@ MIRROR_OFF_V = 0.5
 
 # a resistance outside these bounds (Ohm) is a false op or a wrong netlist
 PLAUSIBLE = {"R1A": (2e6, 5e6), "R1B": (2e6, 5e6), "R2": (0.9e6, 2.5e6), "R0": (1.5e5, 7e5)}
+
+# the tester's input on atest, as in lauvref_measure.bench_circuit
+TESTER_OHM = 1e9
+TESTER_FARAD = 30e-12
+# mux paths by tsel: the node each reads and its parameters' stem
+PATHS = {1: ("vref", "PATH_VREF"), 2: ("vbe", "PATH_VBE"), 3: ("vptat", "PATH_VPTAT")}
+# a path above this (Ohm) is off or broken: the widest, path 3 with its
+# current limiter, is about 0.7 MOhm
+PATH_MAX_OHM = 5e6
+# what each node may give the idle mux (A): 10 pA moves VREF by 14 uV
+IDLE_DRAW_A = 10e-12
 
 
 def fmt_value(x):
@@ -399,11 +417,113 @@ def line_slope(points):
     return sum((x - mean_x) * (y - mean_y) for x, y in points) / sxx
 
 
+# ---------------------------------------------------------------- test mux
+
+def mux_deck(env, cells, temp, nodes):
+    """The test mux alone: vref, vbe and vptat held at nodes (V), VDD18 at
+    the corner's, the tester on atest, each tsel state in turn."""
+    lines = [
+        "* model bench, test mux with its inputs held and the tester on atest "
+        "(written by bench/model.py)",
+        ".include %s" % env.header,
+        ".include %s" % cells,
+        ".options %s" % lm.OP_OPTIONS,
+        "VDD18 vdd18 0 %r" % env.vdd18,
+        "VSS vss 0 0",
+        "Vref vref 0 %r" % nodes["vref"],
+        "Vbe vbe 0 %r" % nodes["vbe"],
+        "Vptat vptat 0 %r" % nodes["vptat"],
+        "Vtsel1 tsel1 0 0",
+        "Vtsel0 tsel0 0 0",
+        "XMUX vdd18 vss tsel1 tsel0 vref vbe vptat atest lauvref_mux",
+        "Rtester atest 0 %r" % TESTER_OHM,
+        "Ctester atest 0 %r" % TESTER_FARAD,
+        "Btprobe tprobe 0 V={temper}",
+        "Rtprobe tprobe 0 1k",
+        ".control", "set num_threads=1", "option temp=%r" % temp,
+    ]
+    # each node's drop to the pin is echoed as a difference, since an echo
+    # keeps six digits and the drop is some 1e-4 of the node
+    fields = [("atest", "v(atest)"), ("vref", "-i(vref)"), ("vbe", "-i(vbe)"),
+              ("vptat", "-i(vptat)"), ("drop1", "v(vref)-v(atest)"),
+              ("drop2", "v(vbe)-v(atest)"), ("drop3", "v(vptat)-v(atest)"),
+              ("tsel", "(2*v(tsel1)+v(tsel0))/%r" % env.vdd18), ("tprobe", "v(tprobe)")]
+    for state in range(4):
+        lines += ["alter vtsel1 dc=%r" % (env.vdd18 * (state >> 1)),
+                  "alter vtsel0 dc=%r" % (env.vdd18 * (state & 1)), "destroy all", "op"]
+        lines += ["let pv_%s = %s" % (name, expr) for name, expr in fields]
+        lines.append('echo "pt mux %d %s"' % (state, " ".join(
+            "%s $&pv_%s" % (name, name) for name, _ in fields)))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [name for name, _ in fields]
+
+
+def mux_terms(points, nodes, temp):
+    """Each path's series resistance (Ohm) and the current it draws from
+    its node beyond the tester's (A), from the mux alone with the tester on
+    atest: points[tsel] gives the pin (V), each node's drop to it (V) and
+    what each node gives (A). The path is taken as a resistance between the
+    node and the pin, so that atest = node - R (atest / TESTER_OHM +
+    leakage). The idle mux must draw next to nothing from every node."""
+    for state, point in points.items():
+        if abs(point["tprobe"] - temp) > 1e-3:
+            raise lm.MeasureError("mux at %g C, not %g C" % (point["tprobe"], temp))
+        if abs(point["tsel"] - state) > 0.01:
+            raise lm.MeasureError("mux inputs show tsel %g, not %d" % (point["tsel"], state))
+    if sorted(points) != [0, 1, 2, 3]:
+        raise lm.MeasureError("mux states %s, not 0 to 3" % sorted(points))
+    for node in ("vref", "vbe", "vptat"):
+        if abs(points[0][node]) > IDLE_DRAW_A:
+            raise lm.MeasureError("the idle mux draws %g A from %s" % (points[0][node], node))
+    terms = {"TESTER_R": TESTER_OHM}
+    for state, (node, stem) in sorted(PATHS.items()):
+        pin, drop, draw = (points[state][name] for name in ("atest", "drop%d" % state, node))
+        tester = pin / TESTER_OHM
+        if not 0 < drop < nodes[node] or abs(pin + drop - nodes[node]) > 1e-5:
+            raise lm.MeasureError("tsel %d: atest %g V, %g V below %s at %g V"
+                                  % (state, pin, drop, node, nodes[node]))
+        if not draw > 0 or abs(draw - tester) > tester / 2:
+            raise lm.MeasureError("tsel %d: %s gives %g A, the tester takes %g A"
+                                  % (state, node, draw, tester))
+        terms[stem + "_R"] = drop / draw
+        terms[stem + "_LEAK"] = draw - tester
+        if not terms[stem + "_R"] < PATH_MAX_OHM:
+            raise lm.MeasureError("tsel %d: path of %g Ohm" % (state, terms[stem + "_R"]))
+    return terms
+
+
+def measure_mux(env, nodes):
+    deck, fields = mux_deck(env, env.cells(env.temp), env.temp, nodes)
+    got = lm.parse_points(run_exact(deck, env, "model_mux"), "mux", fields, range(4))
+    return mux_terms({state: got[str(state)] for state in range(4)}, nodes, env.temp)
+
+
+def pin_point(env, temp, vbat, code, name):
+    """The whole circuit at one code with tsel 1 and the tester on atest,
+    one op in a run of its own: the checked point, with atest."""
+    fields = lm._point_fields() + [("atest", "atest", "atest"), ("dtsel0", "dtsel0", "dtsel0")]
+    setup = (lm.temp_lines(temp) + lm.set_code_lines(code, env.vdd18)
+             + ["alter vtsel0 dc = %r" % env.vdd18])
+    keep = [("pv_%s" % var, net) for _, var, net in fields]
+    body = lm.op_ladder(setup, what="pin %d" % code, transient=True, keep=keep)
+    body.append('echo "pt pin %d %s"' % (code, " ".join(
+        "%s $&pv_%s" % (label, var) for label, var, _ in fields)))
+    deck = lm.bench_circuit(env, env.cells(temp), vbat) + "\n".join(
+        [".control", "set num_threads=1"] + body + [".endc", ".end"]) + "\n"
+    out = lm.run_ngspice(deck, env, name)
+    point = lm.parse_points(out, "pin", [label for label, _, _ in fields], [code])[str(code)]
+    lm.check_point(point, env, temp, vbat, env.polytc(temp), code, "tsel 1, code %d" % code)
+    if point["dtsel0"] < env.vdd18 / 2:
+        raise lm.MeasureError("tsel 1, code %d: tsel0 input at %g V" % (code, point["dtsel0"]))
+    return point
+
+
 # ---------------------------------------------------------------- the model in Python
 
-def solve(p, r0, temp, vbat):
-    """The model's core solution: (vref, vbe, vptat) in V; p holds the
-    named parameters, r0 the code's R0 at T_REF."""
+def solve(p, r0, temp, vbat, tsel=0):
+    """The model's solution: (vref, vbe, vptat, atest) in V; p holds the
+    named parameters, r0 the code's R0 at T_REF. With tsel 1 to 3 the
+    tester's current through the selected path leaves the selected node."""
     dt = temp - p["T_REF"]
     vt = thermal_voltage(temp)
     n = ideality(p, temp)
@@ -411,20 +531,29 @@ def solve(p, r0, temp, vbat):
     rd = r0 * temperature_scale(p, "R0", temp)
     e = p["OTA_OFFSET"] + p["OTA_OFFSET_TC1"] * dt + p["OTA_OFFSET_TC2"] * dt * dt
     g = p["MIRROR_G"] * temperature_scale(p, "MIRROR_G", temp)
+    if tsel in PATHS:
+        path_r, path_leak = (p[PATHS[tsel][1] + suffix] for suffix in ("_R", "_LEAK"))
+    elif tsel != 0:
+        raise lm.MeasureError("tsel %r out of range" % tsel)
     dv = n * vt * math.log(p["Q2_UNITS"])
-    vbe = i1 = vptat = 0.0
+    vbe = i1 = vptat = vref = atest = draw = 0.0
     for _ in range(ITERATIONS):
+        draws = {state: draw if state == tsel else 0.0 for state in PATHS}
         i2 = (dv + e) / rd
-        i1 = i2 + (vbe + e) / rb - vbe / ra
+        i1 = i2 + (vbe + e) / rb - vbe / ra - draws[2]
         vbe = unit_vbe(p, p["T_REF"], temp, i1)
-        i1 = i2 + (vbe + e) / rb - vbe / ra
+        i1 = i2 + (vbe + e) / rb - vbe / ra - draws[2]
         vbe = unit_vbe(p, p["T_REF"], temp, i1)
-        vptat = unit_vbe(p, p["T_REF"], temp, i2 / p["Q2_UNITS"])
+        vptat = unit_vbe(p, p["T_REF"], temp, (i2 - draws[3]) / p["Q2_UNITS"])
         dv = vbe - vptat
-    im = vbe / ra + i1
-    vref = (rc * im * (1.0 + g * vbe) / (1.0 + g * rc * im)
-            + p["LINE"] * (vbat - p["VBAT_REF"]))
-    return vref, vbe, vptat
+        im = vbe / ra + i1 + draws[2]
+        vref = (rc * (im * (1.0 + g * vbe) - draws[1]) / (1.0 + g * rc * im)
+                + p["LINE"] * (vbat - p["VBAT_REF"]))
+        if tsel:
+            node = {1: vref, 2: vbe, 3: vptat}[tsel]
+            atest = (node - path_r * path_leak) / (1.0 + path_r / p["TESTER_R"])
+            draw = atest / p["TESTER_R"] + path_leak
+    return vref, vbe, vptat, atest
 
 
 # ---------------------------------------------------------------- parameter file
@@ -441,7 +570,9 @@ NAMES = ("T_REF", "VBAT_REF", "Q2_UNITS",
          "R1A", "R1A_TC1", "R1A_TC2", "R1B", "R1B_TC1", "R1B_TC2",
          "R2", "R2_TC1", "R2_TC2", "R0_TC1", "R0_TC2",
          "OTA_OFFSET", "OTA_OFFSET_TC1", "OTA_OFFSET_TC2",
-         "MIRROR_G", "MIRROR_G_TC1", "MIRROR_G_TC2", "LINE")
+         "MIRROR_G", "MIRROR_G_TC1", "MIRROR_G_TC2", "LINE",
+         "TESTER_R", "PATH_VREF_R", "PATH_VREF_LEAK", "PATH_VBE_R", "PATH_VBE_LEAK",
+         "PATH_VPTAT_R", "PATH_VPTAT_LEAK")
 
 
 def read_params(text):
@@ -518,7 +649,7 @@ def extract(env, units):
     terms = {}
     for temp in (t_ref,) + RES_TEMPS:
         vrefs = [solve(p, r0[c], temp, env.vdd)[0] for c in (0, CODES - 1)]
-        _, vbe, vptat = solve(p, r0[lm.RESET_CODE], temp, env.vdd)
+        _, vbe, vptat, _ = solve(p, r0[lm.RESET_CODE], temp, env.vdd)
         deck, fields = loop_deck(env, env.cells(temp), temp, lm.RESET_CODE, vbe, vptat,
                                  [vrefs[0], vbe, vrefs[1]])
         got = lm.parse_points(run_exact(deck, env, "model_loop_%g" % temp), "loop", fields,
@@ -537,6 +668,10 @@ def extract(env, units):
     # line: the whole circuit at the reset code over VBAT
     p["LINE"] = line_slope(tc.line_sweep(env, lm.RESET_CODE, t_ref, "model_line"))
 
+    # test mux at the reset code's operating point
+    vref_in_use, vbe, vptat, _ = solve(p, r0[lm.RESET_CODE], t_ref, env.vdd)
+    p.update(measure_mux(env, {"vref": vref_in_use, "vbe": vbe, "vptat": vptat}))
+
     notes = {"pnp_fit_mv": residual * 1e3, "resistor_moved_ppm": moved * 1e6}
     return p, r0, notes
 
@@ -550,7 +685,8 @@ def compile_model(env, name="model_sweep"):
 
 
 def run_model(env, vvp, params_path, temp, vbat):
-    """The model over every code: {code: (vref, vbe, vptat)}."""
+    """The model over every state and code: {tsel: {code: (vref, vbe,
+    vptat, atest)}}."""
     out = lm.run_vvp(vvp, ["+model_params=%s" % params_path, "+temp_c=%r" % temp,
                            "+vbat=%r" % vbat],
                      log=os.path.join(env.dir, "model_sweep_%g.log" % temp))
@@ -558,16 +694,26 @@ def run_model(env, vvp, params_path, temp, vbat):
 
 
 def parse_sweep(text):
-    """The sweep testbench's lines 'code C vref V vbe V vptat V', every code
-    once; a fatal, error or warning line fails."""
+    """The sweep testbench's lines 'tsel S code C vref V vbe V vptat V atest
+    V', every state and code once: {tsel: {code: (vref, vbe, vptat,
+    atest)}}. A fatal, error or warning line fails."""
     bad = re.search(r"(?im)^.*\b(fatal|error|warning)\b.*$", text)
     if bad:
         raise lm.MeasureError("model run reported: %s" % bad.group(0).strip())
-    got = lm.parse_points("\n".join("pt " + line for line in text.splitlines()
-                                     if line.startswith("code ")),
-                          "code", ("vref", "vbe", "vptat"), range(CODES))
-    return {c: (got[str(c)]["vref"], got[str(c)]["vbe"], got[str(c)]["vptat"])
-            for c in range(CODES)}
+    fields = ("vref", "vbe", "vptat", "atest")
+    rows = {state: [] for state in range(4)}
+    for line in text.splitlines():
+        if not line.startswith("tsel"):
+            continue
+        words = line.split()
+        if len(words) < 3 or words[1] not in ("0", "1", "2", "3"):
+            raise lm.MeasureError("garbled sweep line: %r" % line)
+        rows[int(words[1])].append("pt " + " ".join(words[2:]))
+    sweep = {}
+    for state, lines in rows.items():
+        got = lm.parse_points("\n".join(lines), "code", fields, range(CODES))
+        sweep[state] = {c: tuple(got[str(c)][name] for name in fields) for c in range(CODES)}
+    return sweep
 
 
 # ---------------------------------------------------------------- figures
@@ -581,46 +727,61 @@ def worst_error(model, transistors):
     return max((abs(model[c] - transistors[c]), c) for c in sorted(model))
 
 
+def make_params(env):
+    """Every parameter at the corner from block runs, written to
+    SIGNOFF_DIR/model_params.txt: (path, notes)."""
+    if env.mismatch:
+        raise lm.MeasureError("the model's parameters come from no mismatch sample")
+    p, r0, notes = extract(env, q2_units(lm._read(env.netlist)))
+    path = os.path.join(env.dir, PARAMS)
+    header = ["lauvref_model parameters, written by bench/model.py in %s"
+              % os.path.relpath(env.dir, env.root),
+              "corner %s: process %s, resistors %s, extracted at %g C and %g V"
+              % (env.corner or "?", env.process or "?", env.res or "typical",
+                 env.temp, env.vdd)]
+    with open(path, "w") as f:
+        f.write(params_text(p, r0, header))
+    return path, notes
+
+
 def main():
     try:
         env = lm.BenchEnv()
-        if env.mismatch:
-            raise lm.MeasureError("the model bench has no mismatch samples")
-        units = q2_units(lm._read(env.netlist))
-        p, r0, notes = extract(env, units)
-        params_path = os.path.join(env.dir, PARAMS)
-        header = ["lauvref_model parameters, written by bench/model.py (bench model) in %s"
-                  % os.path.relpath(env.dir, env.root),
-                  "corner %s: process %s, resistors %s, extracted at %g C and %g V"
-                  % (env.corner or "?", env.process or "?", env.res or "typical",
-                     env.temp, env.vdd)]
-        with open(params_path, "w") as f:
-            f.write(params_text(p, r0, header))
+        params_path, notes = make_params(env)
         vvp = compile_model(env)
         model = run_model(env, vvp, params_path, env.temp, env.vdd)
+        in_use, read = model[0], model[1]
         table = vref.sweep_codes(env, env.temp, env.vdd, "model_codes")
-        error, code = worst_error({c: model[c][0] for c in model},
+        error, code = worst_error({c: in_use[c][0] for c in in_use},
                                   {c: table[c]["vref"] for c in table})
-        vbe_error = worst_error({c: model[c][1] for c in model},
+        vbe_error = worst_error({c: in_use[c][1] for c in in_use},
                                 {c: table[c]["vbe"] for c in table})[0]
+
+        # the reset code read by the tester
+        pin = pin_point(env, env.temp, env.vdd, lm.RESET_CODE, "model_pin")
+        reset_in_use, reset_read = in_use[lm.RESET_CODE], read[lm.RESET_CODE]
 
         # the reset code at the ends of the temperature range
         ends = []
         for temp in RES_TEMPS:
             point = vref.code_point(env, temp, env.vdd, lm.RESET_CODE, "model_%g" % temp)
-            ends.append(abs(run_model(env, vvp, params_path, temp, env.vdd)[lm.RESET_CODE][0]
+            ends.append(abs(run_model(env, vvp, params_path, temp, env.vdd)[0][lm.RESET_CODE][0]
                             - point["vref"]))
     except lm.MeasureError as e:
         print("model bench failed: %s" % e, file=sys.stderr)
         return 1
     print("error_mv = %s" % lm.fmt(error * 1e3))
     print("error_code = %d" % code)
-    print("vref_reset_mv = %s" % lm.fmt(model[lm.RESET_CODE][0] * 1e3))
+    print("vref_reset_mv = %s" % lm.fmt(reset_in_use[0] * 1e3))
     print("vbe_error_mv = %s" % lm.fmt(vbe_error * 1e3))
     print("error_cold_mv = %s" % lm.fmt(ends[0] * 1e3))
     print("error_hot_mv = %s" % lm.fmt(ends[1] * 1e3))
     print("pnp_fit_mv = %s" % lm.fmt(notes["pnp_fit_mv"]))
     print("resistor_moved_ppm = %.2f" % notes["resistor_moved_ppm"])
+    print("tester_drop_mv = %s" % lm.fmt((reset_in_use[0] - reset_read[3]) * 1e3))
+    print("vref_sag_mv = %s" % lm.fmt((reset_in_use[0] - reset_read[0]) * 1e3))
+    print("atest_error_mv = %s" % lm.fmt((reset_read[3] - pin["atest"]) * 1e3))
+    print("circuit_drop_mv = %s" % lm.fmt((table[lm.RESET_CODE]["vref"] - pin["atest"]) * 1e3))
     return 0
 
 

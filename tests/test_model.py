@@ -208,9 +208,11 @@ def test_line_slope():
 # ------------------------------------------------------------------ the model in Python
 
 def plain_params(**change):
-    p = dict(LAW, VBAT_REF=3.3, Q2_UNITS=8.0, LINE=0.0)
+    p = dict(LAW, VBAT_REF=3.3, Q2_UNITS=8.0, LINE=0.0, TESTER_R=1e9)
     for name in ("R1A", "R1B", "R2", "R0", "OTA_OFFSET", "MIRROR_G"):
         p[name] = p[name + "_TC1"] = p[name + "_TC2"] = 0.0
+    for stem in ("PATH_VREF", "PATH_VBE", "PATH_VPTAT"):
+        p[stem + "_R"] = p[stem + "_LEAK"] = 0.0
     p.update(R1A=3.0e6, R1B=3.0e6, R2=1.4e6)
     p.update(change)
     del p["R0"]
@@ -223,7 +225,8 @@ def test_solve_matches_the_first_order_form():
     vt = 8.617333262e-5 * 300.15
     i2 = p["PNP_N"] * vt * math.log(8) / 270e3
     vbe = p["PNP_N"] * vt * math.log(i2 / p["PNP_IS"])
-    vref, got_vbe, vptat = model.solve(p, 270e3, 27.0, 3.3)
+    vref, got_vbe, vptat, atest = model.solve(p, 270e3, 27.0, 3.3)
+    assert atest == 0.0
     assert got_vbe == pytest.approx(vbe, abs=1e-9)
     assert vbe - vptat == pytest.approx(p["PNP_N"] * vt * math.log(8), abs=1e-9)
     assert vref == pytest.approx(1.4e6 * (vbe / 3.0e6 + i2), abs=1e-9)
@@ -246,10 +249,118 @@ def test_solve_signs():
     assert model.solve(lined, 270e3, 27.0, 4.3)[0] - base == pytest.approx(1.3e-4, abs=1e-12)
 
 
+def test_solve_tester_pulls_vref_through_r2():
+    # an ideal mirror: VREF sags by the tester's current times R2, and with
+    # no path the pin reads the sagged VREF
+    p = plain_params()
+    in_use = model.solve(p, 270e3, 27.0, 3.3)[0]
+    vref, _, _, atest = model.solve(p, 270e3, 27.0, 3.3, tsel=1)
+    assert atest == vref
+    assert in_use - vref == pytest.approx(1.4e6 * atest / 1e9, rel=1e-6)
+    assert 0.7e-3 < in_use - vref < 1.0e-3
+
+
+def test_solve_mirror_output_resistance_shares_the_sag():
+    # the mirror's output conductance g im lies across R2
+    p = plain_params(MIRROR_G=0.0128)
+    in_use, vbe, _, _ = model.solve(p, 270e3, 27.0, 3.3)
+    vref, _, _, atest = model.solve(p, 270e3, 27.0, 3.3, tsel=1)
+    im = in_use / 1.4e6 / (1 + 0.0128 * (vbe - in_use))
+    source = 1.0 / (1.0 / 1.4e6 + 0.0128 * im)
+    assert in_use - vref == pytest.approx(source * atest / 1e9, rel=1e-6)
+    assert source < 1.4e6 * 0.995
+
+
+def test_solve_path_drop_and_leakage():
+    # atest = node - R (atest / R_tester + leakage), the node sagging by the
+    # whole current
+    p = plain_params(PATH_VREF_R=100e3, PATH_VREF_LEAK=0.2e-9)
+    vref, _, _, atest = model.solve(p, 270e3, 27.0, 3.3, tsel=1)
+    draw = atest / 1e9 + 0.2e-9
+    assert vref - atest == pytest.approx(100e3 * draw, rel=1e-6)
+    assert model.solve(p, 270e3, 27.0, 3.3)[0] - vref == pytest.approx(1.4e6 * draw, rel=1e-6)
+    # a leakage into the pin (negative) lifts it
+    lifted = model.solve(plain_params(PATH_VREF_R=100e3, PATH_VREF_LEAK=-0.2e-9),
+                         270e3, 27.0, 3.3, tsel=1)
+    assert lifted[3] > atest + 0.5e-3
+
+
+def test_solve_each_state_reads_and_loads_its_own_node():
+    p = plain_params(PATH_VREF_R=80e3, PATH_VBE_R=85e3, PATH_VPTAT_R=690e3)
+    idle = model.solve(p, 270e3, 27.0, 3.3)
+    got = {tsel: model.solve(p, 270e3, 27.0, 3.3, tsel) for tsel in (1, 2, 3)}
+    for tsel, index in ((1, 0), (2, 1), (3, 2)):
+        node = got[tsel][index]
+        assert node < idle[index]
+        assert node - got[tsel][3] == pytest.approx(
+            p[model.PATHS[tsel][1] + "_R"] * got[tsel][3] / 1e9, rel=1e-6)
+    # drawing from vbe starves Q1 and lowers dVBE and VREF; drawing from
+    # vptat starves Q2 and raises them
+    assert got[2][0] < idle[0] - 0.1e-3
+    assert got[3][0] > idle[0] + 0.1e-3
+    assert got[1][1:3] == idle[1:3]
+    with pytest.raises(lm.MeasureError):
+        model.solve(p, 270e3, 27.0, 3.3, tsel=4)
+
+
+# ------------------------------------------------------------------ test mux
+
+MUX_NODES = {"vref": 0.6, "vbe": 0.64, "vptat": 0.585}
+
+
+def mux_points(path_r=(80e3, 85e3, 690e3), leak=(1e-12, -2e-12, 0.5e-12), idle=1e-12):
+    points = {0: {"atest": 4e-3, "vref": idle, "vbe": idle, "vptat": idle, "tsel": 0.0,
+                  "tprobe": 27.0}}
+    for state, (node, _) in model.PATHS.items():
+        r, k = path_r[state - 1], leak[state - 1]
+        pin = (MUX_NODES[node] - r * k) / (1 + r / 1e9)
+        point = {"vref": idle, "vbe": idle, "vptat": idle, "tsel": float(state), "tprobe": 27.0,
+                 "atest": pin}
+        point[node] = pin / 1e9 + k
+        for other, (name, _) in model.PATHS.items():
+            point["drop%d" % other] = MUX_NODES[name] - pin
+        points[state] = point
+    return points
+
+
+def test_mux_terms_known():
+    terms = model.mux_terms(mux_points(), MUX_NODES, 27.0)
+    assert terms["TESTER_R"] == 1e9
+    assert terms["PATH_VREF_R"] == pytest.approx(80e3, rel=1e-9)
+    assert terms["PATH_VBE_R"] == pytest.approx(85e3, rel=1e-9)
+    assert terms["PATH_VPTAT_R"] == pytest.approx(690e3, rel=1e-9)
+    assert terms["PATH_VREF_LEAK"] == pytest.approx(1e-12, abs=1e-18)
+    assert terms["PATH_VBE_LEAK"] == pytest.approx(-2e-12, abs=1e-18)
+    assert terms["PATH_VPTAT_LEAK"] == pytest.approx(0.5e-12, abs=1e-18)
+
+
+def changed(points, state, **change):
+    points[state] = dict(points[state], **change)
+    return points
+
+
+@pytest.mark.parametrize("points", [
+    changed(mux_points(), 1, tprobe=-40.0),                       # another temperature
+    changed(mux_points(), 2, tsel=3.0),                           # inputs at another state
+    changed(mux_points(idle=30e-12), 0),                          # the idle mux draws
+    changed(mux_points(), 0, vbe=-20e-12),                        # and in the other sign
+    changed(mux_points(), 1, drop1=-1e-6),                        # pin above its node
+    changed(mux_points(), 3, vptat=0.25e-9),                      # under half the tester's
+    changed(mux_points(), 3, vptat=1.2e-9),                       # twice the tester's
+    changed(mux_points(), 3, vptat=-0.6e-9),                      # current into the node
+    mux_points(path_r=(80e3, 85e3, 6e6)),                         # path 3 off
+    {s: p for s, p in mux_points().items() if s != 2},            # a state missing
+])
+def test_mux_terms_fail(points):
+    with pytest.raises(lm.MeasureError):
+        model.mux_terms(points, MUX_NODES, 27.0)
+
+
 # ------------------------------------------------------------------ parameter file
 
 def full_params():
-    p = plain_params(OTA_OFFSET=-0.1e-3, MIRROR_G=0.0128, LINE=1.3e-4, R1B=2.92e6)
+    p = plain_params(OTA_OFFSET=-0.1e-3, MIRROR_G=0.0128, LINE=1.3e-4, R1B=2.92e6,
+                     PATH_VREF_R=80e3, PATH_VREF_LEAK=0.7e-12)
     r0 = {c: 346e3 - 2e3 * c for c in range(model.CODES)}
     return p, r0
 
@@ -271,36 +382,41 @@ def test_params_round_trip():
     lambda t: t + "R2 1.4e6 Ohm\n",                        # more than NAME VALUE
     lambda t: t.replace("LINE 0.00013", "LINE nan"),       # not a number
     lambda t: t.replace("R0_7 ", "R0_07 "),                # not the model's name
+    lambda t: t.replace("PATH_VREF_R 80000\n", ""),        # a path term missing
 ])
 def test_params_read_fails(edit):
     p, r0 = full_params()
     text = model.params_text(p, r0, ["header"])
-    assert "R1A 3000000\n" in text and "LINE 0.00013" in text
+    assert "R1A 3000000\n" in text and "LINE 0.00013" in text and "PATH_VREF_R 80000\n" in text
     with pytest.raises(lm.MeasureError):
         model.read_params(edit(text))
 
 
 # ------------------------------------------------------------------ model output and figures
 
-def sweep_text(codes=range(64), extra=""):
-    lines = ["code %d vref %.9e vbe %.9e vptat %.9e" % (c, 0.53 + 0.002 * c, 0.64, 0.585)
-             for c in codes]
+def sweep_text(codes=range(64), states=range(4), extra=""):
+    lines = ["tsel %d code %d vref %.9e vbe %.9e vptat %.9e atest %.9e"
+             % (s, c, 0.53 + 0.002 * c - 1e-4 * s, 0.64, 0.585, 0.52 * (s > 0))
+             for s in states for c in codes]
     return "\n".join(lines) + "\n" + extra
 
 
 def test_parse_sweep():
-    got = model.parse_sweep(sweep_text() + "trim_record_tb.sv:1: $finish called at 192 (1ns)\n")
-    assert got[0] == (0.53, 0.64, 0.585)
-    assert got[63] == pytest.approx((0.53 + 0.126, 0.64, 0.585))
+    got = model.parse_sweep(sweep_text() + "model_sweep.sv:1: $finish called at 256 (1s)\n")
+    assert got[0][0] == (0.53, 0.64, 0.585, 0.0)
+    assert got[3][63] == pytest.approx((0.53 + 0.126 - 3e-4, 0.64, 0.585, 0.52))
+    assert sorted(got) == [0, 1, 2, 3] and all(len(got[s]) == 64 for s in got)
 
 
 @pytest.mark.parametrize("text", [
     sweep_text(range(63)),                                          # a code missing
-    sweep_text() + "code 5 vref 0.6 vbe 0.64 vptat 0.585\n",        # a code twice
+    sweep_text(states=range(3)),                                    # a state missing
+    sweep_text() + "tsel 1 code 5 vref 0.6 vbe 0.64 vptat 0.585 atest 0.5\n",   # twice
+    sweep_text() + "tsel 4 code 5 vref 0.6 vbe 0.64 vptat 0.585 atest 0.5\n",   # no state 4
     sweep_text(extra="FATAL: lauvref_model: no +model_params=PATH\n"),
     sweep_text(extra="Warning: something\n"),
-    sweep_text().replace("code 9 vref", "code 9 vref nan x"),
-    sweep_text().replace("vptat 5.850000000e-01\ncode 12", "\ncode 12"),
+    sweep_text().replace("tsel 2 code 9 vref", "tsel 2 code 9 vref nan x"),
+    sweep_text().replace("atest 5.200000000e-01\ntsel 3 code 12", "\ntsel 3 code 12"),
 ])
 def test_parse_sweep_fails(text):
     with pytest.raises(lm.MeasureError):
@@ -336,11 +452,16 @@ def test_sv_model_solves_as_the_bench_does(tmp_path, temp, vbat):
     done = run_sweep(tmp_path, TT_PARAMS, temp, vbat)
     assert done.returncode == 0, done.stdout + done.stderr
     got = model.parse_sweep(done.stdout + done.stderr)
-    for code in range(model.CODES):
-        assert got[code] == pytest.approx(model.solve(p, r0[code], temp, vbat), abs=1e-8)
-    # VREF rises with the code, vbe sits above vptat by about VT ln 8
-    assert all(got[c + 1][0] > got[c][0] for c in range(model.CODES - 1))
-    assert 0.03 < got[38][1] - got[38][2] < 0.08
+    for state in range(4):
+        for code in range(model.CODES):
+            assert got[state][code] == pytest.approx(
+                model.solve(p, r0[code], temp, vbat, state), abs=1e-8)
+    # VREF rises with the code, vbe sits above vptat by about VT ln 8, and
+    # the tester reads VREF about 0.9 mV low
+    in_use = got[0]
+    assert all(in_use[c + 1][0] > in_use[c][0] for c in range(model.CODES - 1))
+    assert 0.03 < in_use[38][1] - in_use[38][2] < 0.08
+    assert 0.5e-3 < in_use[38][0] - got[1][38][3] < 1.5e-3
 
 
 def test_sv_model_test_pin_and_unknown_code(tmp_path):
@@ -367,14 +488,14 @@ endmodule
     assert done.returncode == 0, done.stdout
     lines = [l.split() for l in done.stdout.splitlines() if l.startswith(("unknown", "tsel"))]
     assert lines[0] == ["unknown", "0", "0"]
-    pins = {int(w[1]): float(w[2]) for w in lines[1:]}
-    vref = float(lines[1][3])
+    pins = {int(w[1]): (float(w[2]), float(w[3])) for w in lines[1:]}
     p, r0 = model.read_params(case("model_params_tt.txt"))
-    want_vref, want_vbe, want_vptat = model.solve(p, r0[38], 27.0, 3.3)
-    assert pins[0] == 0.0
-    assert pins[1] == pytest.approx(vref) and vref == pytest.approx(want_vref, abs=1e-8)
-    assert pins[2] == pytest.approx(want_vbe, abs=1e-8)
-    assert pins[3] == pytest.approx(want_vptat, abs=1e-8)
+    assert pins[0] == (0.0, pytest.approx(model.solve(p, r0[38], 27.0, 3.3)[0], abs=1e-8))
+    for state in (1, 2, 3):
+        want = model.solve(p, r0[38], 27.0, 3.3, state)
+        assert pins[state] == (pytest.approx(want[3], abs=1e-8), pytest.approx(want[0], abs=1e-8))
+    # VREF in use is back once the mux is idle again
+    assert pins[0][1] - pins[1][1] > 0.5e-3
 
 
 @pytest.mark.parametrize("edit", [
@@ -385,6 +506,7 @@ endmodule
     lambda t: t + "R0_64 3e5\n",                           # a code too many
     lambda t: t + "R2_TC1 -2e-3 per K\n",                  # not NAME VALUE
     lambda t: t + "LINE\n",                                # no value
+    lambda t: t.replace("\nTESTER_R ", "\n# TESTER_R "),   # no tester
 ])
 def test_sv_model_stops_on_a_bad_file(tmp_path, edit):
     text = case("model_params_tt.txt")
