@@ -44,10 +44,11 @@ sim: netlists layout
 crossings: netlists layout
 	$(PYTHON) crossings/crossings.py -j 8
 
-# tester's trim search on the model through the controller, at the corners of
-# the model bench's last run (signoff sim signoff/lauvref.toml model -j 2), outside CI
-trim-record:
-	$(PYTHON) bench/trim_record.py build/trim_record.txt
+# tester's trim procedure on the model through the controller at each corner,
+# its records gathered for the datasheet
+trim-record: netlists layout
+	signoff sim signoff/lauvref.toml trim -j 2
+	$(PYTHON) bench/trim_record.py --gather build/trim_record.txt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,20 +1,20 @@
 // Tester trim procedure on lauvref_model through the serial test controller.
-// At 27 C and 3.3 V it loads each visited code with tsel 1 over the serial
-// port, reads VREF on the test pin and runs the binary search that ends on the
-// nearer of the two codes bracketing 600 mV, then applies the chosen code.
+// At +temp_c and +vbat it loads each visited code with tsel 1 over the serial
+// port, reads the test pin and runs the binary search that ends on the nearer
+// of the two codes bracketing +target_mv, then applies the chosen code with
+// tsel 0 and reads VREF in use.
 `timescale 1ns / 1ps
 
 module trim_record_tb;
 
   localparam real SCLK_NS = 40.0;      // 25 MHz, the tester's fastest clock
   localparam real SETTLE_NS = 2.0e6;   // test pin settling after a new state
-  localparam real TARGET_MV = 600.0;
   localparam int CODES = 64;
 
   logic rst_n, sclk, sen, sdi, commit, sdo;
   logic [5:0] trim;
   logic [1:0] tsel;
-  real temp_c, vbat, vref, atest;
+  real temp_c, vbat, vref, atest, target_mv;
 
   lauvref_ctrl ctrl (
     .rst_n(rst_n), .sclk(sclk), .sen(sen), .sdi(sdi), .commit(commit),
@@ -62,9 +62,9 @@ module trim_record_tb;
         if (visited[other] && other != code
             && ((other < code) != (seen_mv[other] < seen_mv[code])
                 || seen_mv[other] == seen_mv[code]))
-          $fatal(1, "trim_record_tb: VREF does not rise with the code: %.4f mV at %0d, %.4f mV at %0d",
+          $fatal(1, "trim_record_tb: the pin does not rise with the code: %.6f mV at %0d, %.6f mV at %0d",
                  seen_mv[other], other, seen_mv[code], code);
-      $display("visit code %0d vref_mv %.4f", code, seen_mv[code]);
+      $display("visit code %0d pin_mv %.6f", code, seen_mv[code]);
     end
     mv = seen_mv[code];
   endtask
@@ -73,8 +73,9 @@ module trim_record_tb;
     int low, high, middle, chosen;
     real low_mv, high_mv, middle_mv;
 
-    temp_c = 27.0;
-    vbat = 3.3;
+    if (!$value$plusargs("target_mv=%f", target_mv)) $fatal(1, "trim_record_tb: no +target_mv");
+    if (!$value$plusargs("temp_c=%f", temp_c)) $fatal(1, "trim_record_tb: no +temp_c");
+    if (!$value$plusargs("vbat=%f", vbat)) $fatal(1, "trim_record_tb: no +vbat");
     rst_n = 1'b0;
     sclk = 1'b0;
     sen = 1'b0;
@@ -90,26 +91,27 @@ module trim_record_tb;
     high = CODES - 1;
     measure(low, low_mv);
     measure(high, high_mv);
-    if (TARGET_MV <= low_mv) begin
+    if (target_mv <= low_mv) begin
       chosen = low;
-    end else if (TARGET_MV >= high_mv) begin
+    end else if (target_mv >= high_mv) begin
       chosen = high;
     end else begin
       while (high - low > 1) begin
         middle = (low + high) / 2;
         measure(middle, middle_mv);
-        if (middle_mv <= TARGET_MV) low = middle;
+        if (middle_mv <= target_mv) low = middle;
         else high = middle;
       end
       measure(low, low_mv);
       measure(high, high_mv);
-      chosen = (TARGET_MV - low_mv <= high_mv - TARGET_MV) ? low : high;
+      chosen = (target_mv - low_mv <= high_mv - target_mv) ? low : high;
     end
 
     load(2'd1, chosen);
-    $display("chosen code %0d vref_mv %.4f", chosen, atest * 1e3);
+    $display("chosen code %0d pin_mv %.6f", chosen, atest * 1e3);
     load(2'd0, chosen);
     if (atest != 0.0) $fatal(1, "trim_record_tb: test pin %g V with tsel 0", atest);
+    $display("in_use code %0d vref_mv %.6f", chosen, vref * 1e3);
     $finish;
   end
 
