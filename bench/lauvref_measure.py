@@ -522,7 +522,7 @@ TARGET_MV = 600.0
 # The tester trims on atest with tsel 1, and its 1 GOhm input pulls VREF down
 # while it reads, so it aims the pin below 600 mV by the drop that the model
 # bench prints as tester_drop_mv at tt
-TESTER_DROP_MV = 0.84
+TESTER_DROP_MV = 0.89
 TESTER_TARGET_MV = TARGET_MV - TESTER_DROP_MV
 
 # "singular matrix" and "iteration limit reached" are left out: ngspice prints
