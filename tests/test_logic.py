@@ -237,14 +237,18 @@ def model_copy(tmp_path, old, new):
     return str(copy)
 
 
-@pytest.mark.parametrize("old, new, fails", [
-    ("2'd1: atest = vref;", "2'd1: atest = vref - 1.5e-3;", False),
-    ("2'd2: atest = vbe;", "2'd2: atest = vbe - 1.5e-3;", False),
-    ("2'd1: atest = vref;", "2'd1: atest = vref - 2.5e-3;", True),
-    ("2'd3: atest = vptat;", "2'd3: atest = vptat + 2.5e-3;", True),
-    ("default: atest = 0.0;", "default: atest = 1e-9;", True),
+PIN = "atest = (node - path_r * path_leak) / (1.0 + path_r / p[TESTER_R]);"
+
+
+@pytest.mark.parametrize("state, shift, fails", [
+    (1, "1.5e-3", False),
+    (2, "1.5e-3", False),
+    (1, "2.5e-3", True),
+    (3, "-2.5e-3", True),
+    (0, "1e-9", True),
 ])
-def test_controller_bench_holds_atest_to_the_selected_node(tmp_path, old, new, fails):
-    model = model_copy(tmp_path, old, new)
+def test_controller_bench_holds_atest_to_the_selected_node(tmp_path, state, shift, fails):
+    # the pin moved by shift below its own value in one tsel state
+    model = model_copy(tmp_path, PIN, PIN[:-1] + " - (state == %d ? %s : 0.0);" % (state, shift))
     _, figures = logic.run_bench("controller", str(tmp_path), model=model)
     assert (figures["failures"] > 0) == fails
