@@ -513,3 +513,30 @@ like the startup deck's. The case then converged, and the figures at the three
 sign-off corners stayed as they were (VREF peak 688.93 against 688.95 mV at
 tt, tsel 3); the power-up in its transient still starts with every core node
 near 0 V.
+
+Trim searched on the wrong node
+-------------------------------
+
+The vref bench searched the code on VREF itself with the mux idle, while the
+tester reads the test pin with tsel 1 through its 1 GOhm input. That input
+draws about 0.6 nA through the vref path, and VREF, whose source resistance is
+R2 beside the mirror's output resistance, sags 0.84 mV at tt while the tester
+reads; the path adds 0.05 mV. A tester that aimed the pin at 600 mV therefore
+left VREF 0.9 mV high in use. The procedure now aims at 600 mV less the drop
+that the model computes at tt (0.89 mV, which the transistors give within
+2 uV), and the benches run it as the tester does. The drop follows R2 over
+the corners (0.75 mV at fast_hot, 1.03 mV at slow_cold), and one target serves
+every part, so at slow_cold the search now stops on code 39 (601.15 mV in use)
+where a search on VREF took code 38 (599.00 mV). Both lie within half a step
+of the aim.
+
+A falling-edge controller that passed the bench
+-----------------------------------------------
+
+The first version of the new controller bench checked the outputs 3 ns after
+each rising edge and still passed a controller that captures on the falling
+edge. The bench changes its inputs at the falling edge, and Icarus ran the
+bench's assignments before the faulty controller's falling-edge block, which
+then took the new inputs and settled before the rising edge. The bench now also
+checks the outputs just before each rising edge, where such a controller has
+already changed them.

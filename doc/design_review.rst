@@ -269,3 +269,134 @@ are from the CI run of commit 848bae8.
        gmin above 1e-12.
      - ``tests/test_deck.py`` (expansion, the false-op and no-op cases, the
        gmin bound), ``tests/test_measure.py`` (messages of a failed try).
+
+Cases of the fourth review
+--------------------------
+
+Commit 4cf6e28 was reviewed by reading its netlists, benches, layout and logic,
+rerunning CI on a clean clone, plotting the start-up, running a held-out
+mismatch draw, mutating the controller and putting an open SKY130 reference
+through the same noise and supply-rejection bench. The cases below are the
+ones in the benches and the logic; those in the circuits (VREF's load, supply
+rejection, supply current, the core's substrate) are not mended yet. The
+figures of the fixes are from the CI run of commit @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The vref bench searched the code on v(vref) with tsel 0, while the
+       tester reads atest with tsel 1 through its 1 GOhm, 30 pF input, which
+       pulls VREF down about 0.9 mV while it reads; searched as the tester
+       does, the 30 samples ended 599.62 to 602.12 mV at tt.
+     - high
+     - The vref and tc benches run the tester's procedure: the search loads
+       each visited code with tsel 1 and reads atest with the tester on the
+       pin, aiming at 600 mV less the drop that the model computes at tt
+       (0.89 mV, so 599.11 mV), and VREF is then read at the chosen code with
+       tsel 0. The drop is printed by both (tester_drop_mv).
+     - ``vref`` bench (vref_trimmed at every corner, vref_trimmed_mismatch over
+       30 samples), ``tc`` bench (trimmed the same way); ``tests/test_measure.py``
+       (a search that must read atest with tsel 1 and pick another code than a
+       search on VREF).
+   * - 2
+     - The model's atest was the ideal core node, so a trim run on the model
+       did not see what the tester sees.
+     - medium
+     - The model draws the tester's current from the selected node (VREF's
+       source resistance is R2 beside the mirror's output resistance) and
+       reads the node through the path's resistance and leakage, both from a
+       block run of the mux alone at the corner. The trim record is the
+       command bench ``trim`` with its own row.
+     - ``model`` bench (tester_drop_mv and the atest comparison with the
+       transistors), ``trim`` bench (trim_record, every corner).
+   * - 3
+     - startup_residual was read on the start-up's vg pin, while the seed goes
+       into cz, so a seed that stays on passed.
+     - high
+     - The residual is the sum of the start-up's currents into vg and cz,
+       each through its own ammeter. A planted partial seed (the detector's
+       source on the clamp's foot) fails the row with a figure at every
+       corner.
+     - ``startup`` bench (startup_residual); fault partial_seed.
+   * - 4
+     - The startup and loop decks wire the leaves themselves, so a change of
+       ip/lauvref.spice could leave them behind.
+     - medium
+     - A test compares each deck's wiring, probes aside, with the top cell's.
+     - ``tests/test_wiring.py``.
+   * - 5
+     - When every op try failed, the ladder's 1 ms transient printed its last
+       point like an op.
+     - medium
+     - The ladder records the try that reached the point, every bench prints
+       it, and a command bench rejects a point that only the transient
+       reached.
+     - ``tests/test_measure.py``, ``tests/test_deck.py``; every command bench's
+       log (all points of the final run on try 0 or a retry).
+   * - 6
+     - The vb - vbe gate was 25 mV, sixty times the amplifier's input error
+       sigma of 0.43 mV.
+     - medium
+     - 2 mV at a corner (the systematic error is at most 0.16 mV over the tc
+       bench's temperatures and VBAT), 5 mV in a mismatch sample.
+     - ``tests/test_measure.py`` (both gates, both signs); every bench.
+   * - 7
+     - The tc bench's smoothness check skipped the end points, which usually
+       set the box TC.
+     - medium
+     - An end point is judged against the line through the next two points
+       inwards; inner points against the line through their neighbours, so
+       the 5 C last step is judged right.
+     - ``tests/test_measure.py`` (a kink at either end, uneven spacing).
+   * - 8
+     - The supply deck took the current without a gate, so a core that fell
+       into its zero-current state would pass supply_current.
+     - medium
+     - The current is taken only where VREF ends its transient within 1 mV of
+       the running op. Tried once with VBAT switched off after the op: the
+       deck quits with VREF 0.599 V away, where the ungated figure would have
+       been 2e-11 uA.
+     - ``supply`` bench (supply_current).
+   * - 9
+     - The controller bench drove sdi low on every idle and commit edge, never
+       committed twice in a row and checked the outputs a period after the
+       edge; four faulty controllers passed it with 0 failures of 1952
+       checks.
+     - high
+     - Random sdi on every edge that does not shift, two to five commits in a
+       row, and the outputs checked just before and 3 ns after each rising
+       edge.
+     - ``controller`` bench (controller_bench); ``tests/test_logic.py`` with
+       the four faulty controllers and commit_with_sen.
+   * - 10
+     - controller_bench's description claims the tester's trim procedure,
+       which the bench did not run.
+     - low
+     - The bench runs the procedure through serial frames on the model and
+       checks the choice against a scan of all 64 codes; the trim record has
+       its own row (case 2).
+     - ``controller`` bench; ``trim`` bench (trim_record).
+   * - 11
+     - The SDC's 8 ns input delay and the benches, which changed inputs 10 ns
+       before the rising edge, described two different testers.
+     - medium
+     - One tester: inputs change between a rising sclk edge and the next
+       falling edge, and sdo is sampled at the next rising edge. The benches
+       change them at the falling edge, and the SDC has 20 ns of input delay.
+     - ``flow`` bench (setup_slack_*, hold_slack_*); ``controller``,
+       ``reset`` and ``serial`` benches; datasheet, Serial interface.
+   * - 12
+     - ``make sim`` stopped at the first bench with a missed row, so half of
+       the benches never ran and no table was printed.
+     - medium
+     - ``bench/sim_all.py`` runs every bench of the configuration, prints
+       every table and ends with one line naming each bench that could not
+       run and each missed row with its pending reason.
+     - ``tests/test_sim_all.py``; ``make sim`` on a fresh clone (README).
