@@ -231,32 +231,43 @@ it follows its commit with no idle edge. The registers are:
      - Shifts towards sdo on each edge with sen high, else loads the applied
        word (the shadow register on a commit edge).
 
-Timing: change sen, sdi and commit on the falling edge of sclk. The flow
-constrains them with 8 ns of input delay on a 40 ns clock, and the routed
-controller meets setup and hold at ss_n40C_1v60 and ff_n40C_1v95 with a 5%
-derate (figures below). A word takes 9 edges, 360 ns at 25 MHz. A state
-entered with tsel puts the tester's 30 pF on the node it selects: in the
-serial bench, where code 45 and tsel 1 are committed together, VREF dips as
-the pin charges through R2 and settles in about 0.3 ms at tt and slow_cold.
+Timing: the tester clocks sclk at up to 25 MHz. It changes sen, sdi and
+commit, and releases rst_n, no earlier than a rising sclk edge and no later
+than the following falling edge, and samples sdo at the next rising edge. The
+benches change them at the falling edge, 20 ns before the rising edge that
+takes them. The flow constrains the inputs with 20 ns of input delay (half
+the 40 ns clock) and sdo with the same budget, and the routed controller
+drives sdo 0.6 to 2.0 ns after the rising edge (fast and slow corners) and
+meets setup and hold at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate
+(figures below). A word takes 9 edges, 360 ns at 25 MHz. A state entered with
+tsel puts the tester's 30 pF on the node it selects: in the serial bench,
+where code 45 and tsel 1 are committed together, VREF dips as the pin charges
+through R2 and settles in about 0.3 ms at tt and slow_cold.
 
 Trim procedure
 --------------
 
-Each part is trimmed once at 27 C and 3.3 V, with the tester reading VREF
-on atest (tsel 1) through its 1 GOhm, 30 pF input. VREF rises monotonically
-with the code, in steps of 1.3 to 3.2 mV, so a binary search converges. The
-tester measures codes 0 and 63, then halves the bracket around 600 mV until
-two adjacent codes remain, and keeps the one nearer to 600 mV; the last
-comparison of both bracketing codes keeps the error within half a step,
-where a plain binary search could stop a whole step away. Each visited code
-is one frame and one commit, and the tester waits for atest to settle (about
-0.3 ms after the first entry into tsel 1, less after a code step) before it
-reads. Note that the tester's own 1 GOhm input draws VREF's current through
-R2 while it reads, which lowers VREF by 0.6 to 0.8 mV (the mux_load figures
-with tsel 1), so the tester should aim at 600 mV plus that drop, or read with
-a higher input resistance. The chosen code is stored in the SoC's trim memory and loaded through
-the same interface at every power-up; until then the macro runs at the reset
-code 38.
+Each part is trimmed once at 27 C and 3.3 V, with the tester reading the test
+pin (tsel 1) through its 1 GOhm, 30 pF input. VREF rises monotonically with
+the code, in steps of 1.3 to 3.2 mV, so a binary search converges. The tester
+measures codes 0 and 63, then halves the bracket around its aim until two
+adjacent codes remain, and keeps the one nearer to the aim (the lower on a
+tie); the last comparison of both bracketing codes keeps the error within half
+a step, where a plain binary search could stop a whole step away. Each visited
+code is one frame and one commit, and the tester waits for atest to settle
+(about 0.3 ms after the first entry into tsel 1, less after a code step)
+before it reads.
+
+The tester's input draws about 0.6 nA while it reads. That current leaves
+VREF through its source resistance, R2 beside the mirror's output resistance,
+and crosses the mux's vref path (about 80 kOhm), so the pin reads 0.89 mV
+below the VREF that the part gives in use at tt (0.75 mV at fast_hot,
+1.03 mV at slow_cold). The tester therefore aims the pin at 599.11 mV, 600 mV
+less the drop that the model computes at tt from its block parameters; the
+transistor benches give the same drop within 2 uV. Once the chosen code is
+applied with tsel 0 the mux isolates VREF from the pin. The chosen code is
+stored in the SoC's trim memory and loaded through the same interface at every
+power-up; until then the macro runs at the reset code 38.
 
 Electrical characteristics
 --------------------------
