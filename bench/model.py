@@ -501,21 +501,7 @@ def measure_mux(env, nodes):
 def pin_point(env, temp, vbat, code, name):
     """The whole circuit at one code with tsel 1 and the tester on atest,
     one op in a run of its own: the checked point, with atest."""
-    fields = lm._point_fields() + [("atest", "atest", "atest"), ("dtsel0", "dtsel0", "dtsel0")]
-    setup = (lm.temp_lines(temp) + lm.set_code_lines(code, env.vdd18)
-             + ["alter vtsel0 dc = %r" % env.vdd18])
-    keep = [("pv_%s" % var, net) for _, var, net in fields]
-    body = lm.op_ladder(setup, what="pin %d" % code, transient=True, keep=keep)
-    body.append('echo "pt pin %d %s"' % (code, " ".join(
-        "%s $&pv_%s" % (label, var) for label, var, _ in fields)))
-    deck = lm.bench_circuit(env, env.cells(temp), vbat) + "\n".join(
-        [".control", "set num_threads=1"] + body + [".endc", ".end"]) + "\n"
-    out = lm.run_ngspice(deck, env, name)
-    point = lm.parse_points(out, "pin", [label for label, _, _ in fields], [code])[str(code)]
-    lm.check_point(point, env, temp, vbat, env.polytc(temp), code, "tsel 1, code %d" % code)
-    if point["dtsel0"] < env.vdd18 / 2:
-        raise lm.MeasureError("tsel 1, code %d: tsel0 input at %g V" % (code, point["dtsel0"]))
-    return point
+    return vref.code_point(env, temp, vbat, code, name, tsel=1)
 
 
 # ---------------------------------------------------------------- the model in Python
