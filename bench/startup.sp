@@ -1,7 +1,7 @@
 lauvref startup: VBAT ramp from zero node voltages, reset code, mux idle
-* The leaves are wired here as in ip/lauvref.spice, with three bench probes added:
-* an ammeter on the start-up's vg pin, an ammeter on the core's VBAT pin and an
-* input offset source ahead of the amplifier's non-inverting input.
+* The leaves are wired here as in ip/lauvref.spice, with four bench probes added:
+* ammeters on the start-up's vg and cz pins, an ammeter on the core's VBAT pin and
+* an input offset source ahead of the amplifier's non-inverting input.
 .include $ROOT/bench/fixture.spice
 .param ramp_us=10
 .param offset_mv=0
@@ -17,7 +17,8 @@ Xcore vbat_core 0 vg vbe vb vptat vref t6 t5 t4 t3 t2 t1 lauvref_core
 Voffset vb inp {offset_mv*1m}
 Xota vbat 0 inp vbe vg cz hold lauvref_ota
 Vsense vg vg_startup 0
-Xstartup vbat 0 vg_startup cz hold lauvref_startup
+Vseed cz cz_startup 0
+Xstartup vbat 0 vg_startup cz_startup hold lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 .running_nodesets
@@ -32,13 +33,14 @@ Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 set num_threads=1
 set filetype=ascii
 
-* running operating point: the final value and the residual
+* running operating point: the final value and the residual, the start-up's
+* currents into vg and cz, each taken as a magnitude
 checked_op inp vbe
 let vref_op = v(vref)
 let vref_op_mv = vref_op*1e3
 echo "vref_op_mv = $&vref_op_mv"
 let branch = i(Vcorebat)/3
-let residual_pct = abs(i(Vsense))/branch*100
+let residual_pct = (abs(i(Vsense)) + abs(i(Vseed)))/branch*100
 echo "residual_pct = $&residual_pct"
 
 * each analysis starts a new plot, so results are carried on as variables
