@@ -322,8 +322,11 @@ figures of the fixes are from the CI run of commit @RUN@.
      - high
      - The residual is the sum of the start-up's currents into vg and cz,
        each through its own ammeter. A planted partial seed (the detector's
-       source on the clamp's foot) fails the row with a figure at every
-       corner.
+       source on the clamp's foot) leaves 39 to 80 nA in cz and fails the row
+       with a figure at every corner. No slip tried that left a few nA stayed
+       above 1% of a branch at all three corners (a native seed device gave
+       0.13 nA at slow_cold, a shorter sense chain 0.1 nA at fast_hot), and
+       this one also lifts VREF to 674 to 696 mV.
      - ``startup`` bench (startup_residual); fault partial_seed.
    * - 4
      - The startup and loop decks wire the leaves themselves, so a change of
