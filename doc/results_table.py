@@ -86,6 +86,8 @@ def drawn_label(row, config):
         label = "extracted %s, others schematic" % ", ".join(short)
     if bench == "model":
         label = "model, parameters from %s" % label
+    elif bench == "trim":
+        label = "model through the controller (Icarus), parameters from %s" % label
     return label
 
 
