@@ -83,13 +83,18 @@ def test_simulate_fails_on_a_missing_source(tmp_path):
 
 # reset test on the controller and on copies of it
 
-def controller_copy(tmp_path, old, new):
-    with open(RTL) as source:
-        text = source.read()
+def source_copy(tmp_path, source, old, new):
+    """A copy of source in tmp_path with its one old text replaced by new."""
+    with open(source) as handle:
+        text = handle.read()
     assert text.count(old) == 1
-    copy = tmp_path / "lauvref_ctrl.sv"
+    copy = tmp_path / os.path.basename(source)
     copy.write_text(text.replace(old, new))
     return str(copy)
+
+
+def controller_copy(tmp_path, old, new):
+    return source_copy(tmp_path, RTL, old, new)
 
 
 def test_reset_of_the_controller_leaves_nothing_unknown(capsys):
@@ -229,12 +234,7 @@ def test_controller_bench_fails_without_a_target(tmp_path, target):
 # test pin against the twin
 
 def model_copy(tmp_path, old, new):
-    with open(MODEL) as source:
-        text = source.read()
-    assert text.count(old) == 1
-    copy = tmp_path / "lauvref_model.sv"
-    copy.write_text(text.replace(old, new))
-    return str(copy)
+    return source_copy(tmp_path, MODEL, old, new)
 
 
 PIN = "atest = (node - path_r * path_leak) / (1.0 + path_r / p[TESTER_R]);"
