@@ -321,12 +321,13 @@ figures of the fixes are from the CI run of commit @RUN@.
        into cz, so a seed that stays on passed.
      - high
      - The residual is the sum of the start-up's currents into vg and cz,
-       each through its own ammeter. A planted partial seed (the detector's
-       source on the clamp's foot) leaves 39 to 80 nA in cz and fails the row
-       with a figure at every corner. No slip tried that left a few nA stayed
-       above 1% of a branch at all three corners (a native seed device gave
-       0.13 nA at slow_cold, a shorter sense chain 0.1 nA at fast_hot), and
-       this one also lifts VREF to 674 to 696 mV.
+       each through its own ammeter. The planted partial seed, a stray string
+       of seven minimum PMOS on vg that copies about 1.3% of a branch into cz
+       (5 to 7 nA), fails the row with a figure at every corner. A seed above
+       about 1.7% of a branch pulls vb - vbe past the corner gate of 2 mV
+       (case 6), so its operating point fails before any row is read: the
+       first planted slip, the detector's source on the clamp's foot (39 to
+       80 nA), did so in the CI run of commit edf2a63.
      - ``startup`` bench (startup_residual); fault partial_seed.
    * - 4
      - The startup and loop decks wire the leaves themselves, so a change of
