@@ -198,17 +198,20 @@ core_ratio, R2/R1a of the drawn core against the schematic at each corner.
 
 The flow runs from the project root:
 
-    make sim      # every corner bench at tt, one after another, then their tables (about 10 min)
+    make sim      # every bench at tt, one after another, each table, then a summary line
     make layout   # the core's GDS, build/layout/lauvref_core.gds, with KLayout's $PYTHON_EXE
     make check    # the tests, then signoff run on each configuration, then signoff/pending
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
-    make trim-record  # the tester's trim search on the model through the controller, per corner
+    make trim-record  # the trim bench at the three corners, its records gathered in build/trim_record.txt
 
-`make trim-record` reads the model bench's parameter files of the last
-`signoff sim signoff/lauvref.toml model` run (`python3 bench/trim_record.py
-OUT RUNS` takes another run's folders). `python3 doc/datasheet_plots.py
-build/signoff/lauvref/spec` draws the datasheet's curves from a finished
-`signoff run`; it needs matplotlib, which the checks do not use.
+`make sim` (`bench/sim_all.py`) runs every bench of `signoff/lauvref.toml` at
+tt with `signoff sim`, goes on past a bench that fails, prints each bench's
+table, and ends with one line that names each bench that could not run and
+each row missed, with its reason from `signoff/pending`. It exits 1 when a
+bench could not run or a missed row has no pending reason. `python3
+doc/datasheet_plots.py build/signoff/lauvref/spec` draws the datasheet's
+curves from a finished `signoff run`; it needs matplotlib, which the checks do
+not use.
 
 `make check` is the test command, and `.ci/run` installs what it needs (pytest)
 and calls it.
@@ -225,7 +228,7 @@ and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 | path | what |
 | --- | --- |
 | `ip/` | the netlists (`gen_*.py` type out the regular ones: core, trim, mux, start-up), the controller's RTL and the model |
-| `bench/` | ngspice decks, the command benches (trim, temperature, model, noise) and their measurement library, and the controller's testbenches (`logic.py` runs them in Icarus) |
+| `bench/` | ngspice decks, the command benches (VREF and its trim, temperature, model, the trim record on the model, noise) and their measurement library, the controller's testbenches (`logic.py` runs them in Icarus), and `sim_all.py`, which runs every bench for `make sim` |
 | `flow/` | `run_flow.py` takes the controller through OpenROAD-flow-scripts on sky130_fd_sc_hd and times it with OpenSTA at the slow and fast corners |
 | `layout/` | `lauvref_core.py` draws the core from `ip/core_units.py`; `render_core.py` draws its picture, `doc/lauvref_core_layout.png` |
 | `signoff/` | the configurations (the macro, and the drawn core alone), the locked limits (copied from the specification's lock) and the pending list |
