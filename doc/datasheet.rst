@@ -273,9 +273,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run, ``.ci/run`` on a clean clone of commit
-ec4e1bb (2026-12-26), except the noise and supply rejection, which come from
+e7589cd (2026-12-26), except the noise and supply rejection, which come from
 ``signoff sim signoff/lauvref.toml noise`` on commit 87ec22c, whose circuits and
-noise bench are those of ec4e1bb (the noise bench has no row, so ``signoff
+noise bench are those of e7589cd (the noise bench has no row, so ``signoff
 run`` leaves it out). Min and max are taken over the
 sign-off corners tt (27 C, 3.3 V), slow_cold (ss, -40 C, 2.2 V, high
 passives) and fast_hot (ff, 105 C, 3.6 V, low passives) and, where a sample
@@ -303,10 +303,10 @@ real-number model (model), or the controller's RTL and routed netlist.
      - uA
      - extracted
    * - VREF after trim
-     - 27 C, 3.3 V, corners and 30 samples
-     - 599.0
+     - 27 C, 3.3 V, corners and 30 samples, trimmed on atest as the tester does
+     - 599.1
      - 600.8
-     - 601.1
+     - 601.2
      - mV
      - extracted
    * - VREF at the reset code (38)
@@ -346,9 +346,9 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted
    * - Temperature coefficient
      - box method, -40 to 105 C, 3.3 V, trimmed
+     - 8.8
      - 9.5
-     - 9.5
-     - 18.3
+     - 10.2
      - ppm/C
      - extracted
    * - Temperature coefficient, 30 samples
@@ -466,8 +466,8 @@ real-number model (model), or the controller's RTL and routed netlist.
    * - VREF after a serial load
      - code 45 and tsel 1 through the controller, against the code set directly
      - 0
-     - 0
-     - 0.0004
+     - 0.0003
+     - 0.0006
      - mV
      - extracted, RTL in d_cosim
    * - Model against transistors
@@ -479,7 +479,7 @@ real-number model (model), or the controller's RTL and routed netlist.
      - model
    * - Controller setup and hold slack
      - 25 MHz, 5% derate, ss_n40C_1v60 and ff_n40C_1v95
-     - 0.23
+     - 0.22
      -
      -
      - ns
@@ -536,11 +536,15 @@ vref at the consumer helps against both: 100 pF puts a pole near 1 kHz.
 Trim record on the model
 ------------------------
 
-``make trim-record`` runs the trim procedure above in Icarus on the model,
-through the controller's RTL at 25 MHz, with each corner's parameters from
-the model bench of the run named above (``python3 bench/trim_record.py
-build/trim_record.txt`` with that run's model folders). The model picks the
-same code as the transistor trim search of the vref bench at every corner:
+The command bench ``trim`` runs the trim procedure above in Icarus on the
+model, through the controller's RTL at 25 MHz, at each corner. It makes the
+model's parameters from the same block runs as the model bench, the mux alone
+with the tester on atest among them, aims the pin at 599.11 mV, and applies
+the chosen code with tsel 0; its row trim_record holds the model's VREF in use
+to 597 to 603 mV at every corner. ``make trim-record`` runs it at the three
+corners and gathers the records in ``build/trim_record.txt``. The model picks
+the same code as the transistor procedure of the vref bench at every corner
+(the CI run of commit e7589cd, trim and vref benches):
 
 .. list-table::
    :header-rows: 1
@@ -549,15 +553,15 @@ same code as the transistor trim search of the vref bench at every corner:
    * - Corner
      - Visited codes, in order
      - Chosen
-     - Model VREF (transistors)
+     - Model VREF in use (transistors)
    * - tt
      - 0, 63, 31, 47, 39, 35, 37, 38
      - 39
      - 600.85 mV (600.77)
    * - slow_cold
      - 0, 63, 31, 47, 39, 35, 37, 38
-     - 38
-     - 598.97 mV (599.00)
+     - 39
+     - 601.13 mV (601.15)
    * - fast_hot
      - 0, 63, 31, 47, 39, 35, 37, 38
      - 39
@@ -568,8 +572,11 @@ code: the amplifier holds vb at vbe, the mirror gives the three branches one
 current, and R0 carries Q2's share. Its parameters (the unit pnp's saturation
 current and ideality over temperature, R1a, R1b, R2 and R0 at every code with
 the switches, the amplifier's input error, the mirror's output conductance
-and the line slope) come from block simulations at the same corner, not from
-a fit to the sweep it is compared with. It agrees with the transistors within
+the line slope, and each mux path's resistance and leakage) come from block
+simulations at the same corner, not from a fit to the sweep it is compared
+with. With tsel 1 to 3 the model draws the tester's current from the selected
+node and reads the node through the path, so its pin reads what the tester
+reads. It agrees with the transistors within
 0.27 mV over the 64 codes at 27 C and 3.3 V, and within 0.44 mV at the reset
 code at -40 and 105 C.
 

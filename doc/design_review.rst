@@ -279,7 +279,7 @@ mismatch draw, mutating the controller and putting an open SKY130 reference
 through the same noise and supply-rejection bench. The cases below are the
 ones in the benches and the logic; those in the circuits (VREF's load, supply
 rejection, supply current, the core's substrate) are not mended yet. The
-figures of the fixes are from the CI run of commit @RUN@.
+figures of the fixes are from the CI run of commit e7589cd.
 
 .. list-table::
    :header-rows: 1

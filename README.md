@@ -74,16 +74,13 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-ec4e1bb, 2026-12-26, which ended with SIGNOFF OPEN for `signoff/lauvref.toml`
-(only the three out-of-reach rows of `signoff/pending` failing, faults 4 of 4
-caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in about 28 minutes
-on 8 cores (report: `build/signoff/lauvref/report.json`, figures:
+e7589cd, 2026-12-26, with an empty HOME, which ended with SIGNOFF OPEN for
+`signoff/lauvref.toml` (only the three out-of-reach rows of `signoff/pending`
+failing, faults 5 of 5 caught) and SIGNOFF PASS for
+`signoff/lauvref_core.toml`, in 48 min 40 s on 8 cores with 314 min 40 s of
+user time (report: `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet, the design review and the pending reasons, and fold
-the Icarus compile and run of the serial deck, the model bench and the trim
-record into `bench/lauvref_measure.py`; after that fold the tests, the serial
-bench at tt, the model bench at the three corners and the trim record were
-run again with the same figures, but not the whole CI.
+README, the datasheet and the results table's netlist label only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
@@ -99,11 +96,11 @@ startup_settle and mux_stress are out of reach, with their three attempts in
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | supply_current | at most 4.5 | uA | 2.863 |  |  |  | extracted core, others schematic | pass |
-| vref_trimmed | at least 597, at most 603 | mV | 600.8 | 599 | 600.3 |  | extracted core, others schematic | pass |
+| vref_trimmed | at least 597, at most 603 | mV | 600.8 | 601.1 | 600.3 |  | extracted core, others schematic | pass |
 | vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 599.1 to 601.1 (30) | extracted core, others schematic | pass |
-| temperature_coefficient | at most 80 | ppm/C | 9.475 | 18.28 | 10.15 |  | extracted core, others schematic | pass |
-| line_cold | at most 3 | mV | 0.122 | 0.123 | 0.118 |  | extracted core, others schematic | pass |
-| line_hot | at most 3 | mV | 0.201 | 0.204 | 0.193 |  | extracted core, others schematic | pass |
+| temperature_coefficient | at most 80 | ppm/C | 9.475 | 8.768 | 10.15 |  | extracted core, others schematic | pass |
+| line_cold | at most 3 | mV | 0.122 | 0.125 | 0.118 |  | extracted core, others schematic | pass |
+| line_hot | at most 3 | mV | 0.201 | 0.206 | 0.193 |  | extracted core, others schematic | pass |
 | startup | at most 6 | mV | 0.023 | 0.0232 | 0.002 |  | extracted core, others schematic | pass |
 | mux_load | at most 2 | mV | 0.004245 to 0.6911 | 0.002334 to 0.7831 | 0.005188 to 0.595 |  | extracted core, others schematic | pass |
 | vref_centre | at least 580, at most 620 | mV | 598.6 |  |  |  | extracted core, others schematic | pass |
@@ -113,16 +110,16 @@ startup_settle and mux_stress are out of reach, with their three attempts in
 | trim_step_min | at least 1 | mV | 1.337 | 1.327 | 1.341 |  | extracted core, others schematic | pass |
 | loop_phase_margin | at least 45 | deg | 88.24 to 98.8 | 96.29 to 104.6 | 75.32 to 83.71 |  | extracted core, others schematic | pass |
 | loop_gain_margin | at least 10 | dB | 14.57 to 17.17 | 12.09 to 14.31 | 19.17 to 21.4 |  | extracted core, others schematic | pass |
-| startup_residual | at most 1 | % | 0.0002998 | 0.0004396 | 0.0003756 |  | extracted core, others schematic | pass |
+| startup_residual | at most 1 | % | 0.002642 | 0.001714 | 0.008461 |  | extracted core, others schematic | pass |
 | model_agreement | at most 1.5 | mV | 0.2094 | 0.2037 | 0.2686 |  | model, parameters from extracted core, others schematic | pass |
 | controller_bench | at most 0 |  | 0 |  |  |  | RTL with the model (Icarus) | pass |
-| controller_checks | at least 68 |  | 1952 |  |  |  | RTL with the model (Icarus) | pass |
+| controller_checks | at least 68 |  | 1.385e+04 |  |  |  | RTL with the model (Icarus) | pass |
 | controller_reset | at most 0 |  | 0 |  |  |  | RTL (Icarus) | pass |
 | flow_violations | at most 0 |  | 0 |  |  |  | routed controller (OpenSTA) | pass |
-| setup_slack_slow | at least 0 | ns | 28.3 |  |  |  | routed controller (OpenSTA) | pass |
-| hold_slack_slow | at least 0 | ns | 0.844 |  |  |  | routed controller (OpenSTA) | pass |
-| setup_slack_fast | at least 0 | ns | 30.81 |  |  |  | routed controller (OpenSTA) | pass |
-| hold_slack_fast | at least 0 | ns | 0.2255 |  |  |  | routed controller (OpenSTA) | pass |
+| setup_slack_slow | at least 0 | ns | 16.3 |  |  |  | routed controller (OpenSTA) | pass |
+| hold_slack_slow | at least 0 | ns | 0.8384 |  |  |  | routed controller (OpenSTA) | pass |
+| setup_slack_fast | at least 0 | ns | 18.81 |  |  |  | routed controller (OpenSTA) | pass |
+| hold_slack_fast | at least 0 | ns | 0.2237 |  |  |  | routed controller (OpenSTA) | pass |
 | temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 6.666 to 117 (30) | extracted core, others schematic | printed only |
 | untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 6.435 |  |  |  | extracted core, others schematic | printed only |
 | startup_stress | at most 1.98 | V | 1.8 to 1.8 | 1.62 to 1.622 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
@@ -132,8 +129,8 @@ startup_settle and mux_stress are out of reach, with their three attempts in
 | startup_offset | at least 540, at most 660 | mV | 558.7 to 637.7 | 559.8 to 638.1 | 556.6 to 636.1 |  | extracted core, others schematic | pass |
 | startup_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
 | startup_offset_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
-| startup_settle | at most 150 | us | 26.65 to 401.7 | 0 to 405.6 | 25.35 to 408 |  | extracted core, others schematic | fail |
-| startup_offset_settle | at most 150 | us | 85.46 to 86.84 | 122.6 to 125.7 | 67.29 to 67.6 |  | extracted core, others schematic | pass |
+| startup_settle | at most 150 | us | 26.65 to 401.7 | 0 to 405.6 | 25.35 to 408.1 |  | extracted core, others schematic | fail |
+| startup_offset_settle | at most 150 | us | 85.46 to 86.84 | 122.6 to 125.7 | 67.32 to 67.6 |  | extracted core, others schematic | pass |
 | startup_peak | at most 1 | V | 0.6564 to 0.7529 | 0.7698 to 0.9752 | 0.6413 to 0.6972 |  | extracted core, others schematic | pass |
 | startup_offset_peak | at most 1 | V | 0.7173 to 0.763 | 0.8102 to 0.8481 | 0.6146 to 0.6848 |  | extracted core, others schematic | pass |
 | mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.626 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
@@ -141,39 +138,54 @@ startup_settle and mux_stress are out of reach, with their three attempts in
 | mux_atest | at most 1 | mV | 0.04797 to 0.4006 | 0.05002 to 0.6804 | 0.03715 to 0.2706 |  | extracted core, others schematic | pass |
 | mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.3819 | 0.05002 to 0.6804 | 0.04143 to 0.2707 |  | extracted core, others schematic | pass |
 | mux_recovery | at most 1 | mV | 0.0002223 to 0.001062 | 0.0001351 to 0.004265 | 8.372e-05 to 0.002804 |  | extracted core, others schematic | pass |
-| serial_load | at most 0.5 | mV | 0 | 0.0004 | 0.0004 |  | extracted core, others schematic | pass |
+| serial_load | at most 0.5 | mV | 0.0003 | 0 | 0.0006 |  | extracted core, others schematic | pass |
 | model_vref_reset | at least 580, at most 620 | mV | 598.7 |  |  |  | model, parameters from extracted core, others schematic | pass |
+| trim_record | at least 597, at most 603 | mV | 600.8 | 601.1 | 600.4 |  | model through the controller (Icarus), parameters from extracted core, others schematic | pass |
 
 Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.425 mV, mean -0.183 mV.
 
 What the run shows beside the table:
 
-- Every locked row is met at the three corners on the extracted core:
-  trimmed VREF 599.0 to 600.8 mV, box TC 9.5 to 18.3 ppm/C, line regulation
-  under 0.21 mV, phase margin at least 75.3 deg, gain margin at least
-  12.1 dB.
+- Every locked row is met at the three corners on the extracted core. The
+  trim is run as the tester runs it: the search reads the test pin with tsel
+  1 through the tester's 1 GOhm and 30 pF, aiming at 599.11 mV, and VREF is
+  then read with tsel 0. Trimmed VREF is 600.3 to 601.2 mV at the corners and
+  599.1 to 601.1 mV over the 30 samples; the pin reads 0.75 to 1.03 mV below
+  VREF in use while the tester is on it (tester_drop_mv of the vref bench).
+  Box TC 8.8 to 10.2 ppm/C, line regulation under 0.21 mV, phase margin at
+  least 75.3 deg, gain margin at least 12.1 dB.
+- Every operating point of the command benches was reached by an op (1265 on
+  the first try, 13 on a retry), none by the transient fallback, and every
+  one had vb - vbe within 2 mV at the corners (5 mV in the samples).
 - Start-up: VREF rises once in every condition and peaks at 0.98 V at most.
   It settles within 126 us except on the 1 ms ramp to 3.6 V, where the end of
   the ramp moves it about 11 mV for 20 us (about 405 us at every corner, out
-  of reach). The stress rows read 1.98003 V at fast_hot, where VDD18 is itself
-  1.98 V.
+  of reach). The start-up's currents into vg and cz once the core runs are at
+  most 0.0085% of a branch. The stress rows read 1.98003 V at fast_hot, where
+  VDD18 is itself 1.98 V.
 - Test mux: with the current limiter in the vptat path, VREF peaks at 690 mV
-  when a state is entered from a pin at 0 V (2504 mV before), and the pin
-  settles within 0.68 mV of the selected node.
+  when a state is entered from a pin at 0 V, and the pin settles within
+  0.68 mV of the selected node.
 - Mismatch: the amplifier's input error sigma is 0.425 mV and the untrimmed
-  sigma 6.44 mV (stretch goal 13.33 mV, met). Every sample trims to 599.1 to
-  601.1 mV; the box TC after trim is 6.7 to 117.0 ppm/C over the 30 samples,
-  two of them over the 100 ppm/C stretch goal, the worst (sample 23) set by
-  the core's own mismatch.
-- The model matches the transistors within 0.27 mV over the 64 codes, the
-  controller's bench checks 1952 words with no failure, and the routed
-  controller has no violation and at least 0.23 ns of hold and 28.3 ns of
-  setup slack. Loaded through the controller in d_cosim, VREF lands within
-  0.4 uV of the same code set directly.
-- The planted faults are caught: one R2 unit dropped (vref_centre, and the
-  model's model_vref_reset), the Miller nulling resistor shorted
-  (loop_phase_margin), a commit taken with sen high (controller_bench), and a
-  resistor unit drawn into the wrong branch (LVS of the core).
+  sigma 6.44 mV (stretch goal 13.33 mV, met). The box TC after trim is 6.7 to
+  117.0 ppm/C over the 30 samples, two of them over the 100 ppm/C stretch
+  goal, the worst (sample 23) set by the core's own mismatch.
+- The model matches the transistors within 0.27 mV over the 64 codes and its
+  test pin within 0.14 mV of the transistors' with tsel 1 and the tester. Run
+  on the model through the controller, the tester's procedure picks code 39 at
+  every corner, as the transistors do, and leaves VREF at 600.4 to 601.1 mV
+  (trim_record). The controller's bench checks 13853 words with no failure,
+  the tester's trim procedure among them, and the routed controller has no
+  violation and at least 0.22 ns of hold and 16.3 ns of setup slack with the
+  tester's inputs valid for half a period. Loaded through the controller in
+  d_cosim, VREF lands within 0.6 uV of the same code set directly.
+- The planted faults are caught: one R2 unit dropped (vref_centre, 535.3 mV,
+  and the model's model_vref_reset), the Miller nulling resistor shorted
+  (loop_phase_margin, 34.8 to 42.9 deg), a commit taken with sen high
+  (controller_bench, 1928 failures), a partial seed of 5 to 7 nA left in cz
+  (startup_residual, 1.14 to 1.57%), and a resistor unit drawn into the wrong
+  branch (LVS of the core). Four faulty controllers are tests of the
+  controller's bench (`tests/test_logic.py`).
 
 Noise and supply rejection are in the datasheet, from `signoff sim
 signoff/lauvref.toml noise` on commit 87ec22c (the same circuits and benches),
