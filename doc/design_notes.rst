@@ -540,3 +540,27 @@ bench's assignments before the faulty controller's falling-edge block, which
 then took the new inputs and settled before the rising edge. The bench now also
 checks the outputs just before each rising edge, where such a controller has
 already changed them.
+
+A planted seed that the corner gate caught first
+------------------------------------------------
+
+The first planted partial seed put the detector's source on the clamp's foot,
+so that n fell only to one threshold and the seed kept 39 to 80 nA in cz. With
+the corner gate on vb - vbe at 2 mV the faulted operating point failed its
+gate, and the run gave no figure, so signoff counted the fault as not caught
+(CI run of commit edf2a63). A seed into cz must be balanced by the first
+stage, whose gm follows the branch current, so 1% of a branch costs about
+1.2 mV of input error at every corner, and any seed above about 1.7% of a
+branch fails the operating point before a row is read. The planted seed is now
+a stray string of seven minimum PMOS on vg, a copy of the branch current that
+leaves 1.14 to 1.57% in cz over the corners, which fails startup_residual
+with a figure.
+
+Two benches that printed one field twice
+----------------------------------------
+
+Once the command benches' point lines carried atest and the tsel inputs, the
+model bench, which had added the same two fields to its own point line, failed
+with "a field twice". ``make sim`` found it on commit 19c9c04 and went on with
+the other benches. The model bench now takes its tsel 1 point from the vref
+bench's checked op, so it carries the op try and the corner's gate as well.
