@@ -80,8 +80,8 @@ failing, faults 5 of 5 caught) and SIGNOFF PASS for
 `signoff/lauvref_core.toml`, in 48 min 40 s on 8 cores with 314 min 40 s of
 user time (report: `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet and its curves, the design review and the pending
-reasons only.
+README, the datasheet and its curves, the design review, the design notes
+and the pending reasons only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset); the mismatch column has 30 fixed seeds at tt. The table and the line
