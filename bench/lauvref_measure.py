@@ -533,6 +533,9 @@ TARGET_MV = 600.0
 # bench prints as tester_drop_mv at tt
 TESTER_DROP_MV = 0.89
 TESTER_TARGET_MV = TARGET_MV - TESTER_DROP_MV
+# the tester's input on atest
+TESTER_OHM = 1e9
+TESTER_FARAD = 30e-12
 
 # "singular matrix" and "iteration limit reached" are left out: ngspice prints
 # them while gmin stepping recovers an operating point, and a point that does
@@ -706,8 +709,8 @@ def bench_circuit(env, cells, vbat):
     for k in range(2):
         lines += ["Vtsel%d dtsel%d 0 0" % (k, k), "Rtsel%d dtsel%d tsel%d 1k" % (k, k, k)]
     lines += [
-        "Rtester atest 0 1G",
-        "Ctester atest 0 30p",
+        "Rtester atest 0 %r" % TESTER_OHM,
+        "Ctester atest 0 %r" % TESTER_FARAD,
         "Btprobe tprobe 0 V={temper}",
         "Rtprobe tprobe 0 1k",
         "Bpprobe pprobe 0 V={%s}" % POLY_PARAM,

@@ -59,9 +59,6 @@ MIRROR_OFF_V = 0.5
 # a resistance outside these bounds (Ohm) is a false op or a wrong netlist
 PLAUSIBLE = {"R1A": (2e6, 5e6), "R1B": (2e6, 5e6), "R2": (0.9e6, 2.5e6), "R0": (1.5e5, 7e5)}
 
-# the tester's input on atest, as in lauvref_measure.bench_circuit
-TESTER_OHM = 1e9
-TESTER_FARAD = 30e-12
 # mux paths by tsel: the node each reads and its parameters' stem
 PATHS = {1: ("vref", "PATH_VREF"), 2: ("vbe", "PATH_VBE"), 3: ("vptat", "PATH_VPTAT")}
 # a path above this (Ohm) is off or broken: the widest, path 3 with its
@@ -436,8 +433,8 @@ def mux_deck(env, cells, temp, nodes):
         "Vtsel1 tsel1 0 0",
         "Vtsel0 tsel0 0 0",
         "XMUX vdd18 vss tsel1 tsel0 vref vbe vptat atest lauvref_mux",
-        "Rtester atest 0 %r" % TESTER_OHM,
-        "Ctester atest 0 %r" % TESTER_FARAD,
+        "Rtester atest 0 %r" % lm.TESTER_OHM,
+        "Ctester atest 0 %r" % lm.TESTER_FARAD,
         "Btprobe tprobe 0 V={temper}",
         "Rtprobe tprobe 0 1k",
         ".control", "set num_threads=1", "option temp=%r" % temp,
@@ -449,8 +446,7 @@ def mux_deck(env, cells, temp, nodes):
               ("drop2", "v(vbe)-v(atest)"), ("drop3", "v(vptat)-v(atest)"),
               ("tsel", "(2*v(tsel1)+v(tsel0))/%r" % env.vdd18), ("tprobe", "v(tprobe)")]
     for state in range(4):
-        lines += ["alter vtsel1 dc=%r" % (env.vdd18 * (state >> 1)),
-                  "alter vtsel0 dc=%r" % (env.vdd18 * (state & 1)), "destroy all", "op"]
+        lines += lm.set_tsel_lines(state, env.vdd18) + ["destroy all", "op"]
         lines += ["let pv_%s = %s" % (name, expr) for name, expr in fields]
         lines.append('echo "pt mux %d %s"' % (state, " ".join(
             "%s $&pv_%s" % (name, name) for name, _ in fields)))
@@ -463,7 +459,7 @@ def mux_terms(points, nodes, temp):
     its node beyond the tester's (A), from the mux alone with the tester on
     atest: points[tsel] gives the pin (V), each node's drop to it (V) and
     what each node gives (A). The path is taken as a resistance between the
-    node and the pin, so that atest = node - R (atest / TESTER_OHM +
+    node and the pin, so that atest = node - R (atest / lm.TESTER_OHM +
     leakage). The idle mux must draw next to nothing from every node."""
     for state, point in points.items():
         if abs(point["tprobe"] - temp) > 1e-3:
@@ -475,10 +471,10 @@ def mux_terms(points, nodes, temp):
     for node in ("vref", "vbe", "vptat"):
         if abs(points[0][node]) > IDLE_DRAW_A:
             raise lm.MeasureError("the idle mux draws %g A from %s" % (points[0][node], node))
-    terms = {"TESTER_R": TESTER_OHM}
+    terms = {"TESTER_R": lm.TESTER_OHM}
     for state, (node, stem) in sorted(PATHS.items()):
         pin, drop, draw = (points[state][name] for name in ("atest", "drop%d" % state, node))
-        tester = pin / TESTER_OHM
+        tester = pin / lm.TESTER_OHM
         if not 0 < drop < nodes[node] or abs(pin + drop - nodes[node]) > 1e-5:
             raise lm.MeasureError("tsel %d: atest %g V, %g V below %s at %g V"
                                   % (state, pin, drop, node, nodes[node]))
