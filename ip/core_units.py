@@ -20,6 +20,7 @@ TRIM_PARALLEL = 2
 TRIM_SERIES = [1, 2, 4, 8, 16]
 
 RES_DUMMIES = 4        # BIG_UNIT long, two at each end of the main row
+SIDE_DUMMIES = 7       # BIG_UNIT long, on both sides of R0's units and of the R2 and R1b tails
 TRIM_DUMMIES = 2       # TRIM_UNIT long, one at each end of the trim row
 
 # mirror finger, pfet_g5v0d10v5: two in series make W/L 0.4 at 0.2 uA a string

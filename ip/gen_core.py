@@ -87,6 +87,9 @@ def main():
     emit("* resistor dummies")
     for dummy in range(units.RES_DUMMIES):
         emit(resistor(f"RD{dummy}", "vss", "vss", units.BIG_UNIT, "array end dummy" if dummy == 0 else ""))
+    for dummy in range(units.SIDE_DUMMIES):
+        emit(resistor(f"RDN{dummy}", "vss", "vss", units.BIG_UNIT,
+                      "full-length neighbour of a short unit" if dummy == 0 else ""))
     for dummy in range(units.TRIM_DUMMIES):
         emit(resistor(f"RDS{dummy}", "vss", "vss", units.TRIM_UNIT,
                       "segment array end dummy" if dummy == 0 else ""))

@@ -130,6 +130,13 @@ XRD0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0          $ array end dum
 XRD1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
 XRD2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
 XRD3 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0         $ full-length neighbour of a short unit
+XRDN1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN3 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN4 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN5 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
+XRDN6 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0
 XRDS0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28         $ segment array end dummy
 XRDS1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28
 .ends lauvref_core

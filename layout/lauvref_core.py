@@ -20,6 +20,7 @@ LAYERS = {
     "hvi": (75, 20), "poly": (66, 20), "polyres": (66, 13), "urpm": (79, 20), "npc": (95, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5),
+    "boundary": (235, 4),
 }
 
 GRID = 0.005
@@ -35,6 +36,11 @@ MOS_GAP = 4.0        # room for a vg contact and an n-tap between columns
 MOS_END = 0.6        # source, drain and middle diffusion, gate to gate
 PNP_PITCH = 6.44     # collector taps of neighbours touch, wells 1.27 apart
 PNP_SIZE = 6.7
+RING_WIDTH = 0.6     # p-tap rings on vss
+RING_GAP = 0.5       # inner edge past a row's tracks or urpm, so the psdm edges are 0.38 apart
+WELL_GAP = 0.6       # p-tap to the 5 V well
+WELL_MARGIN = 2.0    # every well this far inside the boundary
+RING_X = BLOCK_X - 0.4 - WELL_GAP - RING_WIDTH
 
 
 def snap(value):
@@ -100,6 +106,42 @@ class Drawing:
         if via:
             self.via(x, y)
         self.exports.append((net, y, x))
+
+    def tap_rings(self, rings):
+        """p-tap rings, RING_WIDTH inside each outer box, strapped to vss at the left end of each side.
+
+        Contacts sit on a fixed 0.5 um grid along each side's centre line, so
+        rings that share a side put their contacts in the same places."""
+        dbu = self.layout.dbu
+        region = db.Region()
+        for x1, y1, x2, y2 in rings:
+            outer = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+            inner = outer.enlarged(-RING_WIDTH, -RING_WIDTH)
+            region += db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
+        region.merge()
+        for layer in ("tap", "li", "met1"):
+            self.top.shapes(self.index[layer]).insert(region)
+        self.top.shapes(self.index["psdm"]).insert(region.sized(int(round(0.125 / dbu))))
+
+        candidates, straps = [], set()
+        for x1, y1, x2, y2 in rings:
+            for y in (y1 + RING_WIDTH / 2, y2 - RING_WIDTH / 2):
+                candidates += [(0.5 * k, y) for k in range(int(x1 / 0.5), int(x2 / 0.5) + 2)]
+                straps.add((snap(x1 + RING_WIDTH / 2), snap(y)))
+            for x in (x1 + RING_WIDTH / 2, x2 - RING_WIDTH / 2):
+                candidates += [(x, 0.5 * k) for k in range(int(y1 / 0.5), int(y2 / 0.5) + 2)]
+        placed = []
+        for x, y in candidates:
+            enclosure = db.DBox(x - 0.205, y - 0.205, x + 0.205, y + 0.205).to_itype(dbu)
+            if not (db.Region(enclosure) - region).is_empty():
+                continue
+            if any(max(abs(x - a), abs(y - b)) < 0.45 for a, b in placed):
+                continue
+            placed.append((x, y))
+            self.square("licon", x, y, 0.17)
+            self.square("mcon", x, y, 0.17)
+        for x, y in sorted(straps):
+            self.export("vss", x, y)
 
     # resistor units
 
@@ -198,14 +240,25 @@ def chain_units(name, lengths, start, end):
 
 
 def place(order, chains, dummy_length, dummies):
-    """Row of units: dummies at both ends, chains in the interleaved order."""
+    """Row of units: dummies at both ends, chains in the interleaved order,
+    and a full-length dummy on each side of a short unit."""
     queues = {name: list(items) for name, items in chains.items()}
-    row = [["dummy", k, dummy_length, "vss", "dummy"] for k in range(dummies // 2)]
+    dummy = lambda: ["dummy", 0, dummy_length, "vss", "dummy"]  # noqa: E731
+    row = [dummy() for _ in range(dummies // 2)]
     for kind in order:
         row.append(queues[kind].pop(0))
-    row += [["dummy", k, dummy_length, "vss", "dummy"] for k in range(dummies - dummies // 2)]
+    row += [dummy() for _ in range(dummies - dummies // 2)]
     assert not any(queues.values())
-    return row
+
+    placed = []
+    for k, item in enumerate(row):
+        short = item[0] != "dummy" and item[2] < dummy_length
+        if short and placed[-1][0] != "dummy":
+            placed.append(dummy())
+        placed.append(item)
+        if short and row[k + 1][0] != "dummy":
+            placed.append(dummy())
+    return placed
 
 
 def main_row():
@@ -216,7 +269,14 @@ def main_row():
         "R0": chain_units("R0", units.R0_FIXED, "vb", "t6"),
     }
     order = interleave([(name, len(items)) for name, items in chains.items()])
-    return place(order, chains, units.BIG_UNIT, units.RES_DUMMIES)
+    row = place(order, chains, units.BIG_UNIT, units.RES_DUMMIES)
+    assert sum(chain == "dummy" for chain, *_ in row) == units.RES_DUMMIES + units.SIDE_DUMMIES
+
+    # bodies are top-aligned, so a neighbour at least as long covers a unit's whole side
+    for k, (chain, _, length, _, _) in enumerate(row):
+        if chain != "dummy":
+            assert row[k - 1][2] >= length and row[k + 1][2] >= length, (chain, k)
+    return row
 
 
 def trim_row():
@@ -416,35 +476,78 @@ def channel(drawing):
         drawing.label("met3_label", net, line, high + 1.0)
 
 
+def row_ring(count, low, high):
+    """Outer box of the p-tap ring round a row of count units at BLOCK_X, tracks included."""
+    implant_right = BLOCK_X + RES_PITCH * count + 0.035
+    return (RING_X, low - RING_GAP - RING_WIDTH, implant_right + RING_GAP + RING_WIDTH, high + RING_GAP + RING_WIDTH)
+
+
+def outline(drawing):
+    """Draws the boundary around everything, with every well WELL_MARGIN inside
+    it, and moves its lower left corner to the origin. Returns the boundary and
+    each well's margins (left, bottom, right, top) with its hvi flag."""
+    dbu = drawing.layout.dbu
+    wells = db.Region(drawing.top.begin_shapes_rec(drawing.index["nwell"])).merged()
+    high_voltage = db.Region(drawing.top.begin_shapes_rec(drawing.index["hvi"]))
+    margin = int(round(WELL_MARGIN / dbu))
+    box = drawing.top.bbox()
+    for well in wells.each():
+        box += well.bbox().enlarged(margin, margin)
+    step = int(round(GRID / dbu))
+    box = db.Box(box.left // step * step, box.bottom // step * step,
+                 -(-box.right // step) * step, -(-box.top // step) * step)
+    drawing.top.shapes(drawing.index["boundary"]).insert(box)
+    drawing.top.transform(db.Trans(db.Vector(-box.left, -box.bottom)))
+
+    margins = []
+    for well in wells.each():
+        edges = well.bbox()
+        gaps = [gap * dbu for gap in (edges.left - box.left, edges.bottom - box.bottom,
+                                      box.right - edges.right, box.top - edges.top)]
+        assert min(gaps) >= WELL_MARGIN - 1e-6
+        margins.append((not high_voltage.interacting(db.Region(well)).is_empty(), gaps))
+    return box.to_dtype(dbu), margins
+
+
 def main():
     drawing = Drawing()
 
-    # trim row and pnp array side by side at the bottom
+    # trim row and pnp array side by side at the bottom, the row in its own ring
     trim = trim_row()
     trim_body_top = 10.0
     trim_low, trim_high = drawing.resistor_row(BLOCK_X, trim_body_top, trim)
-    pnp_x = BLOCK_X + RES_PITCH * len(trim) + 4.0
-    _, pnp_top = pnp_block(drawing, pnp_x, trim_low, trim_high + TRACK_PITCH)
+    trim_ring = row_ring(len(trim), trim_low, trim_high)
+    pnp_x = trim_ring[2] + 1.6
+    _, pnp_top = pnp_block(drawing, pnp_x, trim_low, trim_ring[3] + TRACK_PITCH)
 
-    # main row above
+    # main row above, in a ring
     row = main_row()
-    main_bottom_gap = 3.0
     lowest_offset = max(item[2] for item in row) + HEAD + 0.9 + TRACK_PITCH * 4
-    main_top = pnp_top + main_bottom_gap + lowest_offset
+    main_ring_bottom = pnp_top + 0.5
+    main_top = main_ring_bottom + RING_WIDTH + RING_GAP + lowest_offset
     main_low, main_high = drawing.resistor_row(BLOCK_X, main_top, row)
+    main_ring = row_ring(len(row), main_low, main_high)
 
-    # mirror on top
-    mirror_block(drawing, BLOCK_X, main_high + 3.0)
+    # mirror on top, its ring sharing a side with the main row's
+    well_right, well_top = mirror_block(drawing, BLOCK_X, main_ring[3] + 0.7)
+    mirror_ring = (RING_X, main_ring[3] - RING_WIDTH,
+                   well_right + WELL_GAP + RING_WIDTH, well_top + WELL_GAP + RING_WIDTH)
 
+    drawing.tap_rings([trim_ring, main_ring, mirror_ring])
     channel(drawing)
+    box, margins = outline(drawing)
 
-    bbox = drawing.top.dbbox()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_libname = "lauvref_core, layout/lauvref_core.py"
     drawing.layout.write(OUT, options)
-    print(f"lauvref_core: {bbox.width():.2f} x {bbox.height():.2f} um, drawn area {bbox.area():.0f} um2 "
-          f"({bbox.area() / 1e6:.4f} mm2), written to {os.path.relpath(OUT, ROOT)}")
+    print(f"lauvref_core: {box.width():.2f} x {box.height():.2f} um inside its boundary, {box.area():.0f} um2 "
+          f"({box.area() / 1e6:.4f} mm2), written to {os.path.relpath(OUT, ROOT)}")
+    for high_voltage, gaps in margins:
+        if high_voltage:
+            print("  5 V well inside the boundary by %.2f, %.2f, %.2f and %.2f um (left, bottom, right, top)" % tuple(gaps))
+    low = [min(gaps) for high_voltage, gaps in margins if not high_voltage]
+    print(f"  {len(low)} pnp wells inside the boundary by {min(low):.2f} um or more")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ GDS = os.path.join(ROOT, "build/layout/lauvref_core.gds")
 PNG = os.path.join(ROOT, "doc/lauvref_core_layout.png")
 LYP = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# drawn layers worth seeing; implants and markers would hide the devices
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (79, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+# drawn layers worth seeing and the boundary; implants and markers would hide the devices
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (79, 20), (67, 20), (68, 20), (69, 20), (70, 20), (235, 4)}
 
 
 def tag(path, key, text):
@@ -42,6 +42,8 @@ def main():
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
         node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        if info is not None and (info.layer, info.datatype) == (235, 4):
+            node.dither_pattern = 1
     view.zoom_fit()
     box = view.box()
     height = int(size * box.height() / box.width())
