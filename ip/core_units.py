@@ -32,3 +32,8 @@ MOS_DUMMIES = 4
 
 # pnp array, 3x3, Q1 in the centre
 Q2_UNITS = 8
+
+# vref to vss, sky130_fd_pr__cap_mim_m3_1: at tt 2.00 fF/um2 and 0.19 fF/um of edge,
+# each side 0.025 um short, so 20.0 x 24.63 um is 1.000 pF (1.12 at cap high, 0.88 at cap low)
+VREF_CAP_W = 20.0
+VREF_CAP_L = 24.63

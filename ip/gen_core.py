@@ -84,6 +84,11 @@ def main():
               [units.TRIM_UNIT] * count, {0: f"{2 ** segment} LSB"})
     emit("")
 
+    emit("* vref to ground: supply rejection at 1 MHz, 1.4 to 1.8 us more start-up time")
+    emit(f"XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w={units.VREF_CAP_W} l={units.VREF_CAP_L} "
+         "$ top plate on vref")
+    emit("")
+
     emit("* resistor dummies")
     for dummy in range(units.RES_DUMMIES):
         emit(resistor(f"RD{dummy}", "vss", "vss", units.BIG_UNIT, "array end dummy" if dummy == 0 else ""))

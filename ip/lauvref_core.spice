@@ -125,6 +125,9 @@ XRS5_13 s5_13 s5_14 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28
 XRS5_14 s5_14 s5_15 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28
 XRS5_15 s5_15 t5 vss sky130_fd_pr__res_xhigh_po_0p69 l=1.28
 
+* vref to ground: supply rejection at 1 MHz, 1.4 to 1.8 us more start-up time
+XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=20.0 l=24.63 $ top plate on vref
+
 * resistor dummies
 XRD0 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0          $ array end dummy
 XRD1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=48.0

@@ -20,6 +20,7 @@ LAYERS = {
     "hvi": (75, 20), "poly": (66, 20), "polyres": (66, 13), "urpm": (79, 20), "npc": (95, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "boundary": (235, 4),
 }
 
@@ -40,6 +41,8 @@ RING_WIDTH = 0.6     # p-tap rings on vss
 RING_GAP = 0.5       # inner edge past a row's tracks or urpm, so the psdm edges are 0.38 apart
 WELL_GAP = 0.6       # p-tap to the 5 V well
 WELL_MARGIN = 2.0    # every well this far inside the boundary
+CAP_SURROUND = 0.14  # met3 past capm
+CAP_VIA_PITCH = 2.0  # via3 grid on capm
 RING_X = BLOCK_X - 0.4 - WELL_GAP - RING_WIDTH
 
 
@@ -81,6 +84,9 @@ class Drawing:
 
     def via2(self, x, y):
         self.cut(x, y, "via2", 0.2, "met2", "met3", 0.4)
+
+    def via3(self, x, y):
+        self.cut(x, y, "via3", 0.2, "met3", "met4", 0.4)
 
     def poly_contact(self, x, y):
         self.square("licon", x, y, 0.17)
@@ -458,7 +464,48 @@ def mirror_block(drawing, x0, y0):
     nwell = (lefts[0] - 2.0, drain - 1.2, right + 2.0, tap_top + 1.0)
     drawing.box("nwell", *nwell)
     drawing.box("hvi", *nwell)
-    return nwell[2], nwell[3]
+    return nwell[2], nwell[3], tracks["vref"]
+
+
+# vref capacitor
+
+def vref_cap(drawing, ring, vref_track):
+    """MIM capacitor right of the main row, just below the mirror's ring.
+
+    ring is the main row's ring box. Nothing lies under the capacitor but its
+    met3 bottom plate, which reaches over the ring's right side and is strapped
+    down to it. The met4 top plate goes up over the ring to the mirror's vref track."""
+    width, length = units.VREF_CAP_W, units.VREF_CAP_L
+    left = ring[2]
+    top = ring[3] - RING_WIDTH - CAP_SURROUND
+    right, bottom = left + width, top - length
+    drawing.box("capm", left, bottom, right, top)
+    drawing.box("met4", left, bottom, right, top)
+    drawing.box("met3", ring[2] - RING_WIDTH, bottom - CAP_SURROUND, right + CAP_SURROUND, top + CAP_SURROUND)
+
+    # top plate contacts, on a grid centred in the capm
+    columns, rows = int(width / CAP_VIA_PITCH), int(length / CAP_VIA_PITCH)
+    for i in range(columns):
+        for j in range(rows):
+            x = (left + right) / 2 + (i - (columns - 1) / 2) * CAP_VIA_PITCH
+            y = (bottom + top) / 2 + (j - (rows - 1) / 2) * CAP_VIA_PITCH
+            drawing.square("via3", x, y, 0.2)
+
+    # bottom plate down to the ring's right side
+    x_ring = ring[2] - RING_WIDTH / 2
+    for k in range(5):
+        y = bottom + length * (k + 0.5) / 5
+        drawing.via(x_ring, y)
+        drawing.via2(x_ring, y)
+
+    # top plate up to the vref track, via2 and via3 side by side
+    x_via = left + 1.0
+    drawing.box("met4", left, top, left + 2.0, vref_track + 0.3)
+    drawing.box("met3", x_via - 0.7, vref_track - 0.2, x_via + 0.7, vref_track + 0.2)
+    drawing.via2(x_via - 0.45, vref_track)
+    drawing.via3(x_via + 0.45, vref_track)
+    drawing.export("vref", x_via - 0.45, vref_track, via=False)
+    return right + CAP_SURROUND
 
 
 def channel(drawing):
@@ -529,9 +576,13 @@ def main():
     main_ring = row_ring(len(row), main_low, main_high)
 
     # mirror on top, its ring sharing a side with the main row's
-    well_right, well_top = mirror_block(drawing, BLOCK_X, main_ring[3] + 0.7)
+    well_right, well_top, vref_track = mirror_block(drawing, BLOCK_X, main_ring[3] + 0.7)
     mirror_ring = (RING_X, main_ring[3] - RING_WIDTH,
                    well_right + WELL_GAP + RING_WIDTH, well_top + WELL_GAP + RING_WIDTH)
+
+    # vref capacitor in the corner that the mirror's width leaves
+    cap_right = vref_cap(drawing, main_ring, vref_track)
+    assert cap_right <= well_right + WELL_MARGIN - 0.5, "vref capacitor past the boundary"
 
     drawing.tap_rings([trim_ring, main_ring, mirror_ring])
     channel(drawing)

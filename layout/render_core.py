@@ -14,7 +14,7 @@ PNG = os.path.join(ROOT, "doc/lauvref_core_layout.png")
 LYP = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # drawn layers worth seeing and the boundary; implants and markers would hide the devices
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (79, 20), (67, 20), (68, 20), (69, 20), (70, 20), (235, 4)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (79, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (235, 4)}
 
 
 def tag(path, key, text):
