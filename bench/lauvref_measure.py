@@ -666,6 +666,10 @@ def run_vvp(image, plusargs=(), log=None):
     return out
 
 
+# VREF's load ends, shared with the decks
+VREF_LOAD = os.path.join("bench", "vref_load.spice")
+
+
 def running_nodesets(prefix, supply):
     """.nodeset lines near the running point: the top's inner nets under
     prefix ('xdut.', or '' where a deck wires the leaves itself), with vg
@@ -674,13 +678,10 @@ def running_nodesets(prefix, supply):
     return [
         ".nodeset v(%svg)={%s-1.25} v(%svbe)=0.64 v(%svb)=0.64 v(%svptat)=0.59 v(vref)=0.6"
         % (p, supply, p, p, p),
-        ".nodeset v(%scz)=0.9 v(%sxota.x)=0.9 v(%sxota.d)=0.88 v(%sxota.tail)=1.6 "
-        "v(%sxota.pbias)={%s-1.15}" % (p, p, p, p, p, supply),
-        "* the start-up's lag node and seed mirror at rest: the transient fallback starts",
-        "* from the nodesets, and with both at 0 V it began with the vg pull-up and the",
-        "* seed fully on and stopped at its first steps",
-        ".nodeset v(%sxstartup.h)={%s} v(%sxstartup.k)={%s-0.8} v(%shold)=0"
-        % (p, supply, p, supply, p),
+        ".nodeset v(%sx)=0.85 v(%sd)=0.85 v(%sxota.tail)=1.2" % (p, p, p),
+        "* the start-up's seed mirror at rest: the transient fallback starts from the",
+        "* nodesets, and with it at 0 V it began with the seed fully on",
+        ".nodeset v(%sxstartup.k)={%s-0.8}" % (p, supply),
     ]
 
 
@@ -711,6 +712,10 @@ def bench_circuit(env, cells, vbat):
     lines += [
         "Rtester atest 0 %r" % TESTER_OHM,
         "Ctester atest 0 %r" % TESTER_FARAD,
+        "* VREF at its light load, the datasheet's gates only",
+        ".include %s" % os.path.join(env.root, VREF_LOAD),
+        "Rload vref 0 {rload_light}",
+        "Cload vref 0 {cload_light}",
         "Btprobe tprobe 0 V={temper}",
         "Rtprobe tprobe 0 1k",
         "Bpprobe pprobe 0 V={%s}" % POLY_PARAM,

@@ -12,8 +12,8 @@ Rtsel1 dtsel1 tsel1 1k
 Rtsel0 dtsel0 tsel0 1k
 
 Xcore vbat 0 vg vbe vb vptat vref t6 t5 t4 t3 t2 t1 lauvref_core
-Xota vbat 0 vb vbe vg_ota cz hold lauvref_ota
-Xstartup vbat 0 vg cz hold lauvref_startup
+Xota vbat 0 vb vbe vg_ota x d lauvref_ota
+Xstartup vbat 0 vg x d lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 Vinject vg_ota vg DC 0 AC 1

@@ -1,6 +1,7 @@
 lauvref mux entry: each mux state entered from a test pin at 0 V, after power-up
 .include $ROOT/ip/lauvref.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/vref_load.spice
 
 * The transient powers up from its own op with VBAT at 0 V, which puts the test
 * pin at 0 V, and enters the state under test at 400 us.
@@ -15,6 +16,9 @@ Ctsel1 tsel1 0 2f
 Ctsel0 tsel0 0 2f
 Vstate state 0 {tsel}
 XDUT vbat vdd18 0 vref atest trim5 trim4 trim3 trim2 trim1 trim0 tsel1 tsel0 lauvref
+* VREF's peak is the row this transient is for, so VREF carries its light load
+Rload vref 0 {rload_light}
+Cload vref 0 {cload_light}
 .running_nodesets xdut.
 * No .ic: ngspice holds .ic nodes in the running op as well, which then landed
 * on the zero-current state at ss, -40 C, 2.2 V with low passives (design notes).

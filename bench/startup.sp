@@ -1,8 +1,9 @@
 lauvref startup: VBAT ramp from zero node voltages, reset code, mux idle
-* The leaves are wired here as in ip/lauvref.spice, with four bench probes added:
-* ammeters on the start-up's vg and cz pins, an ammeter on the core's VBAT pin and
+* The leaves are wired here as in ip/lauvref.spice, with five bench probes and VREF's heavy load added:
+* ammeters on the start-up's vg, x and d pins, an ammeter on the core's VBAT pin and
 * an input offset source ahead of the amplifier's non-inverting input.
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/vref_load.spice
 .param ramp_us=10
 .param offset_mv=0
 
@@ -15,12 +16,15 @@ Vtsel0 tsel0 0 0
 Vcorebat vbat vbat_core 0
 Xcore vbat_core 0 vg vbe vb vptat vref t6 t5 t4 t3 t2 t1 lauvref_core
 Voffset vb inp {offset_mv*1m}
-Xota vbat 0 inp vbe vg cz hold lauvref_ota
+Xota vbat 0 inp vbe vg x d lauvref_ota
 Vsense vg vg_startup 0
-Vseed cz cz_startup 0
-Xstartup vbat 0 vg_startup cz_startup hold lauvref_startup
+Vseed x x_startup 0
+Vjoin d d_startup 0
+Xstartup vbat 0 vg_startup x_startup d_startup lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
+Rload vref 0 {rload_heavy}
+Cload vref 0 {cload_heavy}
 .running_nodesets
 * The transient starts from its own op with VBAT at 0 V, VDD18 and the trim
 * inputs already up. With uic every node started at 0 V under VDD18 at its full
@@ -34,13 +38,13 @@ set num_threads=1
 set filetype=ascii
 
 * running operating point: the final value and the residual, the start-up's
-* currents into vg and cz, each taken as a magnitude
+* currents into vg, x and d, each taken as a magnitude
 checked_op inp vbe
 let vref_op = v(vref)
 let vref_op_mv = vref_op*1e3
 echo "vref_op_mv = $&vref_op_mv"
 let branch = i(Vcorebat)/3
-let residual_pct = (abs(i(Vsense)) + abs(i(Vseed)))/branch*100
+let residual_pct = (abs(i(Vsense)) + abs(i(Vseed)) + abs(i(Vjoin)))/branch*100
 echo "residual_pct = $&residual_pct"
 
 * each analysis starts a new plot, so results are carried on as variables

@@ -111,7 +111,7 @@ def test_assemble_writes_out_the_running_nodesets(env):
     nodesets = [line for line in out.splitlines() if line.startswith(".nodeset")]
     assert len(nodesets) == 3
     assert nodesets[0].startswith(".nodeset v(xdut.vg)={vdd-1.25} v(xdut.vbe)=0.64")
-    assert "v(xdut.xstartup.h)={vdd}" in nodesets[2] and ".running_nodesets" not in out
+    assert "v(xdut.xstartup.k)={vdd-0.8}" in nodesets[2] and ".running_nodesets" not in out
     plain = deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets"), env,
                           "/run/cells.spice", "case.sp")
     assert ".nodeset v(vg)={vdd-1.25} v(vbe)=0.64" in plain

@@ -26,7 +26,8 @@ DECKS = {
     "bench/startup.sp": {
         "rename": {"vss": "0"},
         "series": {"vcorebat": "xcore.vbat", "voffset": "xota.inp",
-                   "vsense": "xstartup.vg", "vseed": "xstartup.cz"},
+                   "vsense": "xstartup.vg", "vseed": "xstartup.x",
+                   "vjoin": "xstartup.d"},
         "shunt": {},
     },
     "bench/loop.sp": {
@@ -264,15 +265,15 @@ STARTUP_FAULTS = [
      "Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux\n"
      "Xmux2 vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux\n", "leaf instances"),
     ("ammeter beside the pin, not in series",
-     "Xstartup vbat 0 vg_startup cz_startup hold",
-     "Xstartup vbat 0 vg cz_startup hold", "vsense is not in series"),
+     "Xstartup vbat 0 vg_startup x_startup d_startup",
+     "Xstartup vbat 0 vg x_startup d_startup", "vsense is not in series"),
     ("ammeter on the wrong side",
-     "Xota vbat 0 inp vbe vg cz hold",
-     "Xota vbat 0 inp vbe vg cz_startup hold", "vseed is not in series"),
+     "Xota vbat 0 inp vbe vg x d",
+     "Xota vbat 0 inp vbe vg x_startup d", "vseed is not in series"),
     ("ammeter across two nets",
-     "Vseed cz cz_startup 0", "Vseed hold cz_startup 0", "xstartup.cz is on hold"),
+     "Vseed x x_startup 0", "Vseed d x_startup 0", "xstartup.x is on d"),
     ("probe missing",
-     "Vseed cz cz_startup 0\n", "Rseed cz cz_startup 1\n", "probe vseed is missing"),
+     "Vseed x x_startup 0\n", "Rseed x x_startup 1\n", "probe vseed is missing"),
     ("load on an inner net",
      "Vtsel0 tsel0 0 0\n", "Vtsel0 tsel0 0 0\nRleak vg 0 1g\n", "inner net vg"),
     ("port on another net",
@@ -295,7 +296,7 @@ def test_startup_deck_changed_fails(what, old, new, says):
 
 LOOP_FAULTS = [
     ("break on the wrong side",
-     "Xota vbat 0 vb vbe vg_ota cz hold", "Xota vbat 0 vb vbe vg cz hold", "vinject is not in series"),
+     "Xota vbat 0 vb vbe vg_ota x d", "Xota vbat 0 vb vbe vg x d", "vinject is not in series"),
     ("injection into another net",
      "Iinject 0 vg", "Iinject 0 vbe", "iinject is not from"),
     ("injection as a voltage source",
