@@ -34,6 +34,21 @@ DECKS = {
         "series": {"vinject": "xota.out"},
         "shunt": {"iinject": "xcore.vg"},
     },
+    "bench/vbat_step.sp": {
+        "rename": {"vss": "0"},
+        "series": {"vcorebat": "xcore.vbat"},
+        "shunt": {},
+    },
+    "bench/restart.sp": {
+        "rename": {"vss": "0"},
+        "series": {"vcorebat": "xcore.vbat"},
+        "shunt": {"bpull": "xcore.vg"},
+    },
+    "bench/vdd18_absent.sp": {
+        "rename": {"vss": "0"},
+        "series": {"vcorebat": "xcore.vbat"},
+        "shunt": {},
+    },
 }
 
 
@@ -310,6 +325,31 @@ def test_loop_deck_changed_fails(what, old, new, says):
     text = edited(deck("bench/loop.sp"), old, new)
     with pytest.raises(WiringError, match=says):
         check_deck("bench/loop.sp", deck_text=text)
+
+
+OTHER_DECK_FAULTS = [
+    ("step deck, ammeter on the amplifier's supply", "bench/vbat_step.sp",
+     "Xota vbat 0 vb vbe vg cz hold", "Xota vbat_core 0 vb vbe vg cz hold", "vcorebat is not in series"),
+    ("step deck, load on an inner net", "bench/vbat_step.sp",
+     "Rload vref 0", "Rload vb 0", "inner net vb"),
+    ("restart deck, pull on another net", "bench/restart.sp",
+     "Bpull 0 vg", "Bpull 0 vbe", "bpull is not from"),
+    ("restart deck, pull from the supply", "bench/restart.sp",
+     "Bpull 0 vg", "Bpull vbat vg", "bpull is not from"),
+    ("absent deck, mux on the supply side of the rail's resistor", "bench/vdd18_absent.sp",
+     "Xmux vdd18 0 tsel1 tsel0", "Xmux vdd18_source 0 tsel1 tsel0", "xmux.vdd18 is on vdd18_source"),
+    ("absent deck, trim bits swapped", "bench/vdd18_absent.sp",
+     "trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim",
+     "trim4 trim5 trim3 trim2 trim1 trim0 0 lauvref_trim", "xtrim.trim5"),
+]
+
+
+@pytest.mark.parametrize("what, path, old, new, says", OTHER_DECK_FAULTS,
+                         ids=[f[0] for f in OTHER_DECK_FAULTS])
+def test_other_deck_changed_fails(what, path, old, new, says):
+    text = edited(deck(path), old, new)
+    with pytest.raises(WiringError, match=says):
+        check_deck(path, deck_text=text)
 
 
 def test_two_nets_joined_at_every_leaf_fails():
