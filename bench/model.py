@@ -352,12 +352,11 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
         "* the amplifier's own output carries no current, as in the top, and its",
         "* positive input follows the output's distance from vg",
         "Ein inp vbe out vg -1",
-        "XOTA vbat vss inp vbe out cz hold lauvref_ota",
-        "XSTARTUP vbat vss vg cz hold lauvref_startup",
-        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(cz)=0.9 v(xota.x)=0.9 "
-        "v(xota.d)=0.88 v(xota.tail)=1.6 v(xota.pbias)=%r"
-        % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25, env.vdd - 1.15),
-        ".nodeset v(xstartup.h)=%r v(xstartup.k)=%r v(hold)=0" % (env.vdd, env.vdd - 0.8),
+        "XOTA vbat vss inp vbe out x d lauvref_ota",
+        "XSTARTUP vbat vss vg x d lauvref_startup",
+        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=0.85 v(d)=0.85 v(xota.tail)=1.2"
+        % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25),
+        ".nodeset v(xstartup.k)=%r" % (env.vdd - 0.8),
     ]
     lines += ["Vtrim%d trim%d 0 0" % (k, k) for k in range(lm.TRIM_BITS)]
     lines += ["Btprobe tprobe 0 V={temper}", "Rtprobe tprobe 0 1k",

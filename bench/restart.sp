@@ -12,8 +12,8 @@ Vtsel0 tsel0 0 0
 
 Vcorebat vbat vbat_core 0
 Xcore vbat_core 0 vg vbe vb vptat vref t6 t5 t4 t3 t2 t1 lauvref_core
-Xota vbat 0 vb vbe vg cz hold lauvref_ota
-Xstartup vbat 0 vg cz hold lauvref_startup
+Xota vbat 0 vb vbe vg x d lauvref_ota
+Xstartup vbat 0 vg x d lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
 Rload vref 0 {rload_heavy}

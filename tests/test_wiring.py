@@ -330,7 +330,7 @@ def test_loop_deck_changed_fails(what, old, new, says):
 
 OTHER_DECK_FAULTS = [
     ("step deck, ammeter on the amplifier's supply", "bench/vbat_step.sp",
-     "Xota vbat 0 vb vbe vg cz hold", "Xota vbat_core 0 vb vbe vg cz hold", "vcorebat is not in series"),
+     "Xota vbat 0 vb vbe vg x d", "Xota vbat_core 0 vb vbe vg x d", "vcorebat is not in series"),
     ("step deck, load on an inner net", "bench/vbat_step.sp",
      "Rload vref 0", "Rload vb 0", "inner net vb"),
     ("restart deck, pull on another net", "bench/restart.sp",
