@@ -678,10 +678,14 @@ def running_nodesets(prefix, supply):
     return [
         ".nodeset v(%svg)={%s-1.25} v(%svbe)=0.64 v(%svb)=0.64 v(%svptat)=0.59 v(vref)=0.6"
         % (p, supply, p, p, p),
-        ".nodeset v(%sx)=0.85 v(%sd)=0.85 v(%sxota.tail)=1.2" % (p, p, p),
-        "* the start-up's seed mirror at rest: the transient fallback starts from the",
-        "* nodesets, and with it at 0 V it began with the seed fully on",
-        ".nodeset v(%sxstartup.k)={%s-0.8}" % (p, supply),
+        ".nodeset v(%sx)=0.84 v(%sd)=0.84 v(%sxota.tail)=1.55" % (p, p, p),
+        "* the start-up at rest, with the sense copy near VBAT and the seed and its",
+        "* clamp off: from 0 V on these nodes the op at tt took 20 to 40 s of gmin",
+        "* and source stepping, and many codes needed a retry",
+        ".nodeset v(%sxstartup.k)={%s-0.5} v(%sxstartup.s)={%s-0.1} v(%sxstartup.st)={(%s-0.1)*2/3}"
+        % (p, supply, p, supply, p, supply),
+        ".nodeset v(%sxstartup.n)=0 v(%sxstartup.ng)=0 v(%sxstartup.rt)=0 v(%sxstartup.r)=0.2"
+        % (p, p, p, p),
     ]
 
 

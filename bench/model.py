@@ -354,9 +354,11 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
         "Ein inp vbe out vg -1",
         "XOTA vbat vss inp vbe out x d lauvref_ota",
         "XSTARTUP vbat vss vg x d lauvref_startup",
-        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=0.85 v(d)=0.85 v(xota.tail)=1.2"
+        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=0.84 v(d)=0.84 v(xota.tail)=1.55"
         % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25),
-        ".nodeset v(xstartup.k)=%r" % (env.vdd - 0.8),
+        ".nodeset v(xstartup.k)=%r v(xstartup.s)=%r v(xstartup.st)=%r v(xstartup.n)=0 "
+        "v(xstartup.ng)=0 v(xstartup.rt)=0 v(xstartup.r)=0.2"
+        % (env.vdd - 0.5, env.vdd - 0.1, (env.vdd - 0.1) * 2 / 3),
     ]
     lines += ["Vtrim%d trim%d 0 0" % (k, k) for k in range(lm.TRIM_BITS)]
     lines += ["Btprobe tprobe 0 V={temper}", "Rtprobe tprobe 0 1k",

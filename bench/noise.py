@@ -27,8 +27,6 @@ POINTS_PER_DECADE = 20
 BAND_HZ = (0.1, 10.0)
 DENSITY_HZ = 1e3
 DENSITY_SWEEP_HZ = (100.0, 1e4)
-PSRR_HZ = (100.0, 1e4)
-PSRR_SWEEP_HZ = (1.0, 1e5)
 
 # Each size is measured with 0.3 V across it, the order of the core's node
 # voltages. The body's voltage coefficient lowers a 1.28 um unit by 0.2% there
@@ -195,11 +193,6 @@ def value_at(freqs, values, f):
             t = math.log(f / f1) / math.log(f2 / f1)
             return math.exp(math.log(v1) + t * math.log(v2 / v1))
     raise lm.MeasureError("%g Hz not found in the spectrum" % f)
-
-
-def psrr_db(freqs, gains, f):
-    """Supply rejection at f in dB, positive: -20 log10 |v(vref)/v(vbat)|."""
-    return -20 * math.log10(value_at(freqs, gains, f))
 
 
 def thermal_density(ohms, temp):
@@ -376,13 +369,9 @@ def compare_points(kit, linear):
 
 
 def kit_run(env, temp):
-    """PSRR at PSRR_HZ on the kit's resistors, and the checked point."""
-    analyses = ["ac %s" % sweep(*PSRR_SWEEP_HZ),
-                "let gain = mag(v(vref))/mag(v(vbat))",
-                "wrdata noise_psrr.txt gain"]
-    _, point, _ = macro_run(env, env.cells(temp), temp, "noise_kit", analyses)
-    freqs, gains = read_columns(lm._read(os.path.join(env.dir, "noise_psrr.txt")), "PSRR")
-    return [psrr_db(freqs, gains, f) for f in PSRR_HZ], point
+    """The checked point on the kit's resistors, against which the stand-ins'
+    point is compared; the supply rejection is the psrr bench's."""
+    return macro_run(env, env.cells(temp), temp, "noise_kit", [])[1]
 
 
 def linear_run(env, cells, temp):
@@ -424,7 +413,7 @@ def main():
                                   "the poly tc in %s" % (count, rewritten, env.netlist))
         ohms, (probe_density, probe_ohms) = run_units(env, units, temp)
         ratio = probe_density / thermal_density(probe_ohms, temp)
-        psrr, kit_point = kit_run(env, temp)
+        kit_point = kit_run(env, temp)
         band, density, parts, point = linear_run(env, linear_cells(env, ohms, temp), temp)
         compare_points(kit_point, point)
     except lm.MeasureError as e:
@@ -441,8 +430,6 @@ def main():
           % ", ".join("%s %.3f" % (n, v * 1e6) for n, v in top))
     print("noise_uvrms = %.4f" % (band * 1e6))
     print("noise_1khz_nv = %.3f" % (density * 1e9))
-    print("psrr_100hz_db = %.3f" % psrr[0])
-    print("psrr_10khz_db = %.3f" % psrr[1])
     print("poly_noise_ratio = %.5f" % ratio)
     return 0
 

@@ -3,7 +3,7 @@ lauvref: 0.600 V trimmed bandgap reference
 
 lauvref is a 0.600 V reference for the always-on domain of a battery-powered
 microcontroller on SKY130. It runs from the battery rail VBAT (2.2 to 3.6 V)
-over -40 to 105 C and draws about 2.9 uA. A 6-bit trim code and a test mux
+over -40 to 105 C and draws about 2 uA. A 6-bit trim code and a test mux
 select come from a small serial test controller on the 1.8 V logic rail
 (VDD18), so that the production tester can trim each part and look at VREF,
 VBE and the PTAT node on one analog test pin.
@@ -19,8 +19,11 @@ the sum of the two currents into R2:
    VREF = R2 (VBE / R1 + VT ln 8 / R0)
 
 R2 / R1 sets the zero of the temperature coefficient, and the trim shorts
-segments of R0 to set 600 mV. A start-up circuit senses a copy of the branch
-current and seeds the amplifier until the core runs.
+segments of R0 to set 600 mV. The amplifier's output stage copies its load and
+feeds a PMOS diode on vg, so vg stays one diode drop under VBAT at every
+frequency and the mirror passes little battery ripple into VREF. A start-up
+circuit senses a copy of the branch current and, until the core runs, charges
+the amplifier's first stage onto a replica of its running level.
 
 Block diagram
 -------------
@@ -32,8 +35,8 @@ Block diagram
      +-----------+------------+---------------------+
      |           |            |                     |
    start-up   mirror M1 M2 M3 (gates at vg)      amplifier
-   (senses vg, |      |      |                   (inp vb, inn vbe, out vg)
-    seeds cz)  vbe    vb     vref --- R2 --- vss
+   (senses vg, |      |      |                   (inp vb, inn vbe, diode on vg)
+    seeds x)   vbe    vb     vref --- R2 // 1 pF --- vss
      |         |      |
      +-- vg    Q1,R1a R0 (trim[5:0]), R1b
                       |

@@ -113,6 +113,26 @@ def loop_gain(spec, out):
     save(fig, out, "datasheet_loop_gain.png")
 
 
+def supply_rejection(spec, out):
+    fig, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        run = folder(spec, "psrr", corner)
+        rows = []
+        with open(os.path.join(run, "psrr_curve.txt")) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) != 2:
+                    raise PlotError("psrr at %s: unparsed line %r" % (corner, line))
+                rows.append((float(fields[0]), float(fields[1])))
+        if len(rows) < 100 or rows[-1][0] < 1e7:
+            raise PlotError("psrr at %s: the curve ends at %g Hz after %d points"
+                            % (corner, rows[-1][0] if rows else 0, len(rows)))
+        axis.semilogx(*zip(*rows), color=COLOURS[corner], label=corner)
+    axis.grid(alpha=0.3, which="both")
+    finish(fig, axis, "frequency (Hz)", "VBAT to VREF rejection (dB)", out,
+           "datasheet_psrr.png")
+
+
 def finish(fig, axis, xlabel, ylabel, out, name, **legend):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
@@ -138,6 +158,7 @@ def main(argv):
         vref_against_temperature(spec, out)
         vref_against_code(spec, out)
         power_up(spec, out)
+        supply_rejection(spec, out)
         loop_gain(spec, out)
     except (PlotError, lm.MeasureError, stress.StressError, OSError) as err:
         print("datasheet plots failed: %s" % err, file=sys.stderr)

@@ -564,3 +564,72 @@ model bench, which had added the same two fields to its own point line, failed
 with "a field twice". ``make sim`` found it on commit 19c9c04 and went on with
 the other benches. The model bench now takes its tsel 1 point from the vref
 bench's checked op, so it carries the op try and the corner's gate as well.
+
+The mirror's gate tied to ground above the crossover
+----------------------------------------------------
+
+The supply rejection at tt was 69.7 dB at 100 Hz, 12.4 dB at 10 kHz and
+-1.7 dB at 100 kHz (psrr bench on commit 8fa5eab, light load). The amplifier
+drove vg from an NMOS second stage with a Miller capacitor to the
+ground-referenced first stage, so above the crossover vg stood still against
+ground while VBAT moved, and the mirror's gate-source voltage carried the
+ripple into R2; XCD, 15 pF from VBAT into d, added a direct path. The
+amplifier now ends in a copy of its own load (M2N, x at d when the pair is
+balanced) whose current a PMOS diode on vg returns to the mirror, so vg sits
+one diode drop under VBAT at every frequency, and the dominant pole is 30 pF
+from x to ground. A filter on vref was not the route: 30 dB at 10 kHz from one
+pole needs about 85 pF, 120 to 150 us of start-up.
+
+The diode's pole beside the crossover
+-------------------------------------
+
+With the diode at 0.1 uA, half a mirror string, the loop crossed at 19 kHz
+with 24 deg of phase margin (loop bench at tt): vg carries the gates of the
+twelve mirror fingers, about 6 pF, and a diode at 0.1 uA puts its pole near
+20 kHz. The diode is now one whole mirror device at 0.4 uA, 1:1 with each
+branch, with M2N four load sides wide to match it, and the capacitor on x is
+30 pF: 66 to 75 deg at 10 to 12 kHz. The 0.3 uA this costs left the supply
+current at 1.96 uA at tt.
+
+The seed overshot a 38 pF node
+------------------------------
+
+The first start-up into the new amplifier seeded x as the old one seeded the
+Miller node. The seed took 110 us to bring x's 38 pF to the output stage's
+threshold, and x kept rising while vg, slow at a few nA, followed: VREF rose
+to 1.55 V and settled at 164 us (10 us ramp to 2.2 V at tt). While seeding,
+x now sits on a replica clamp, twelve of the output stage's W8 L20 devices
+behind a native switch on the seed's gate, which takes the seed (12 copies,
+about 1 uA) a little under the output stage's running density. x reaches its
+running level in tens of us and stops there.
+
+The load's diode side charged by the tail
+-----------------------------------------
+
+With x clamped, the load's diode side d still started at 0 V and was charged
+by the tail only once the core ran. For about 30 us the x-side mirror sank
+nothing, the pair pushed x up after the clamp let go, and VREF fell back to
+0.37 V and then rose to 0.85 V before it settled (10 us ramp to 2.2 V at tt).
+A native switch on the seed's gate now joins d to x while seeding, so both
+start at their running level.
+
+A 1.8 V switch under a 2 V gate
+-------------------------------
+
+The switch that joins d to x was first a 1.8 V low-threshold NMOS. Its gate
+follows n, which the clamp holds at two 5 V thresholds, 2.04 V at slow_cold,
+over the 1.98 V stress limit. Both switches are now native 5 V NMOS (W 10,
+L 8), on with their gate 0.75 V over x and off with it at 0 V under x.
+
+A planted seed into x that failed the operating point
+-----------------------------------------------------
+
+The planted partial seed (a stray string of minimum PMOS copying about 1.1% of
+a branch) went into x, the start-up's seed node in the new amplifier. x is the
+first stage's output, so the stray current is balanced only by an input error:
+2.6 mV at tt and fast_hot, over the corner's 2 mV gate on vb - vbe, and the
+faulted start-up deck gave no figure. The stray now goes into vg, where the
+output stage takes it with an input error of microvolts, and startup_residual
+reads 1.31, 1.13 and 1.59% at tt, fast_hot and slow_cold with it (hand runs of
+the startup deck on commit 95870cc). Any leak from the start-up into x above
+about 0.8% of a branch fails the operating point's gate instead.

@@ -68,7 +68,7 @@ def main():
     out.append("* L20 devices a little under its running current density, so the seed charges")
     out.append("* x's 38 pF in tens of us and stops it near the running level, not above it")
     out.append("XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 "
-               "$ native like XMJ; the clamp lets go with the seed and leaves x no path")
+               "$ native like XMJ; the clamp lets go with the seed")
     for i in range(CLAMP_FINGERS):
         out.append(f"XMR_{i} r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 "
                    "ad=2.320 as=2.320 pd=16.58 ps=16.58"
@@ -76,7 +76,7 @@ def main():
     out.append("* d joins x while seeding, so that the load's diode side starts at its running")
     out.append("* level too: charged from zero by the tail, it lagged x by 30 us and x rose")
     out.append("XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 "
-               "$ native, threshold near 0 V: on with ng 0.75 V over the node, off with ng at 0 V under it")
+               "$ native, threshold near 0 V: on with ng 0.75 V over x and d, off with ng at 0 V under them")
     out.append("")
     out.append("* estimated wire loads")
     for node, farad in (("s", 5), ("st", 3), ("n", 3), ("rt", 2), ("k", 2), ("sd", 2), ("ng", 2), ("r", 3)):

@@ -127,7 +127,7 @@ XMX_11 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4
 * replica clamp: while seeding, x sits on a diode of the output stage's own
 * L20 devices a little under its running current density, so the seed charges
 * x's 38 pF in tens of us and stops it near the running level, not above it
-XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native like XMJ; the clamp lets go with the seed and leaves x no path
+XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native like XMJ; the clamp lets go with the seed
 XMR_0 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ 12 x W8 L20: the seed at about 0.9 of the output stage's density
 XMR_1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XMR_2 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
@@ -142,7 +142,7 @@ XMR_10 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16
 XMR_11 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 * d joins x while seeding, so that the load's diode side starts at its running
 * level too: charged from zero by the tail, it lagged x by 30 us and x rose
-XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native, threshold near 0 V: on with ng 0.75 V over the node, off with ng at 0 V under it
+XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native, threshold near 0 V: on with ng 0.75 V over x and d, off with ng at 0 V under them
 
 * estimated wire loads
 Cw_s s vss 5f

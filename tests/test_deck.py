@@ -109,9 +109,9 @@ def test_assemble_writes_out_the_running_nodesets(env):
     text = DECK.replace("VBAT vbat 0 {vdd}", "VBAT vbat 0 {vdd}\n.running_nodesets xdut.")
     out = deck.assemble(text, env, "/run/cells.spice", "case.sp")
     nodesets = [line for line in out.splitlines() if line.startswith(".nodeset")]
-    assert len(nodesets) == 3
+    assert len(nodesets) == 4
     assert nodesets[0].startswith(".nodeset v(xdut.vg)={vdd-1.25} v(xdut.vbe)=0.64")
-    assert "v(xdut.xstartup.k)={vdd-0.8}" in nodesets[2] and ".running_nodesets" not in out
+    assert "v(xdut.xstartup.k)={vdd-0.5}" in nodesets[2] and ".running_nodesets" not in out
     plain = deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets"), env,
                           "/run/cells.spice", "case.sp")
     assert ".nodeset v(vg)={vdd-1.25} v(vbe)=0.64" in plain

@@ -95,13 +95,6 @@ def test_value_at_outside_fails(hz):
         noise.value_at([100.0, 1e4], [1e-6, 1e-7], hz)
 
 
-def test_psrr_is_positive_for_rejection():
-    f = [10.0, 1e3, 1e5]
-    assert noise.psrr_db(f, [1e-4, 1e-3, 0.5], 1e3) == pytest.approx(60.0)
-    assert noise.psrr_db(f, [1e-4, 1e-3, 2.0], 1e5) == pytest.approx(-6.0206, abs=1e-4)
-    assert noise.psrr_db(f, [1e-4, 1e-3, 0.5], 10.0) == pytest.approx(80.0)
-
-
 def test_thermal_density():
     # ngspice's own noise of a linear 664 kOhm at 27 C
     assert noise.thermal_density(664e3, 27) == pytest.approx(1.049119e-07, rel=1e-5)
