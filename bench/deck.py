@@ -16,6 +16,8 @@ import stress  # noqa: E402
 
 FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = (\S+)\s*$")
 RAW = "stress.raw"
+# control line that saves the named nodes and the 1.8 V devices' terminals
+SAVE_STRESS = "save_stress"
 # the test controller, compiled for the decks' d_cosim instance
 COSIM_TOP = "ctrl_cosim"
 COSIM_SOURCES = ("bench/ctrl_cosim.sv", "ip/lauvref_ctrl.sv")
@@ -110,6 +112,53 @@ def assemble(deck_text, env, cells, name):
     return "\n".join(head + body) + "\n"
 
 
+def save_stress(text, nodes):
+    """Each control line 'save_stress NODE...' becomes save commands for
+    those nodes and the given ones (the 1.8 V devices' terminals), ten to
+    a line."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != SAVE_STRESS:
+            out.append(line)
+            continue
+        if any("(" in word for word in words[1:]):
+            raise DeckError("save_stress takes node names, not vectors: %r" % line)
+        wanted = list(dict.fromkeys(word.lower() for word in words[1:]))
+        wanted += [node for node in nodes if node not in wanted]
+        out += ["save " + " ".join("v(%s)" % node for node in wanted[i:i + 10])
+                for i in range(0, len(wanted), 10)]
+    return "\n".join(out) + "\n"
+
+
+def written_raws(text):
+    """The raw files that the control lines of a deck write, in order."""
+    names, in_control = [], False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".control":
+            in_control = True
+        elif head == ".endc":
+            in_control = False
+        elif in_control and head == "write" and len(words) > 1:
+            names.append(words[1])
+    return list(dict.fromkeys(names))
+
+
+def worst_stress(folder, start, raws):
+    """The highest stress over the raw files of a run, each judged from
+    start (seconds) on; each file's worst goes to stderr."""
+    worst = None
+    for raw in raws:
+        volts, device, model, pair, when = stress.measure(
+            folder, start, stress.read_raw(os.path.join(folder, raw)))
+        print("stress: %s, worst %s (%s) %s-%s %.6g V at %.6g s"
+              % (raw, device, model, pair[0], pair[1], volts, when), file=sys.stderr)
+        worst = volts if worst is None else max(worst, volts)
+    return worst
+
+
 def run(deck_path, env):
     """Run the deck in SIGNOFF_DIR as run.sp; returns ngspice's output."""
     name = os.path.basename(deck_path)
@@ -117,6 +166,11 @@ def run(deck_path, env):
     path = os.path.join(env.dir, "run.sp")
     with open(path, "w") as handle:
         handle.write(text)
+    if re.search(r"(?im)^\s*%s\b" % SAVE_STRESS, text):
+        # the devices are found in the deck as written, as stress.measure finds them
+        text = save_stress(text, stress.terminal_nodes(path))
+        with open(path, "w") as handle:
+            handle.write(text)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=env.dir, capture_output=True,
                                 text=True, timeout=3600)
@@ -182,21 +236,19 @@ def main(argv):
         if options["cosim"]:
             compile_cosim(env)
         found = figures(run(deck, env))
-        if options["stress"] is not None or options["powerup"]:
+        if options["stress"] is not None:
+            raws = written_raws(lm._read(os.path.join(env.dir, "run.sp")))
+            if not raws:
+                raise DeckError("--stress needs a raw file that the deck writes")
+            found.append(("stress18_v", worst_stress(env.dir, options["stress"], raws)))
+        if options["powerup"]:
+            running = dict(found).get("vref_op_mv")
+            if running is None:
+                raise DeckError("--powerup needs the deck's vref_op_mv")
             waves, times = stress.read_raw(os.path.join(env.dir, RAW))
-            if options["stress"] is not None:
-                volts, device, model, pair, when = stress.measure(
-                    env.dir, options["stress"], (waves, times))
-                found.append(("stress18_v", volts))
-                print("stress: worst %s (%s) %s-%s %.6g V at %.6g s"
-                      % (device, model, pair[0], pair[1], volts, when), file=sys.stderr)
-            if options["powerup"]:
-                running = dict(found).get("vref_op_mv")
-                if running is None:
-                    raise DeckError("--powerup needs the deck's vref_op_mv")
-                more, node = powerup.figures(waves, times, running / 1e3)
-                found += more
-                print("powerup: peak on %s" % node, file=sys.stderr)
+            more, node = powerup.figures(waves, times, running / 1e3)
+            found += more
+            print("powerup: peak on %s" % node, file=sys.stderr)
     except (lm.MeasureError, stress.StressError, powerup.PowerupError) as err:
         print("deck bench failed: %s" % err, file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Post step: the largest terminal-to-terminal voltage of any 1.8 V MOS in a transient."""
 
+import array
 import itertools
+import math
 import os
 import re
 import sys
@@ -148,63 +150,110 @@ def find_devices(cells, top, globals_):
 
 # waveform reading
 
+def terminal_nodes(path):
+    """Sorted flat nodes at the terminals of every 1.8 V device of a run
+    deck, ground left out: the vectors that a stress judgement reads."""
+    cells, top, globals_ = parse_deck(read_lines(path, title=True))
+    devices = find_devices(cells, top, globals_)
+    if not devices:
+        raise StressError("no 1.8 V device in %s" % path)
+    return sorted({node for _, _, nodes in devices for node in nodes if node not in GROUNDS})
+
+
+def _binary_values(handle, path, count, points):
+    data = handle.read()
+    if len(data) != 8 * count * points:
+        raise StressError("%s: %d bytes of values, expected %d points of %d variables"
+                          % (path, len(data), points, count))
+    values = array.array("d")
+    values.frombytes(data)
+    return values
+
+
+def _ascii_values(handle, path, count, points):
+    """The values of an ASCII raw file, read a line at a time into one array
+    so that a long run of many vectors never sits in memory as text."""
+    values = array.array("d")
+    point, column = 0, 0
+    for line in handle:
+        for field in line.split():
+            if column == 0:
+                if field != str(point).encode():
+                    raise StressError("%s: point numbers out of sequence at %r"
+                                      % (path, field.decode(errors="replace")))
+            else:
+                try:
+                    values.append(float(field))
+                except ValueError:
+                    raise StressError("%s: garbled value %r"
+                                      % (path, field.decode(errors="replace")))
+            column += 1
+            if column > count:
+                point, column = point + 1, 0
+    if point != points or column != 0:
+        raise StressError("%s: %d values, expected %d points of %d variables"
+                          % (path, len(values), points, count))
+    return values
+
+
 def read_raw(path):
-    """Node voltages of the transient plot: ({node: [volts]}, [seconds])."""
+    """Node voltages of the transient plot of an ngspice raw file, binary or
+    ASCII: ({node: array of volts}, array of seconds)."""
     try:
-        with open(path) as f:
-            text = f.read().splitlines()
+        handle = open(path, "rb")
     except OSError as err:
         raise StressError("cannot read %s: %s" % (path, err))
+    with handle:
+        header = {}
+        while True:
+            line = handle.readline()
+            if not line:
+                raise StressError("%s: no raw header" % path)
+            text = line.decode("ascii", "replace").rstrip("\r\n")
+            if text.startswith("Variables:"):
+                break
+            key, _, value = text.partition(":")
+            header[key.strip().lower()] = value.strip()
+        try:
+            count = int(header["no. variables"])
+            points = int(header["no. points"])
+        except (KeyError, ValueError):
+            raise StressError("%s: no raw header" % path)
+        if "transient" not in header.get("plotname", "").lower():
+            raise StressError("%s: not a transient plot" % path)
+        if header.get("flags", "").lower() != "real":
+            raise StressError("%s: flags %r, expected real" % (path, header.get("flags")))
+        if points < 1:
+            raise StressError("%s: empty waveform" % path)
 
-    header = {}
-    row = 0
-    while row < len(text) and not text[row].startswith("Variables:"):
-        key, _, value = text[row].partition(":")
-        header[key.strip().lower()] = value.strip()
-        row += 1
-    try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError):
-        raise StressError("%s: no ASCII raw header" % path)
-    if "transient" not in header.get("plotname", "").lower():
-        raise StressError("%s: not a transient plot" % path)
-    if header.get("flags", "").lower() != "real":
-        raise StressError("%s: flags %r, expected real" % (path, header.get("flags")))
-    if points < 1:
-        raise StressError("%s: empty waveform" % path)
-
-    variables = []
-    for line in text[row + 1:row + 1 + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise StressError("%s: unparsed variable line %r" % (path, line))
-        variables.append((fields[1].lower(), fields[2].lower()))
-    if len(variables) != count or text[row + 1 + count].strip() != "Values:":
-        raise StressError("%s: variable list does not match its count" % path)
-
-    numbers = " ".join(text[row + 2 + count:]).split()
-    if len(numbers) != points * (count + 1):
-        raise StressError("%s: %d values, expected %d points of %d variables"
-                          % (path, len(numbers), points, count))
-    if numbers[::count + 1] != [str(i) for i in range(points)]:
-        raise StressError("%s: point numbers out of sequence" % path)
-    try:
-        values = [float(n) for i, n in enumerate(numbers) if i % (count + 1)]
-    except ValueError as err:
-        raise StressError("%s: garbled value: %s" % (path, err))
+        variables = []
+        for _ in range(count):
+            fields = handle.readline().decode("ascii", "replace").split()
+            if len(fields) < 3:
+                raise StressError("%s: unparsed variable line %r" % (path, " ".join(fields)))
+            variables.append((fields[1].lower(), fields[2].lower()))
+        marker = handle.readline().strip()
+        if marker == b"Binary:":
+            values = _binary_values(handle, path, count, points)
+        elif marker == b"Values:":
+            values = _ascii_values(handle, path, count, points)
+        else:
+            raise StressError("%s: variable list does not match its count" % path)
 
     columns = {}
     for index, (name, kind) in enumerate(variables):
-        column = values[index::count]
         if kind == "time":
-            columns["time"] = column
+            columns["time"] = values[index::count]
         elif kind == "voltage":
             match = re.fullmatch(r"v\((.*)\)", name)
-            columns[match.group(1) if match else name] = column
+            columns[match.group(1) if match else name] = values[index::count]
     if "time" not in columns:
         raise StressError("%s: no time variable" % path)
-    return columns, columns.pop("time")
+    times = columns.pop("time")
+    if not all(math.isfinite(t) for t in times) or any(
+            b <= a for a, b in zip(times, times[1:])):
+        raise StressError("%s: the times are not finite and rising" % path)
+    return columns, times
 
 
 # worst pair

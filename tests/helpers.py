@@ -1,6 +1,7 @@
 """Paths and inputs shared by the tests."""
 
 import os
+import struct
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -16,3 +17,15 @@ def case(name):
     """The text of a test input in tests/cases."""
     with open(os.path.join(CASES, name)) as handle:
         return handle.read()
+
+
+def raw_bytes(times, waves):
+    """A binary raw file as ngspice writes it (filetype=binary), from {node: [volts]}."""
+    names = ["time"] + ["v(%s)" % n for n in waves] + ["i(va)"]
+    kinds = ["time"] + ["voltage"] * len(waves) + ["current"]
+    columns = [times] + list(waves.values()) + [[1e-9] * len(times)]
+    lines = ["Title: stress case", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: %d" % len(times), "Variables:"]
+    lines += ["\t%d\t%s\t%s" % row for row in zip(range(len(names)), names, kinds)]
+    values = [column[point] for point in range(len(times)) for column in columns]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + struct.pack("<%dd" % len(values), *values)

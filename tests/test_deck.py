@@ -2,6 +2,7 @@
 ngspice on a case circuit and fail, not skip, without it."""
 
 import os
+import shutil
 import subprocess
 import sys
 import types
@@ -15,6 +16,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import deck  # noqa: E402
 import lauvref_measure as lm  # noqa: E402
+from helpers import raw_bytes  # noqa: E402
 
 
 @pytest.fixture
@@ -178,3 +180,44 @@ def test_ladder_fails_when_no_op_converges(tmp_path):
     assert result.returncode != 0
     assert "case point failed: vref -1 V" in result.stdout
     assert "vref_found" not in result.stdout
+
+
+def test_save_stress_writes_out_the_nodes():
+    nodes = ["n%02d" % k for k in range(12)]
+    text = ".control\nsave_stress VREF n03\ntran 1u 1m\n.endc\n"
+    lines = deck.save_stress(text, nodes).splitlines()
+    assert lines[0] == ".control" and lines[-2:] == ["tran 1u 1m", ".endc"]
+    saves = lines[1:-2]
+    assert [len(line.split()) - 1 for line in saves] == [10, 3]
+    saved = " ".join(saves).replace("save ", "").split()
+    assert saved[:2] == ["v(vref)", "v(n03)"]
+    assert sorted(saved) == sorted(["v(vref)"] + ["v(%s)" % n for n in nodes])
+
+
+def test_save_stress_takes_node_names():
+    with pytest.raises(deck.DeckError, match="node names"):
+        deck.save_stress("save_stress v(vref)\n", ["a"])
+
+
+def test_written_raws_in_order():
+    text = ("title\nwrite notme.raw\n.control\ntran 1u 1m\nwrite stress.raw\n"
+            "tran 1u 2m\nWRITE stress_entry.raw v(a)\nwrite stress.raw\n.endc\n.end\n")
+    assert deck.written_raws(text) == ["stress.raw", "stress_entry.raw"]
+    assert deck.written_raws("title\n.control\nop\n.endc\n") == []
+
+
+def test_stress_is_the_worst_over_the_raw_files(tmp_path):
+    shutil.copy(os.path.join(CASES, "stress_run.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(CASES, "stress_cells.spice"), tmp_path / "cells.spice")
+    times = [0.0, 1e-6]
+    waves = {"a": [0.0, 1.9], "b": [0.0, 1.0], "xdut.mid": [0.0, 0.5],
+             "xdut.xleaf.ns": [0.0, -0.2]}
+    (tmp_path / "stress.raw").write_bytes(raw_bytes(times, waves))
+    (tmp_path / "stress_entry.raw").write_bytes(raw_bytes(times, dict(waves, b=[0.0, 2.8])))
+    both = ["stress.raw", "stress_entry.raw"]
+    # the inner device's g-s of 2.1 V in the first file, the outer one's g-d of 2.3 V in the second
+    assert deck.worst_stress(str(tmp_path), 0.0, both[:1]) == pytest.approx(2.1, abs=1e-12)
+    assert deck.worst_stress(str(tmp_path), 0.0, both) == pytest.approx(2.3, abs=1e-12)
+    assert deck.worst_stress(str(tmp_path), 0.0, both[::-1]) == pytest.approx(2.3, abs=1e-12)
+    with pytest.raises(deck.stress.StressError):
+        deck.worst_stress(str(tmp_path), 0.0, both + ["missing.raw"])

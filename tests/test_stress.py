@@ -13,6 +13,7 @@ SCRIPT = os.path.join(HERE, "..", "bench", "stress.py")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import stress  # noqa: E402
+from helpers import raw_bytes  # noqa: E402
 
 # flat terminals of the case hierarchy, d g s b
 INNER = ("xdut.xleaf.xn1", "sky130_fd_pr__nfet_01v8",
@@ -35,7 +36,10 @@ def run_folder(tmp_path, raw=None):
     shutil.copy(os.path.join(CASES, "stress_cells.spice"), tmp_path / "cells.spice")
     if raw is None:
         raw = raw_text(CASE_TIMES, CASE_WAVES)
-    (tmp_path / "stress.raw").write_text(raw)
+    if isinstance(raw, bytes):
+        (tmp_path / "stress.raw").write_bytes(raw)
+    else:
+        (tmp_path / "stress.raw").write_text(raw)
     return tmp_path
 
 
@@ -96,6 +100,47 @@ def test_case_worst_pair(tmp_path):
     assert (name, model, pair) == (INNER[0], INNER[1], "gs")
     assert time == pytest.approx(1e-6, abs=1e-12)
     assert volts == pytest.approx(2.1, abs=1e-9)
+
+
+def test_binary_raw_reads_as_the_ascii_one(tmp_path):
+    waves, times = stress.read_raw(str(run_folder(tmp_path, raw_bytes(CASE_TIMES, CASE_WAVES))
+                                       / "stress.raw"))
+    assert list(times) == CASE_TIMES
+    assert {node: list(wave) for node, wave in waves.items()} == CASE_WAVES
+    volts, name, _, pair, _ = stress.measure(str(tmp_path))
+    assert (name, pair) == (INNER[0], "gs")
+    assert volts == pytest.approx(2.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("cut", [1, 8, 40])
+def test_short_binary_raw_fails(tmp_path, cut):
+    folder = run_folder(tmp_path, raw_bytes(CASE_TIMES, CASE_WAVES)[:-cut])
+    with pytest.raises(stress.StressError, match="bytes of values"):
+        stress.read_raw(str(folder / "stress.raw"))
+
+
+def test_falling_times_fail(tmp_path):
+    folder = run_folder(tmp_path, raw_bytes([0.0, 2e-6, 1e-6], CASE_WAVES))
+    with pytest.raises(stress.StressError, match="rising"):
+        stress.read_raw(str(folder / "stress.raw"))
+
+
+def test_ascii_values_out_of_step_fail(tmp_path):
+    text = raw_text(CASE_TIMES, CASE_WAVES)
+    assert "\n 1\t" in text
+    folder = run_folder(tmp_path, text.replace("\n 1\t", "\n 7\t"))
+    with pytest.raises(stress.StressError, match="out of sequence"):
+        stress.read_raw(str(folder / "stress.raw"))
+    longer = raw_text(CASE_TIMES + [3e-6], {n: w + [0.0] for n, w in CASE_WAVES.items()})
+    folder = run_folder(tmp_path, longer.replace("No. Points: 4", "No. Points: 3"))
+    with pytest.raises(stress.StressError, match="expected 3 points"):
+        stress.read_raw(str(folder / "stress.raw"))
+
+
+def test_terminal_nodes_of_the_case(tmp_path):
+    folder = run_folder(tmp_path)
+    assert stress.terminal_nodes(str(folder / "run.sp")) == sorted(
+        {"xdut.mid", "a", "xdut.xleaf.ns", "b"})
 
 
 def test_from_leaves_out_the_earlier_peak(tmp_path):
@@ -206,6 +251,33 @@ def test_names_match_ngspice(tmp_path):
     result = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"stress18_v": pytest.approx(expected, rel=1e-5)}
+
+
+def test_saved_terminals_judge_as_save_all(tmp_path):
+    # The same fake-kit run once with save all in ASCII and once in binary
+    # with only what save_stress names; the judgement must not change.
+    import deck
+    folder = run_folder(tmp_path)
+    (folder / "stress.raw").unlink()
+    lines = (folder / "run.sp").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith(".include /opt/pdk")]
+    text = "\n".join(lines[:-1]) + FAKE_KIT + ".end\n"
+    results = {}
+    for kind, control in (("all", "set filetype=ascii\nsave all"),
+                          ("saved", "set filetype=binary\nsave_stress b")):
+        sim = text.replace("set filetype=ascii\nsave all", control)
+        if kind == "saved":
+            sim = deck.save_stress(sim, stress.terminal_nodes(str(folder / "run.sp")))
+            assert "save_stress" not in sim
+        (folder / "sim.sp").write_text(sim)
+        done = subprocess.run(["ngspice", "-b", "sim.sp"], cwd=folder,
+                              capture_output=True, text=True, timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        waves, times = stress.read_raw(str(folder / "stress.raw"))
+        results[kind] = (set(waves), stress.measure(str(folder)))
+    assert results["saved"][0] == {"a", "b", "xdut.mid", "xdut.xleaf.ns"}
+    assert results["all"][0] == results["saved"][0] | {"xdut.xleaf.hv"}
+    assert results["saved"][1] == results["all"][1]
 
 
 # failures
