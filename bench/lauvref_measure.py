@@ -682,8 +682,7 @@ def running_nodesets(prefix, supply):
         "* the start-up at rest, with the sense copy near VBAT and the seed and its",
         "* clamp off: from 0 V on these nodes the op at tt took 20 to 40 s of gmin",
         "* and source stepping, and many codes needed a retry",
-        ".nodeset v(%sxstartup.k)={%s-0.5} v(%sxstartup.s)={%s-0.1} v(%sxstartup.st)={(%s-0.1)*2/3}"
-        % (p, supply, p, supply, p, supply),
+        ".nodeset v(%sxstartup.k)={%s-0.5} v(%sxstartup.s)={%s-0.1}" % (p, supply, p, supply),
         ".nodeset v(%sxstartup.n)=0 v(%sxstartup.ng)=0 v(%sxstartup.rt)=0 v(%sxstartup.r)=0.2"
         % (p, p, p, p),
     ]

@@ -356,15 +356,14 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
         "XSTARTUP vbat vss vg x d lauvref_startup",
         ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=0.84 v(d)=0.84 v(xota.tail)=1.55"
         % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25),
-        ".nodeset v(xstartup.k)=%r v(xstartup.s)=%r v(xstartup.st)=%r v(xstartup.n)=0 "
-        "v(xstartup.ng)=0 v(xstartup.rt)=0 v(xstartup.r)=0.2"
-        % (env.vdd - 0.5, env.vdd - 0.1, (env.vdd - 0.1) * 2 / 3),
+        ".nodeset v(xstartup.k)=%r v(xstartup.s)=%r v(xstartup.n)=0 "
+        "v(xstartup.ng)=0 v(xstartup.rt)=0 v(xstartup.r)=0.2" % (env.vdd - 0.5, env.vdd - 0.1),
     ]
     lines += ["Vtrim%d trim%d 0 0" % (k, k) for k in range(lm.TRIM_BITS)]
     lines += ["Btprobe tprobe 0 V={temper}", "Rtprobe tprobe 0 1k",
               ".control", "set num_threads=1", "option temp=%r" % temp]
     lines += lm.set_code_lines(code, env.vdd18)
-    fields = [("iref", "-i(vref)"), ("iqe", "-i(vqe)"), ("target", "v(qe)"),
+    fields = [("iref", "-i(vref)"), ("iqe", "-i(vqe)"), ("target", "v(qe)"), ("miss", "v(vbe)-v(qe)"),
               ("outer", "v(out)-v(vg)"), ("error", "v(inp)-v(vbe)"), ("vg", "v(vg)"),
               ("vbe", "v(vbe)"), ("vref", "v(vref)"), ("tprobe", "v(tprobe)")]
     for k, volts in enumerate(vrefs):
@@ -388,10 +387,11 @@ def loop_terms(points, r1a, r2, temp):
     for p in points:
         if abs(p["tprobe"] - temp) > 1e-3:
             raise lm.MeasureError("loop at %g C, not %g C" % (p["tprobe"], temp))
-        if abs(p["vbe"] - p["target"]) > 1e-6 or abs(p["outer"]) > 1e-3:
+        # vbe and its target are echoed to six digits, so their distance is
+        # taken in ngspice
+        if abs(p["miss"]) > 1e-6 or abs(p["outer"]) > 1e-3:
             raise lm.MeasureError("the opened loop did not balance: vbe %g V from its target, "
-                                  "amplifier output %g V from vg"
-                                  % (p["vbe"] - p["target"], p["outer"]))
+                                  "amplifier output %g V from vg" % (p["miss"], p["outer"]))
         if abs(p["error"]) > lm.REGULATION_V:
             raise lm.MeasureError("amplifier input error %g V: not in regulation" % p["error"])
         mirror = p["vbe"] / r1a + p["iqe"]

@@ -78,8 +78,8 @@ The analog macro, lauvref:
      - analog out
      - VBAT
      - Reference output, 0.600 V after trim. The output is the top of R2, so
-       its source resistance is about 1.4 MOhm: load it only with gates or a
-       filter capacitor. A 1 GOhm load moves it by 0.6 to 0.8 mV.
+       its source resistance is about 1.4 MOhm: load it only with CMOS gates,
+       within the load range under Operating conditions.
    * - atest
      - analog out
      - VDD18
@@ -154,11 +154,16 @@ Operating conditions
      - 27
      - 105
      - C
-   * - Load on vref
-     - 1
+   * - Capacitance on vref, outside the macro
+     - 0.05
+     -
+     - 10
+     - pF
+   * - Leakage drawn from vref
      -
      -
-     - GOhm
+     - 100
+     - pA
    * - Tester load on atest
      -
      - 1 GOhm with 30 pF
@@ -170,9 +175,22 @@ Operating conditions
      - 25
      - MHz
 
-VREF is specified only while both rails are up, because VDD18 holds the trim
-code. Every power-up transient here has VDD18 up from the start; power-up with
-VDD18 absent has not been simulated.
+The load range on vref is what the reference is specified with: every row
+that a light load makes worse (supply rejection, noise, VREF's peak on a mux
+state change or a VBAT step) is taken with 50 fF and no leakage, and every
+row that a heavy load makes worse (start-up, settling, recovery after a VBAT
+step or a restart) with 10 pF and 6 GOhm. Each pF on vref adds 1.4 to 1.8 us
+to the start-up, and 100 pA of leakage lowers VREF by about 0.14 mV. The core
+holds 1 pF of its own on vref. A filter at the consumer must sit behind its
+own resistor, so that vref itself sees no more than 10 pF.
+
+VREF is specified while both rails are up, because VDD18 holds the trim code.
+With VDD18 absent (held at 0 V), the trim and tsel inputs read low: the
+reference starts on its own, VREF settles at its code 0 value (@V18ABS@) within
+300 us of a 10 us VBAT ramp, no 1.8 V device sees more than @V18STRESS@, and
+the VDD18 pin sources under @V18PA@ pA. When VDD18 then arrives and the trim
+inputs go to the reset code, VREF reaches its running value within 300 us
+(@V18ARR@ mV away by then).
 
 Serial interface
 ----------------
@@ -506,7 +524,13 @@ the reset code:
 
 .. image:: datasheet_vref_code.png
 
-Power-up on a 10 us ramp to 2.2 V from zero node voltages (startup bench):
+Supply rejection from VBAT to VREF at the reset code, tsel 0, VREF at its
+light load (psrr bench):
+
+.. image:: datasheet_psrr.png
+
+Power-up on a 10 us ramp to 2.2 V from zero node voltages, VREF at its heavy
+load (startup bench):
 
 .. image:: datasheet_powerup.png
 
@@ -531,10 +555,16 @@ source), so the noise bench replaces every poly resistor with a linear one of
 the same value at the corner, checks that the operating point does not move,
 and prints that ratio in every run. Noise is not simulated in transient.
 
-The supply rejection falls from about 70 dB at 100 Hz to 12 dB at 10 kHz, as
-the loop gain falls towards its 21 to 29 kHz crossover. VREF has no internal
-filter, and its source resistance is about 1.4 MOhm, so a filter capacitor on
-vref at the consumer helps against both: 100 pF puts a pole near 1 kHz.
+The supply rejection is @PSRRTEXT@. The amplifier's output stage feeds a PMOS
+diode on vg, so the mirror's gates follow VBAT at every frequency, and below
+the loop's crossover (10 to 12 kHz) the loop gain adds to that. Near 100 kHz,
+where the loop has let go and the 1 pF on vref has not yet taken over, the
+rejection is least (@PSRRMIN@ dB).
+
+VBAT steps of 0.3 V in 1 us, inward from each end of the VBAT range and back,
+move VREF by at most @STEPPEAK@ mV at the light load, and VREF is back within
+@STEPREC@ mV of its running value 100 us after each step at every corner and
+load.
 
 Trim record on the model
 ------------------------
@@ -586,25 +616,23 @@ code at -40 and 105 C.
 Layout
 ------
 
-The core (pnp array, resistors and mirror) is drawn in 111.35 x 141.41 um
-(0.0157 mm2), passes Magic DRC and netgen LVS, and is simulated from its
-capacitance extraction in every bench. The amplifier, start-up, trim switches
-and mux are not drawn yet.
+The core (pnp array, resistors, mirror and the 1 pF on vref) is drawn in
+113.35 x 141.54 um (0.0160 mm2) inside its boundary, with p-tap rings on vss
+round the resistor rows and the 5 V well and full-length dummies beside the
+short resistor units. It passes Magic and KLayout DRC and netgen LVS, and is
+simulated from its capacitance extraction in every bench. The amplifier,
+start-up, trim switches and mux are not drawn yet.
 
 .. image:: lauvref_core_layout.png
 
 Open items
 ----------
 
-- After a 1 ms VBAT ramp to 3.6 V VREF needs about 405 us from the moment
-  VBAT reaches 2.2 V to stay within 6 mV, against a target of 150 us, because
-  the end of the ramp moves it by about 11 mV for 20 us. Every other power-up
-  settles within 124 us.
 - At fast_hot, where VDD18 is itself 1.98 V, the worst 1.8 V device sees
-  1.98003 V during power-up and on a mux state change, 30 uV over the 1.98 V
-  stress limit.
-- The worst of 30 mismatch samples has a temperature coefficient of 117 ppm/C
-  after trim, against a goal of 100 ppm/C; its slope comes from the core's own
-  mismatch.
+  @STRESSMAX@ during power-up and on a mux state change, 30 uV over the
+  1.98 V stress limit.
+- The worst of 30 mismatch samples has a temperature coefficient of
+  @TCMAX@ ppm/C after trim, against a goal of 100 ppm/C; its slope comes from
+  the core's own mismatch.
 - Only the core is drawn. The mux and the controller's routed block are not
   yet placed beside it, and nothing is simulated with the routed controller.

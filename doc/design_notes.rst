@@ -633,3 +633,37 @@ output stage takes it with an input error of microvolts, and startup_residual
 reads 1.31, 1.13 and 1.59% at tt, fast_hot and slow_cold with it (hand runs of
 the startup deck on commit 95870cc). Any leak from the start-up into x above
 about 0.8% of a branch fails the operating point's gate instead.
+
+An op that took 20 s a point
+----------------------------
+
+With the new start-up the vref bench's 64-code sweep at tt took 23 minutes,
+19 codes needed a retry, and the model bench's sweep was stopped after 35
+minutes (signoff sim on commit 95870cc). From the old nodesets (the seed's
+mirror node at VBAT - 0.8 V, every other start-up node at 0 V) Newton's first
+iterations saw the seed on and both native switches conducting, and the direct
+op, gmin stepping and source stepping all failed before the transient op found
+a point near the zero-current state, 20 to 40 s later. Start-up switches of
+ordinary 5 V NMOS converged, but their 0.75 V of gate drive at tt let x run
+past the clamp (VREF peaked at 2.1 V at slow_cold). The natives stay, and the
+running nodesets now hold the start-up at rest: s near VBAT, n, ng and the
+pull-up's foot at 0 V, the replica's node at
+0.2 V, the seed's mirror node at VBAT - 0.5 V, and the amplifier's tail at
+1.55 V. The op then converges on its first try in about 2 s, and all 64 codes
+of the vref bench reach their point on try 0 (34 s for the bench at tt).
+
+A dead band between the detector and the pull-up's switch
+---------------------------------------------------------
+
+In the CI run of commit a04da1e, entering tsel 2 from a pin at 0 V at
+slow_cold left VREF 351 mV low 2 ms later (mux_recovery). The tester's 30 pF
+pulled vbe to 30 mV, the core collapsed and was restarted, and once the seed
+let go, vb and vptat stood above vbe while the pin still charged, so the loop
+settled into a slow state with both pnps nearly off (VREF 0.17 to 0.25 V). The
+detector then sat on a tap at two thirds of s, and the pull-up's switch turns
+off once s is one PMOS threshold under VBAT: at 2.2 V and -40 C, s between
+1.25 and 1.35 V turned both off and left n floating. The detector now takes s
+itself and turns on at one NMOS threshold, always before the switch turns
+off, so n is never left floating. That did not mend the mux entry (390 mV
+in a hand run of the entry deck at slow_cold, tsel 2), nor did a tap at half
+of s (323 mV) or a 10 us seed lag (345 mV); the row is pending.

@@ -404,3 +404,105 @@ figures of the fixes are from the CI run of commit e7589cd.
        every table and ends with one line naming each bench that could not
        run and each missed row with its pending reason.
      - ``tests/test_sim_all.py``; ``make sim`` on a fresh clone (README).
+
+Cases of the fifth review
+-------------------------
+
+The review of commit 4cf6e28 found four faults in the circuits themselves,
+which the fourth review's cases left for later: VREF's load, the supply
+rejection, the supply current and the core's substrate, with power-up while
+VDD18 is absent beside them. They are mended below; the figures are from the
+CI run of commit @CI@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every bench left vref open, while the datasheet allowed 1 GOhm and
+       advised 100 pF at the consumer: with VREF's 1.4 to 1.8 MOhm source
+       that is a 140 to 180 us time constant, which the start-up rows could
+       not have held.
+     - high
+     - The datasheet states the load range: gates only, 50 fF to 10 pF with
+       up to 100 pA of leakage. ``bench/vref_load.spice`` holds both ends, and
+       each deck places its row's bad end: the start-up, step recovery,
+       restart and VDD18 benches run at the heavy end (6 GOhm, 10 pF), the
+       supply rejection, noise, mux entry and command benches at the light
+       end (50 fF). mux_recovery is read from the mux entry's light-load
+       transient, 2 ms after the entry, about 140 time constants of the heavy
+       load; it was not run at the heavy end, which would double the entry
+       bench's twelve runs.
+     - startup, vbat_step, restart, vdd18_absent, psrr and mux_entry
+       benches; ``tests/test_wiring.py``.
+   * - 2
+     - Supply rejection 12.4 dB at 10 kHz and -1.7 dB at 100 kHz at tt:
+       above the crossover the Miller capacitor tied vg to the
+       ground-referenced first stage, and XCD coupled VBAT into d.
+     - high
+     - The amplifier's output stage copies its load into a PMOS diode on
+       vg, so vg stays one diode drop under VBAT at every frequency; the
+       dominant pole is 30 pF from x to ground, and 1 pF from vref to vss in
+       the core holds the rejection above 1 MHz. @PSRR@
+     - psrr bench (psrr_10khz, psrr_100khz, psrr_1mhz, every corner, light
+       load, swept to 20 MHz).
+   * - 3
+     - No bench stepped VBAT while the reference ran.
+     - medium
+     - Bench ``vbat_step``: 0.3 V in 1 us inward from each end of the VBAT
+       range and back. @STEP@
+     - vbat_step bench (vbat_step_recovery at the heavy load,
+       vbat_step_light with the peak printed at the light load).
+   * - 4
+     - The macro drew 2.86 uA at tt and 4.15 uA at fast_hot, 3.6 V and
+       105 C, against about 2 uA; the amplifier's comments gave 0.2 and
+       0.3 uA where its floor and copy set 0.36 and 0.54 uA.
+     - medium
+     - The amplifier's tail is one mirror string (0.2 uA) and its output
+       diode one mirror device (0.4 uA), with no floor or bias copy; the
+       start-up's pull-up RN is switched off once the core runs. @ISUP@
+     - supply bench (supply_current_typical, supply_current_corners).
+   * - 5
+     - RN conducted 0.11 to 0.18 uA whenever the core ran, and switching it
+       off with the power-up lag would have left a core that falls into its
+       zero-current state with VBAT steady without a restart.
+     - medium
+     - A PMOS switch under RN has its gate on s, which the sense copy lifts
+       to within a few hundred mV of VBAT once the core runs (48 MOhm),
+       and which falls to ground when the core stops. @RESTART@
+     - restart bench (restart_error, every corner, heavy load).
+   * - 6
+     - The pnp's ring was the core's only substrate tie, 12 to 75 um from
+       1,860 um2 of resistor body, and the 5 V well touched the cell's
+       edge with no boundary.
+     - medium
+     - p-tap rings on vss round both resistor rows and the 5 V well, and a
+       boundary (prBoundary) 2 um or more clear of every well. The rings are
+       seen by no check: LVS joins them to vss through the substrate anyway,
+       and DRC passes with or without them (tried).
+     - lauvref_core DRC and LVS; ``layout/lauvref_core.py`` stops when a
+       well comes closer than 2 um to the boundary.
+   * - 7
+     - Short units (R0's, R1b's and R2's tails) left 8.8% of R1a's length
+       and 5.8% of R2's with an open edge, a systematic ratio error near the
+       random one.
+     - medium
+     - Seven full-length (48 um) grounded dummies beside them, in the
+       schematic and the layout; every unit now has poly on both sides.
+       core_ratio cannot see this error (it compares drawn lengths) and
+       stayed at -0.0007 to -0.0002%.
+     - ``layout/lauvref_core.py`` stops when a short unit lacks a
+       full-length neighbour; core_ratio.
+   * - 8
+     - Power-up with VDD18 absent had not been simulated.
+     - medium
+     - Bench ``vdd18_absent``: VDD18 at 0 V through 1 kOhm, inputs low, a
+       10 us VBAT ramp, then VDD18 rising at 1 ms with the trim inputs
+       going to the reset code. @V18@
+     - vdd18_absent bench (vdd18_absent_vref, vdd18_absent_stress,
+       vdd18_arrival, every corner, heavy load).

@@ -5,8 +5,7 @@ current charges the amplifier's first-stage output x onto a replica clamp."""
 
 import sys
 
-SENSE_TOP_UNITS = 24  # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 16 MOhm from s to the tap
-SENSE_TAP_UNITS = 48  # 32 MOhm from the tap to ground
+SENSE_UNITS = 72      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 48 MOhm from s to ground
 PULLUP_UNITS = 8      # 5.3 MOhm from the pull-up switch to n
 SEED_UNITS = 5        # 3.3 MOhm of seed degeneration
 SEED_LAG_UNITS = 5    # 3.3 MOhm from n to the seed's gate
@@ -35,13 +34,14 @@ def main():
                "ad=1.160 as=1.160 pd=8.58 ps=8.58")
     out.append("XMS_b s vg sa vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
                "ad=1.160 as=1.160 pd=8.58 ps=8.58")
-    out += chain("RS", "s", "st", SENSE_TOP_UNITS, "rs", "48 MOhm in all, VBAT/48 MOhm when running")
-    out += chain("RS", "st", "vss", SENSE_TAP_UNITS, "rs", "", first=SENSE_TOP_UNITS)
+    out += chain("RS", "s", "vss", SENSE_UNITS, "rs", "VBAT/48 MOhm when running")
     out.append("")
 
-    out.append("* detector on the tap, two thirds of s: n falls as the copy lifts s")
-    out.append("XMD n st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
-               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a quarter of the running copy")
+    out.append("* detector on s: n falls as the copy lifts s. It turns on at one threshold,")
+    out.append("* before the pull-up's switch turns off at VBAT less one threshold, so n is")
+    out.append("* never left floating between them")
+    out.append("XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
+               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a fifth of the running copy")
     out.append("* pull-up on n, switched off by s once the core runs")
     out.append("XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 "
                "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low")
@@ -79,7 +79,7 @@ def main():
                "$ native, threshold near 0 V: on with ng 0.75 V over x and d, off with ng at 0 V under them")
     out.append("")
     out.append("* estimated wire loads")
-    for node, farad in (("s", 5), ("st", 3), ("n", 3), ("rt", 2), ("k", 2), ("sd", 2), ("ng", 2), ("r", 3)):
+    for node, farad in (("s", 5), ("n", 3), ("rt", 2), ("k", 2), ("sd", 2), ("ng", 2), ("r", 3)):
         out.append(f"Cw_{node} {node} vss {farad}f")
     out.append(".ends lauvref_startup")
 

@@ -6,7 +6,7 @@
 * in triode with s a few hundred mV under VBAT and the pull-up switch off
 XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XMS_b s vg sa vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.160 as=1.160 pd=8.58 ps=8.58
-XRS_0 s rs1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 48 MOhm in all, VBAT/48 MOhm when running
+XRS_0 s rs1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ VBAT/48 MOhm when running
 XRS_1 rs1 rs2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_2 rs2 rs3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_3 rs3 rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
@@ -29,8 +29,8 @@ XRS_19 rs19 rs20 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_20 rs20 rs21 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_21 rs21 rs22 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_22 rs22 rs23 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRS_23 rs23 st vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-XRS_24 st rs25 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRS_23 rs23 rs24 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRS_24 rs24 rs25 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_25 rs25 rs26 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_26 rs26 rs27 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_27 rs27 rs28 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
@@ -79,8 +79,10 @@ XRS_69 rs69 rs70 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_70 rs70 rs71 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_71 rs71 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
-* detector on the tap, two thirds of s: n falls as the copy lifts s
-XMD n st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a quarter of the running copy
+* detector on s: n falls as the copy lifts s. It turns on at one threshold,
+* before the pull-up's switch turns off at VBAT less one threshold, so n is
+* never left floating between them
+XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a fifth of the running copy
 * pull-up on n, switched off by s once the core runs
 XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low
 XRN_0 rt rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 5.3 MOhm, 0.1 to 0.4 uA while seeding only
@@ -146,7 +148,6 @@ XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 p
 
 * estimated wire loads
 Cw_s s vss 5f
-Cw_st st vss 3f
 Cw_n n vss 3f
 Cw_rt rt vss 2f
 Cw_k k vss 2f

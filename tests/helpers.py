@@ -19,13 +19,20 @@ def case(name):
         return handle.read()
 
 
-def raw_bytes(times, waves):
-    """A binary raw file as ngspice writes it (filetype=binary), from {node: [volts]}."""
+def raw_header(times, waves):
+    """The header lines of a transient raw file as ngspice writes it, and its
+    columns (time, each node, one current), from {node: [volts]}."""
     names = ["time"] + ["v(%s)" % n for n in waves] + ["i(va)"]
     kinds = ["time"] + ["voltage"] * len(waves) + ["current"]
     columns = [times] + list(waves.values()) + [[1e-9] * len(times)]
     lines = ["Title: stress case", "Plotname: Transient Analysis", "Flags: real",
              "No. Variables: %d" % len(names), "No. Points: %d" % len(times), "Variables:"]
     lines += ["\t%d\t%s\t%s" % row for row in zip(range(len(names)), names, kinds)]
+    return lines, columns
+
+
+def raw_bytes(times, waves):
+    """A binary raw file (filetype=binary)."""
+    lines, columns = raw_header(times, waves)
     values = [column[point] for point in range(len(times)) for column in columns]
     return ("\n".join(lines) + "\nBinary:\n").encode() + struct.pack("<%dd" % len(values), *values)

@@ -167,7 +167,7 @@ def loop_point(vref, error=-0.1e-3, lam=0.0128, r1a=3.0e6, r2=1.4e6, temp=27.0):
     vbe, iqe = 0.64, 0.2e-6
     mirror = vbe / r1a + iqe
     i3 = mirror * (1 + lam * (vbe - vref))
-    return {"iref": vref / r2 - i3, "iqe": iqe, "target": vbe, "outer": 1e-4,
+    return {"iref": vref / r2 - i3, "iqe": iqe, "target": vbe, "miss": 0.2e-6, "outer": 1e-4,
             "error": error, "vg": 2.03, "vbe": vbe, "vref": vref, "tprobe": temp}
 
 
@@ -185,7 +185,8 @@ def test_loop_terms_known():
 @pytest.mark.parametrize("points", [
     [loop_point(0.533)],                                                 # one point
     [loop_point(0.600), loop_point(0.6005)],                             # no span
-    [loop_point(0.533), dict(loop_point(0.667), target=0.6401)],        # vbe off its target
+    [loop_point(0.533), dict(loop_point(0.667), miss=1e-4)],            # vbe off its target
+    [loop_point(0.533), dict(loop_point(0.667), miss=-1e-4)],           # and below it
     [loop_point(0.533), dict(loop_point(0.667), outer=0.01)],           # output off vg
     [loop_point(0.533, error=0.03), loop_point(0.667, error=0.03)],     # out of regulation
     [loop_point(0.533), loop_point(0.667, temp=105.0)],                 # another temperature

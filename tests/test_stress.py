@@ -13,7 +13,7 @@ SCRIPT = os.path.join(HERE, "..", "bench", "stress.py")
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import stress  # noqa: E402
-from helpers import raw_bytes  # noqa: E402
+from helpers import raw_bytes, raw_header  # noqa: E402
 
 # flat terminals of the case hierarchy, d g s b
 INNER = ("xdut.xleaf.xn1", "sky130_fd_pr__nfet_01v8",
@@ -44,13 +44,8 @@ def run_folder(tmp_path, raw=None):
 
 
 def raw_text(times, waves):
-    """An ASCII raw file as ngspice writes it, from {node: [volts]}."""
-    names = ["time"] + ["v(%s)" % n for n in waves] + ["i(va)"]
-    kinds = ["time"] + ["voltage"] * len(waves) + ["current"]
-    columns = [times] + list(waves.values()) + [[1e-9] * len(times)]
-    lines = ["Title: stress case", "Plotname: Transient Analysis", "Flags: real",
-             "No. Variables: %d" % len(names), "No. Points: %d" % len(times), "Variables:"]
-    lines += ["\t%d\t%s\t%s" % row for row in zip(range(len(names)), names, kinds)]
+    """An ASCII raw file (filetype=ascii)."""
+    lines, columns = raw_header(times, waves)
     lines.append("Values:")
     for point in range(len(times)):
         lines.append(" %d\t%.15e" % (point, times[point]))

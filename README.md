@@ -2,12 +2,13 @@
 
 lauvref is a 0.600 V trimmed bandgap reference hard macro on SKY130 for the
 always-on domain of a battery-powered microcontroller. It runs from VBAT (2.2
-to 3.6 V) over -40 to 105 C and draws 2.86 uA at 3.3 V and 27 C (the run under
+to 3.6 V) over -40 to 105 C and draws @ITT@ uA at 3.3 V and 27 C (the run under
 Results). The core is a current-mode (Banba) reference: an error amplifier
 holds the emitter of one pnp and the top of the PTAT resistor R0 above an
 8-unit pnp at the same voltage, two resistors R1a and R1b carry VBE / R1 (R1b
 is 3% lower, so that below pnp turn-on the amplifier helps the start-up), and
-a PMOS mirror copies the sum into R2.
+a PMOS mirror copies the sum into R2. The amplifier's output stage feeds a
+PMOS diode on the mirror's gates, so they follow VBAT at every frequency.
 
     VREF = R2 (VBE / R1 + VT ln 8 / R0)
 
@@ -24,10 +25,8 @@ block simulations at each corner and is compared with the transistors over all
 64 codes. The serial test controller (`ip/lauvref_ctrl.sv`) has a
 self-checking testbench around the model, an Icarus reset test and a routed
 sky130_fd_sc_hd flow, and it drives the transistor macro through d_cosim in the
-serial bench. The start-up rises once and settles within 150 us except after a
-1 ms ramp to 3.6 V, where the end of the ramp moves VREF by about 11 mV for
-20 us; `signoff/pending` lists that and the other open rows with their
-figures. The datasheet for the integrating team is `doc/datasheet.rst`.
+serial bench. The start-up rises once and settles within 150 us in every
+condition; `signoff/pending` lists the open rows with their figures. The datasheet for the integrating team is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -38,8 +37,9 @@ figures. The datasheet for the integrating team is `doc/datasheet.rst`.
       |           |             |                 |
   startup     mirror M1 M2 M3 (gates at vg)    amplifier
   (senses a   |       |       |                (inp = vb, inn = vbe,
-   copy on vg,vbe     vb      vref -- R2 -- vss  out = vg; seeded at cz,
-   seeds cz)  |       |       |                 held by hold on fast ramps)
+   copy on vg,vbe     vb      vref -- R2 -- vss  out = diode on vg;
+   seeds x    |       |       |   (1 pF to vss)  seeded at x, d)
+   and d)     |       |       |
       |       |       |       |
       +- vg   Q1, R1a R0, R1b |
                       |       +------------------+
@@ -60,9 +60,9 @@ figures. The datasheet for the integrating team is `doc/datasheet.rst`.
 | cell | contents | ports |
 | --- | --- | --- |
 | lauvref | top level, `ip/lauvref.spice` | vbat vdd18 vss vref atest trim5..trim0 tsel1 tsel0 |
-| lauvref_core | pnp array, R1a, R1b, R2, R0 with six segments, mirror | vbat vss vg vbe vb vptat vref t6..t1 |
-| lauvref_ota | two-stage Miller amplifier, pfet_01v8 input pair, bias floor, ramp cancellation, first-stage hold | vbat vss inp inn out cz hold |
-| lauvref_startup | branch-current sense, seed current into cz, vg pull-up and hold signal while VBAT ramps fast | vbat vss vg cz hold |
+| lauvref_core | pnp array, R1a, R1b, R2, R0 with six segments, mirror, 1 pF on vref | vbat vss vg vbe vb vptat vref t6..t1 |
+| lauvref_ota | pfet_01v8 input pair into a copy of its load, whose current a PMOS diode on vg returns to the mirror; tail from a mirror string; 30 pF from x to ground | vbat vss inp inn out x d |
+| lauvref_startup | branch-current sense with a switched pull-up, seed current into x onto a replica clamp, d joined to x while seeding | vbat vss vg x d |
 | lauvref_trim | six nfet_01v8_lvt segment switches | t6..t0 trim5..trim0 vss |
 | lauvref_mux | three protected transmission-gate paths and the tsel decoder | vdd18 vss tsel1 tsel0 vref vbe vptat atest |
 | lauvref_ctrl | serial test controller, `ip/lauvref_ctrl.sv`: shadow, applied and read-back registers | rst_n sclk sen sdi commit sdo trim[5:0] tsel[1:0] |
