@@ -186,11 +186,12 @@ own resistor, so that vref itself sees no more than 10 pF.
 
 VREF is specified while both rails are up, because VDD18 holds the trim code.
 With VDD18 absent (held at 0 V), the trim and tsel inputs read low: the
-reference starts on its own, VREF settles at its code 0 value (@V18ABS@) within
-300 us of a 10 us VBAT ramp, no 1.8 V device sees more than @V18STRESS@, and
-the VDD18 pin sources under @V18PA@ pA. When VDD18 then arrives and the trim
+reference starts on its own, VREF settles at its code 0 value (514.4 mV at fast_hot, 533.9 mV at tt, 549.4 mV at slow_cold) within
+300 us of a 10 us VBAT ramp, no 1.8 V device sees more than 1.98 V over the run, VDD18's arrival
+included (1.97982 V at fast_hot, where VDD18 arrives at 1.98 V), and
+the VDD18 pin sources under 2.1 pA. When VDD18 then arrives and the trim
 inputs go to the reset code, VREF reaches its running value within 300 us
-(@V18ARR@ mV away by then).
+(0.015 to 0.14 mV away by then).
 
 Serial interface
 ----------------
@@ -294,10 +295,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run, ``.ci/run`` on a clean clone of commit
-e7589cd (2026-12-26), except the noise and supply rejection, which come from
-``signoff sim signoff/lauvref.toml noise`` on commit 87ec22c, whose circuits and
-noise bench are those of e7589cd (the noise bench has no row, so ``signoff
-run`` leaves it out). Min and max are taken over the
+172c97c (2026-12-26), except the noise, which comes from ``signoff sim
+signoff/lauvref.toml noise`` on the same commit (the noise bench has no row,
+so ``signoff run`` leaves it out). Min and max are taken over the
 sign-off corners tt (27 C, 3.3 V), slow_cold (ss, -40 C, 2.2 V, high
 passives) and fast_hot (ff, 105 C, 3.6 V, low passives) and, where a sample
 count is given, over 30 fixed-seed mismatch samples at tt; typical is tt.
@@ -317,122 +317,129 @@ real-number model (model), or the controller's RTL and routed netlist.
      - Unit
      - Source
    * - VBAT current
-     - 3.3 V, 27 C, tt only
+     - 3.3 V, 27 C
      -
-     - 2.86
+     - 1.96
      -
+     - uA
+     - extracted
+   * - VBAT current
+     - slow_cold at -40 C, 2.2 V; fast_hot at 105 C, 3.6 V
+     - 1.43
+     -
+     - 2.77
      - uA
      - extracted
    * - VREF after trim
      - 27 C, 3.3 V, corners and 30 samples, trimmed on atest as the tester does
-     - 599.1
-     - 600.8
-     - 601.2
+     - 598.6
+     - 599.5
+     - 601.0
      - mV
      - extracted
    * - VREF at the reset code (38)
      - 27 C, 3.3 V, 30 samples
-     - 582.9
-     - 598.6
-     - 609.0
+     - 583.3
+     - 599.5
+     - 608.9
      - mV
      - extracted
    * - Untrimmed spread
      - sigma of the above
      -
-     - 6.4
+     - 5.6
      -
      - mV
      - extracted
    * - Trim range above the reset code
      - code 63 minus code 38
-     - 66.7
      - 66.8
      - 67.0
+     - 67.1
      - mV
      - extracted
    * - Trim range below the reset code
      - code 38 minus code 0
-     - 65.2
-     - 65.25
      - 65.3
+     - 65.4
+     - 65.4
      - mV
      - extracted
    * - Trim step
      - adjacent codes
      - 1.33
      -
-     - 3.21
+     - 3.22
      - mV
      - extracted
    * - Temperature coefficient
      - box method, -40 to 105 C, 3.3 V, trimmed
-     - 8.8
-     - 9.5
-     - 10.2
+     - 18.5
+     - 20.1
+     - 21.6
      - ppm/C
      - extracted
    * - Temperature coefficient, 30 samples
      - as above, each sample trimmed
-     - 6.7
+     - 10.3
      -
-     - 117.0
+     - 105.0
      - ppm/C
      - extracted
    * - Line regulation
      - VBAT 2.2 to 3.6 V, at -40 C and 105 C
-     - 0.12
-     - 0.20
-     - 0.204
+     - 0.10
+     - 0.22
+     - 0.23
      - mV
      - extracted
    * - Start-up time
-     - from VBAT at 2.2 V to within 6 mV, 10 us ramps to 2.2 and 3.6 V, 1 ms ramp to 2.2 V
+     - from VBAT at 2.2 V to within 6 mV, 10 us and 1 ms ramps to 2.2 and 3.6 V, 10 pF on vref
      - 0
-     - 86
-     - 124
+     - 106
+     - 107.5
      - us
      - extracted
-   * - Start-up time, 1 ms ramp to 3.6 V
-     - as above
-     - 402
-     - 402
-     - 408
+   * - Start-up time with amplifier offset
+     - 10 us ramp to 2.2 V, -6.5 to 6.5 mV at the input
+     - 55
+     -
+     - 135
      - us
      - extracted
    * - VREF peak during power-up
-     - every ramp and VBAT end
-     - 0.61
-     - 0.75
-     - 0.98
+     - every ramp, VBAT end and offset
+     - 0.63
+     - 0.67
+     - 0.80
      - V
      - extracted
    * - Start-up current left running
      - share of one branch current
      -
-     - 0.0003
-     - 0.0005
+     - 0.007
+     - 0.017
      - %
      - extracted
    * - Loop phase margin
      - tester on atest, each tsel
-     - 75
-     - 88
+     - 65.8
+     - 68.8
      -
      - deg
      - extracted
    * - Loop gain margin
      - tester on atest, each tsel
-     - 12.1
-     - 14.6
+     - 16.6
+     - 19.3
      -
      - dB
      - extracted
    * - Loop crossover
      - each tsel
-     - 21
-     - 23
-     - 29
+     - 10.2
+     - 10.7
+     - 12.5
      - kHz
      - extracted
    * - Output noise
@@ -444,28 +451,77 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted, linear resistors
    * - Output noise density
      - 1 kHz, reset code
-     - 1.65
-     - 1.85
-     - 2.08
+     - 1.76
+     - 1.94
+     - 2.12
      - uV/sqrt(Hz)
      - extracted, linear resistors
    * - Supply rejection
-     - 100 Hz
-     - 66.0
-     - 69.7
-     - 71.3
+     - 100 Hz, 50 fF on vref
+     - 69.2
+     - 70.5
+     - 72.3
      - dB
      - extracted
    * - Supply rejection
-     - 10 kHz
-     - 11.2
-     - 12.4
-     - 12.4
+     - 10 kHz, 50 fF on vref
+     - 32.9
+     - 35.8
+     - 38.5
      - dB
+     - extracted
+   * - Supply rejection
+     - 100 kHz, 50 fF on vref
+     - 25.0
+     - 26.1
+     - 27.4
+     - dB
+     - extracted
+   * - Supply rejection
+     - 1 MHz, 50 fF on vref
+     - 35.3
+     - 36.2
+     - 36.6
+     - dB
+     - extracted
+   * - VREF peak deviation on a VBAT step
+     - 0.3 V in 1 us inward from 2.2 and 3.6 V and back, 50 fF on vref
+     -
+     - 12.7
+     - 14.0
+     - mV
+     - extracted
+   * - VREF 100 us after a VBAT step
+     - as above, 50 fF and 10 pF on vref
+     -
+     -
+     - 0.20
+     - mV
+     - extracted
+   * - VREF 300 us after a restart
+     - vg held at VBAT for 20 us with VBAT steady, 10 pF on vref
+     -
+     - 0.86
+     - 1.05
+     - mV
+     - extracted
+   * - VREF with VDD18 absent
+     - code 0 with the inputs low, 300 us after a 10 us VBAT ramp
+     - 514.4
+     - 533.9
+     - 549.4
+     - mV
+     - extracted
+   * - Worst 1.8 V device, VDD18 absent then arriving
+     - VDD18 at 0 V, then rising at 1 ms
+     -
+     -
+     - 1.980
+     - V
      - extracted
    * - VREF shift with the tester on atest
      - 1 GOhm, 30 pF, each tsel, 105 C
-     - 0.002
+     - 0.003
      -
      - 0.78
      - mV
@@ -474,28 +530,28 @@ real-number model (model), or the controller's RTL and routed netlist.
      - 1 GOhm, 30 pF, tsel 1 to 3, at the corner, at 105 C and at -40 C with VDD18 at 1.62 V
      - 0.04
      -
-     - 0.77
+     - 0.68
      - mV
      - extracted
    * - VREF peak on entering a state
-     - pin at 0 V, each tsel
-     - 597
+     - pin at 0 V, each tsel, 50 fF on vref
+     - 598
      -
-     - 690
+     - 693
      - mV
      - extracted
    * - VREF after a serial load
      - code 45 and tsel 1 through the controller, against the code set directly
      - 0
-     - 0.0003
-     - 0.0006
+     - 0
+     - 0
      - mV
      - extracted, RTL in d_cosim
    * - Model against transistors
      - 64 codes, 27 C, 3.3 V
-     -
-     - 0.21
-     - 0.27
+     - 0.22
+     - 0.23
+     - 0.28
      - mV
      - model
    * - Controller setup and hold slack
@@ -508,9 +564,9 @@ real-number model (model), or the controller's RTL and routed netlist.
 
 The line regulation is taken on the trimmed part over VBAT at both
 temperature ends. The start-up time is counted from the moment VBAT first
-reaches 2.2 V, so on the 1 ms ramp to 3.6 V it includes the 390 us that VBAT
-still takes to reach 3.6 V: VREF follows the ramp within a few mV, and the
-end of the ramp moves it by about 11 mV for 20 us (an open row, below).
+reaches 2.2 V, so on a 1 ms ramp VREF is already within 6 mV when the count
+starts (0 us). The 1.980 V of the VDD18 row is 1.97982 V at fast_hot, where
+VDD18 is itself 1.98 V once it arrives.
 
 Typical curves
 --------------
@@ -547,23 +603,23 @@ Noise and supply rejection
 
 The output noise is dominated by the pnp flicker noise of the kit's model
 acting on the base currents: Q1 gives about 86 uV of the 109 uV rms from 0.1
-to 10 Hz at tt, the eight Q2 units about 23 uV each, the amplifier 14 uV and
-the poly resistors about 1 uV. The flicker figure is only as good as the
+to 10 Hz at tt, the eight Q2 units about 23 uV each, and the amplifier and
+the poly resistors less than any Q2 unit. The flicker figure is only as good as the
 kit's pnp model. ngspice's .noise finds the kit's res_xhigh_po silent (a lone
 resistor makes 2% of its 4kTR noise, because its body is a behavioural
 source), so the noise bench replaces every poly resistor with a linear one of
 the same value at the corner, checks that the operating point does not move,
 and prints that ratio in every run. Noise is not simulated in transient.
 
-The supply rejection is @PSRRTEXT@. The amplifier's output stage feeds a PMOS
+The supply rejection is 69 to 72 dB at 100 Hz, 33 to 39 dB at 10 kHz, 25 to 27 dB at 100 kHz and 35 to 37 dB at 1 MHz over the corners, with 50 fF on vref (psrr bench). The amplifier's output stage feeds a PMOS
 diode on vg, so the mirror's gates follow VBAT at every frequency, and below
 the loop's crossover (10 to 12 kHz) the loop gain adds to that. Near 100 kHz,
 where the loop has let go and the 1 pF on vref has not yet taken over, the
-rejection is least (@PSRRMIN@ dB).
+rejection is least (24.6 to 27.0 dB).
 
 VBAT steps of 0.3 V in 1 us, inward from each end of the VBAT range and back,
-move VREF by at most @STEPPEAK@ mV at the light load, and VREF is back within
-@STEPREC@ mV of its running value 100 us after each step at every corner and
+move VREF by at most 14.0 mV at the light load, and VREF is back within
+0.20 mV of its running value 100 us after each step at every corner and
 load.
 
 Trim record on the model
@@ -577,7 +633,7 @@ the chosen code with tsel 0; its row trim_record holds the model's VREF in use
 to 597 to 603 mV at every corner. ``make trim-record`` runs it at the three
 corners and gathers the records in ``build/trim_record.txt``. The model picks
 the same code as the transistor procedure of the vref bench at every corner
-(the CI run of commit e7589cd, trim and vref benches):
+(the CI run of commit 172c97c, trim and vref benches):
 
 .. list-table::
    :header-rows: 1
@@ -589,16 +645,16 @@ the same code as the transistor procedure of the vref bench at every corner
      - Model VREF in use (transistors)
    * - tt
      - 0, 63, 31, 47, 39, 35, 37, 38
-     - 39
-     - 600.85 mV (600.77)
+     - 38
+     - 599.52 mV (599.46)
    * - slow_cold
      - 0, 63, 31, 47, 39, 35, 37, 38
-     - 39
-     - 601.13 mV (601.15)
+     - 38
+     - 600.00 mV (600.03)
    * - fast_hot
      - 0, 63, 31, 47, 39, 35, 37, 38
-     - 39
-     - 600.43 mV (600.29)
+     - 38
+     - 598.92 mV (598.79)
 
 The model (``ip/lauvref_model.sv``) solves the core's own equations at each
 code: the amplifier holds vb at vbe, the mirror gives the three branches one
@@ -610,7 +666,7 @@ simulations at the same corner, not from a fit to the sweep it is compared
 with. With tsel 1 to 3 the model draws the tester's current from the selected
 node and reads the node through the path, so its pin reads what the tester
 reads. It agrees with the transistors within
-0.27 mV over the 64 codes at 27 C and 3.3 V, and within 0.44 mV at the reset
+0.28 mV over the 64 codes at 27 C and 3.3 V, and within 0.44 mV at the reset
 code at -40 and 105 C.
 
 Layout
@@ -629,10 +685,10 @@ Open items
 ----------
 
 - At fast_hot, where VDD18 is itself 1.98 V, the worst 1.8 V device sees
-  @STRESSMAX@ during power-up and on a mux state change, 30 uV over the
+  1.98003 V during power-up and on a mux state change, 30 uV over the
   1.98 V stress limit.
 - The worst of 30 mismatch samples has a temperature coefficient of
-  @TCMAX@ ppm/C after trim, against a goal of 100 ppm/C; its slope comes from
+  105.0 ppm/C after trim, against a goal of 100 ppm/C; its slope comes from
   the core's own mismatch.
 - Only the core is drawn. The mux and the controller's routed block are not
   yet placed beside it, and nothing is simulated with the routed controller.

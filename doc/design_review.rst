@@ -412,7 +412,7 @@ The review of commit 4cf6e28 found four faults in the circuits themselves,
 which the fourth review's cases left for later: VREF's load, the supply
 rejection, the supply current and the core's substrate, with power-up while
 VDD18 is absent beside them. They are mended below; the figures are from the
-CI run of commit @CI@.
+CI run of commit 172c97c.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +434,7 @@ CI run of commit @CI@.
        each deck places its row's bad end: the start-up, step recovery,
        restart and VDD18 benches run at the heavy end (6 GOhm, 10 pF), the
        supply rejection, noise, mux entry and command benches at the light
-       end (50 fF). mux_recovery is read from the mux entry's light-load
+       end (50 fF, and 1 TOhm standing for no leakage). mux_recovery is read from the mux entry's light-load
        transient, 2 ms after the entry, about 140 time constants of the heavy
        load; it was not run at the heavy end, which would double the entry
        bench's twelve runs.
@@ -448,14 +448,14 @@ CI run of commit @CI@.
      - The amplifier's output stage copies its load into a PMOS diode on
        vg, so vg stays one diode drop under VBAT at every frequency; the
        dominant pole is 30 pF from x to ground, and 1 pF from vref to vss in
-       the core holds the rejection above 1 MHz. @PSRR@
+       the core holds the rejection above 1 MHz. Over the corners with 50 fF on vref: 32.9 to 38.5 dB at 10 kHz, 25.0 to 27.4 dB at 100 kHz and 35.3 to 36.6 dB at 1 MHz; the loop keeps 65.8 deg and 16.6 dB or more.
      - psrr bench (psrr_10khz, psrr_100khz, psrr_1mhz, every corner, light
        load, swept to 20 MHz).
    * - 3
      - No bench stepped VBAT while the reference ran.
      - medium
      - Bench ``vbat_step``: 0.3 V in 1 us inward from each end of the VBAT
-       range and back. @STEP@
+       range and back. VREF is back within 0.20 mV 100 us after every step, at both loads; the peak deviation is 14.0 mV at most, at the light load. On the earlier amplifier the same bench missed by 31.9 mV at slow_cold (signoff sim on commit 8fa5eab), where the core collapsed and restarted on each step.
      - vbat_step bench (vbat_step_recovery at the heavy load,
        vbat_step_light with the peak printed at the light load).
    * - 4
@@ -465,7 +465,7 @@ CI run of commit @CI@.
      - medium
      - The amplifier's tail is one mirror string (0.2 uA) and its output
        diode one mirror device (0.4 uA), with no floor or bias copy; the
-       start-up's pull-up RN is switched off once the core runs. @ISUP@
+       start-up's pull-up RN is switched off once the core runs. 1.96 uA at tt, 3.3 V and 27 C, 1.43 uA at slow_cold (-40 C, 2.2 V) and 2.77 uA at fast_hot (105 C, 3.6 V).
      - supply bench (supply_current_typical, supply_current_corners).
    * - 5
      - RN conducted 0.11 to 0.18 uA whenever the core ran, and switching it
@@ -474,7 +474,7 @@ CI run of commit @CI@.
      - medium
      - A PMOS switch under RN has its gate on s, which the sense copy lifts
        to within a few hundred mV of VBAT once the core runs (48 MOhm),
-       and which falls to ground when the core stops. @RESTART@
+       and which falls to ground when the core stops. After vg is held at VBAT for 20 us, VREF is within 1.05 mV of its running value 300 us later at every corner.
      - restart bench (restart_error, every corner, heavy load).
    * - 6
      - The pnp's ring was the core's only substrate tie, 12 to 75 um from
@@ -503,6 +503,16 @@ CI run of commit @CI@.
      - medium
      - Bench ``vdd18_absent``: VDD18 at 0 V through 1 kOhm, inputs low, a
        10 us VBAT ramp, then VDD18 rising at 1 ms with the trim inputs
-       going to the reset code. @V18@
+       going to the reset code. VREF settles at its code 0 value (514.4 to 549.4 mV) within 1.1 mV by 300 us, the worst 1.8 V device sees 1.97982 V (at fast_hot, once VDD18 arrives at 1.98 V), and VREF is within 0.14 mV of its running value 300 us after VDD18 arrives.
      - vdd18_absent bench (vdd18_absent_vref, vdd18_absent_stress,
        vdd18_arrival, every corner, heavy load).
+   * - 9
+     - Found in the CI run of commit a04da1e, with the new amplifier:
+       entering tsel 2 from a pin at 0 V at slow_cold pulls vbe to 30 mV
+       through the tester's 30 pF, and after the restart the loop settles
+       slowly with both pnps nearly off; VREF is 392 mV low 2 ms later.
+     - high
+     - Not mended. The detector now takes s itself, so that n is never left
+       floating between it and the pull-up's switch; that and two other
+       start-up changes (design notes) left the figure at 323 to 390 mV.
+     - mux_entry bench (mux_recovery), pending.

@@ -74,25 +74,26 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-e7589cd, 2026-12-26, with an empty HOME, which ended with SIGNOFF OPEN for
-`signoff/lauvref.toml` (only the three out-of-reach rows of `signoff/pending`
-failing, faults 5 of 5 caught) and SIGNOFF PASS for
-`signoff/lauvref_core.toml`, in 48 min 40 s on 8 cores with 314 min 40 s of
-user time (report: `build/signoff/lauvref/report.json`, figures:
+172c97c, 2026-12-26, with an empty HOME, which ended with @VERDICT@ for
+`signoff/lauvref.toml` (only the rows of `signoff/pending` failing,
+faults @FAULTS@ caught) and @COREVERDICT@ for `signoff/lauvref_core.toml`, in
+@WALL@ on 8 cores with @USER@ of user time (report:
+`build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet and its curves, the design review, the design notes
-and the pending reasons only.
+README, the datasheet and its curves, the design review, the design notes,
+the pending reasons, a comment of `bench/vref_load.spice` and the tests'
+raw-file helper only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
-offset); the mismatch column has 30 fixed seeds at tt. The table and the line
-below it were typed out by `doc/results_table.py` from that run. Its netlist
-column is taken from the configuration, since signoff labels a figure by
-configuration: every transistor bench simulates the extraction of the drawn
-core and the schematics of the other four cells, the model's rows compare the
-model with those, and the controller's rows come from its RTL and its routed
-netlist. A status of fail is an item of `signoff/pending`: startup_stress,
-startup_settle and mux_stress are out of reach, with their three attempts in
-`signoff/attempts/`.
+offset, load); the mismatch column has 30 fixed seeds at tt. The table and
+the line below it were typed out by `doc/results_table.py` from that run. Its
+netlist column is taken from the configuration, since signoff labels a figure
+by configuration: every transistor bench simulates the extraction of the
+drawn core and the schematics of the other four cells, the model's rows
+compare the model with those, and the controller's rows come from its RTL and
+its routed netlist. A status of fail is an item of `signoff/pending`:
+startup_stress and mux_stress are out of reach, with their three attempts in
+`signoff/attempts/`, and mux_recovery is missed at slow_cold, tsel 2.
 
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -147,65 +148,74 @@ Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref be
 
 What the run shows beside the table:
 
-- Every locked row is met at the three corners on the extracted core. The
-  trim is run as the tester runs it: the search reads the test pin with tsel
-  1 through the tester's 1 GOhm and 30 pF, aiming at 599.11 mV, and VREF is
-  then read with tsel 0. Trimmed VREF is 600.3 to 601.2 mV at the corners and
-  599.1 to 601.1 mV over the 30 samples; the pin reads 0.75 to 1.03 mV below
-  VREF in use while the tester is on it (tester_drop_mv of the vref bench).
-  Box TC 8.8 to 10.2 ppm/C, line regulation under 0.21 mV, phase margin at
-  least 75.3 deg, gain margin at least 12.1 dB.
-- Every operating point of the command benches was reached by an op (1265 on
-  the first try, 13 on a retry), none by the transient fallback, and every
-  one had vb - vbe within 2 mV at the corners (5 mV in the samples).
-- Start-up: VREF rises once in every condition and peaks at 0.98 V at most.
-  It settles within 126 us except on the 1 ms ramp to 3.6 V, where the end of
-  the ramp moves it about 11 mV for 20 us (about 405 us at every corner, out
-  of reach). The start-up's currents into vg and cz once the core runs are at
-  most 0.0085% of a branch. The stress rows read 1.98003 V at fast_hot, where
-  VDD18 is itself 1.98 V.
-- Test mux: with the current limiter in the vptat path, VREF peaks at 690 mV
-  when a state is entered from a pin at 0 V, and the pin settles within
-  0.68 mV of the selected node.
-- Mismatch: the amplifier's input error sigma is 0.425 mV and the untrimmed
-  sigma 6.44 mV (stretch goal 13.33 mV, met). The box TC after trim is 6.7 to
-  117.0 ppm/C over the 30 samples, two of them over the 100 ppm/C stretch
-  goal, the worst (sample 23) set by the core's own mismatch.
-- The model matches the transistors within 0.27 mV over the 64 codes and its
-  test pin within 0.14 mV of the transistors' with tsel 1 and the tester. Run
-  on the model through the controller, the tester's procedure picks code 39 at
-  every corner, as the transistors do, and leaves VREF at 600.4 to 601.1 mV
+- Every locked row is met at the three corners on the extracted core, each at
+  its own bad end of VREF's load (`bench/vref_load.spice`: 50 fF at the
+  light end, 10 pF with 6 GOhm at the heavy end). The trim is run as the
+  tester runs it, through the test pin with tsel 1 and the tester's 1 GOhm
+  and 30 pF, aiming at 599.11 mV. Trimmed VREF is 598.8 to 600.0 mV at the
+  corners and 598.6 to 601.0 mV over the 30 samples. Box TC 18.5 to 21.6
+  ppm/C, line regulation under 0.23 mV, phase margin at least 65.8 deg, gain
+  margin at least 16.6 dB, crossover 10.2 to 12.5 kHz.
+- Supply current: 1.96 uA at tt, 3.3 V and 27 C, 1.43 uA at slow_cold
+  (-40 C, 2.2 V) and 2.77 uA at fast_hot (105 C, 3.6 V). The amplifier's tail
+  is one mirror string and its output diode one mirror device, and the
+  start-up's pull-up is switched off once the core runs.
+- Supply rejection with 50 fF on vref: 32.9 to 38.5 dB at 10 kHz, 25.0 to
+  27.4 dB at 100 kHz, 35.3 to 36.6 dB at 1 MHz, and no less than 24.6 dB
+  anywhere from 1 Hz to 20 MHz. A 0.3 V VBAT step in 1 us moves VREF by
+  14.0 mV at most, and VREF is back within 0.20 mV 100 us later.
+- Start-up: VREF rises once in every condition, peaks at 0.80 V at most and
+  settles within 107.5 us of VBAT reaching 2.2 V with 10 pF on vref (135 us
+  with 6.5 mV of amplifier offset). After vg is held at VBAT for 20 us with
+  VBAT steady, the start-up restarts the core and VREF is within 1.05 mV 300
+  us later. With VDD18 absent, VREF settles at its code 0 value and reaches
+  its running value within 0.14 mV 300 us after VDD18 arrives. The start-up's
+  currents into vg, x and d once the core runs are at most 0.017% of a
+  branch. The stress rows read 1.98003 V at fast_hot, where VDD18 is itself
+  1.98 V.
+- Test mux: VREF peaks at 693 mV when a state is entered from a pin at 0 V,
+  and the pin settles within 0.68 mV of the selected node. Entering tsel 2 at
+  slow_cold leaves VREF 392 mV low 2 ms later (mux_recovery, pending): the
+  tester's 30 pF pulls vbe to 30 mV and the loop settles slowly after the
+  restart.
+- Mismatch: the amplifier's input error sigma is @SIGMAIN@ mV and the
+  untrimmed sigma 5.61 mV (stretch goal 13.33 mV, met). The box TC after trim
+  is 10.3 to 105.0 ppm/C over the 30 samples, one of them over the 100 ppm/C
+  stretch goal.
+- Every operating point of the command benches was reached by an op (2041 on
+  the first try, 109 on a retry, most of them at slow_cold), none by the
+  transient fallback.
+- The model matches the transistors within 0.28 mV over the 64 codes. Run on
+  the model through the controller, the tester's procedure picks code 38 at
+  every corner, as the transistors do, and leaves VREF at 598.9 to 600.0 mV
   (trim_record). The controller's bench checks 13853 words with no failure,
-  the tester's trim procedure among them, and the routed controller has no
-  violation and at least 0.22 ns of hold and 16.3 ns of setup slack with the
-  tester's inputs valid for half a period. Loaded through the controller in
-  d_cosim, VREF lands within 0.6 uV of the same code set directly.
-- The planted faults are caught: one R2 unit dropped (vref_centre, 535.3 mV,
-  and the model's model_vref_reset), the Miller nulling resistor shorted
-  (loop_phase_margin, 34.8 to 42.9 deg), a commit taken with sen high
-  (controller_bench, 1928 failures), a partial seed of 5 to 7 nA left in cz
-  (startup_residual, 1.14 to 1.57%), and a resistor unit drawn into the wrong
-  branch (LVS of the core). Four faulty controllers are tests of the
-  controller's bench (`tests/test_logic.py`).
+  and the routed controller has no violation and at least 0.22 ns of hold and
+  16.3 ns of setup slack. Loaded through the controller in d_cosim, VREF
+  lands on the same code set directly.
+- The planted faults are caught: @FAULTLIST@
 
-Noise and supply rejection are in the datasheet, from `signoff sim
-signoff/lauvref.toml noise` on commit 87ec22c (the same circuits and benches),
-since no row uses that bench.
+Noise is in the datasheet, from `signoff sim signoff/lauvref.toml noise` on
+commit 172c97c, since no row uses that bench.
 
 ## Core layout
 
 ![lauvref_core](doc/lauvref_core_layout.png)
 
-`layout/lauvref_core.py` draws lauvref_core in 111.35 x 141.41 um (0.0157 mm2,
-against 0.02 mm2 in the plan) from the same unit table, `ip/core_units.py`,
-that `ip/gen_core.py` types the schematic from. The 3x3 pnp array has Q1 in
-the centre inside a substrate-tap ring. R1a, R1b, R2 and R0 are one row of
-0.69 um units at one pitch in a mirrored common-centroid order, the trim
-segments a second row, each with dummies at both ends. M1, M2 and M3 are
-interleaved columns of series fingers between dummy columns. The ports are
-labelled on a metal 3 channel. `signoff/lauvref_core.toml` holds the core
-alone: Magic and KLayout DRC, LVS, a capacitance-only extraction, and the row
-core_ratio, R2/R1a of the drawn core against the schematic at each corner.
+`layout/lauvref_core.py` draws lauvref_core in 113.35 x 141.54 um (0.0160 mm2
+inside its boundary, against 0.02 mm2 in the plan) from the same unit table,
+`ip/core_units.py`, that `ip/gen_core.py` types the schematic from. The 3x3
+pnp array has Q1 in the centre inside a substrate-tap ring. R1a, R1b, R2 and
+R0 are one row of 0.69 um units at one pitch in a mirrored common-centroid
+order, the trim segments a second row, each with dummies at both ends and
+full-length dummies beside the short units (R0's units and the R1b and R2
+tails). Both rows and the 5 V well of the mirror sit in p-tap rings on vss,
+and a prBoundary keeps every well 2 um or more inside the cell. M1, M2 and M3
+are interleaved columns of series fingers between dummy columns. A 1 pF MIM
+capacitor from vref to vss sits beside the main row under its own metal 3
+plate. The ports are labelled on a metal 3 channel.
+`signoff/lauvref_core.toml` holds the core alone: Magic and KLayout DRC, LVS,
+a capacitance-only extraction, and the row core_ratio, R2/R1a of the drawn
+core against the schematic at each corner.
 
 ## Use
 
