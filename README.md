@@ -2,7 +2,7 @@
 
 lauvref is a 0.600 V trimmed bandgap reference hard macro on SKY130 for the
 always-on domain of a battery-powered microcontroller. It runs from VBAT (2.2
-to 3.6 V) over -40 to 105 C and draws @ITT@ uA at 3.3 V and 27 C (the run under
+to 3.6 V) over -40 to 105 C and draws 1.96 uA at 3.3 V and 27 C (the run under
 Results). The core is a current-mode (Banba) reference: an error amplifier
 holds the emitter of one pnp and the top of the PTAT resistor R0 above an
 8-unit pnp at the same voltage, two resistors R1a and R1b carry VBE / R1 (R1b
@@ -74,15 +74,14 @@ code shorts more of R0 and raises VREF; the reset code is 38.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-172c97c, 2026-12-26, with an empty HOME, which ended with @VERDICT@ for
+172c97c, 2026-12-26, with an empty HOME, which ended with SIGNOFF OPEN for
 `signoff/lauvref.toml` (only the rows of `signoff/pending` failing,
-faults @FAULTS@ caught) and @COREVERDICT@ for `signoff/lauvref_core.toml`, in
-@WALL@ on 8 cores with @USER@ of user time (report:
+faults 5 of 5 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in
+38 min 54 s on 8 cores with 198 min 18 s of user time (report:
 `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
 README, the datasheet and its curves, the design review, the design notes,
-the pending reasons, a comment of `bench/vref_load.spice` and the tests'
-raw-file helper only.
+the pending reasons and a comment of `bench/vref_load.spice` only.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset, load); the mismatch column has 30 fixed seeds at tt. The table and
@@ -97,23 +96,23 @@ startup_stress and mux_stress are out of reach, with their three attempts in
 
 | row | limit | unit | tt | slow_cold | fast_hot | mismatch, tt | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | at most 4.5 | uA | 2.863 |  |  |  | extracted core, others schematic | pass |
-| vref_trimmed | at least 597, at most 603 | mV | 600.8 | 601.1 | 600.3 |  | extracted core, others schematic | pass |
-| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 599.1 to 601.1 (30) | extracted core, others schematic | pass |
-| temperature_coefficient | at most 80 | ppm/C | 9.475 | 8.768 | 10.15 |  | extracted core, others schematic | pass |
-| line_cold | at most 3 | mV | 0.122 | 0.125 | 0.118 |  | extracted core, others schematic | pass |
-| line_hot | at most 3 | mV | 0.201 | 0.206 | 0.193 |  | extracted core, others schematic | pass |
-| startup | at most 6 | mV | 0.023 | 0.0232 | 0.002 |  | extracted core, others schematic | pass |
-| mux_load | at most 2 | mV | 0.004245 to 0.6911 | 0.002334 to 0.7831 | 0.005188 to 0.595 |  | extracted core, others schematic | pass |
-| vref_centre | at least 580, at most 620 | mV | 598.6 |  |  |  | extracted core, others schematic | pass |
-| trim_up | at least 60 | mV | 66.83 | 66.66 | 66.96 |  | extracted core, others schematic | pass |
-| trim_down | at least 60 | mV | 65.25 | 65.16 | 65.32 |  | extracted core, others schematic | pass |
-| trim_step_max | at most 3.5 | mV | 3.198 | 3.182 | 3.212 |  | extracted core, others schematic | pass |
-| trim_step_min | at least 1 | mV | 1.337 | 1.327 | 1.341 |  | extracted core, others schematic | pass |
-| loop_phase_margin | at least 45 | deg | 88.24 to 98.8 | 96.29 to 104.6 | 75.32 to 83.71 |  | extracted core, others schematic | pass |
-| loop_gain_margin | at least 10 | dB | 14.57 to 17.17 | 12.09 to 14.31 | 19.17 to 21.4 |  | extracted core, others schematic | pass |
-| startup_residual | at most 1 | % | 0.002642 | 0.001714 | 0.008461 |  | extracted core, others schematic | pass |
-| model_agreement | at most 1.5 | mV | 0.2094 | 0.2037 | 0.2686 |  | model, parameters from extracted core, others schematic | pass |
+| supply_current | at most 4.5 | uA | 1.965 |  |  |  | extracted core, others schematic | pass |
+| vref_trimmed | at least 597, at most 603 | mV | 599.5 | 600 | 598.8 |  | extracted core, others schematic | pass |
+| vref_trimmed_mismatch | at least 597, at most 603 | mV |  |  |  | 598.6 to 601 (30) | extracted core, others schematic | pass |
+| temperature_coefficient | at most 80 | ppm/C | 20.07 | 18.55 | 21.56 |  | extracted core, others schematic | pass |
+| line_cold | at most 3 | mV | 0.098 | 0.111 | 0.195 |  | extracted core, others schematic | pass |
+| line_hot | at most 3 | mV | 0.22 | 0.226 | 0.217 |  | extracted core, others schematic | pass |
+| startup | at most 6 | mV | 0.9697 | 0.9021 | 1.186 |  | extracted core, others schematic | pass |
+| mux_load | at most 2 | mV | 0.003907 to 0.6915 | 0.002564 to 0.7845 | 0.005551 to 0.5957 |  | extracted core, others schematic | pass |
+| vref_centre | at least 580, at most 620 | mV | 599.5 |  |  |  | extracted core, others schematic | pass |
+| trim_up | at least 60 | mV | 66.98 | 66.84 | 67.07 |  | extracted core, others schematic | pass |
+| trim_down | at least 60 | mV | 65.4 | 65.34 | 65.43 |  | extracted core, others schematic | pass |
+| trim_step_max | at most 3.5 | mV | 3.205 | 3.19 | 3.217 |  | extracted core, others schematic | pass |
+| trim_step_min | at least 1 | mV | 1.34 | 1.331 | 1.343 |  | extracted core, others schematic | pass |
+| loop_phase_margin | at least 45 | deg | 68.82 to 74.8 | 65.82 to 70.45 | 70.32 to 75.4 |  | extracted core, others schematic | pass |
+| loop_gain_margin | at least 10 | dB | 19.3 to 20.28 | 16.64 to 17.82 | 20.95 to 21.66 |  | extracted core, others schematic | pass |
+| startup_residual | at most 1 | % | 0.01319 | 0.007102 | 0.01728 |  | extracted core, others schematic | pass |
+| model_agreement | at most 1.5 | mV | 0.2291 | 0.2218 | 0.2839 |  | model, parameters from extracted core, others schematic | pass |
 | controller_bench | at most 0 |  | 0 |  |  |  | RTL with the model (Icarus) | pass |
 | controller_checks | at least 68 |  | 1.385e+04 |  |  |  | RTL with the model (Icarus) | pass |
 | controller_reset | at most 0 |  | 0 |  |  |  | RTL (Icarus) | pass |
@@ -122,29 +121,40 @@ startup_stress and mux_stress are out of reach, with their three attempts in
 | hold_slack_slow | at least 0 | ns | 0.8384 |  |  |  | routed controller (OpenSTA) | pass |
 | setup_slack_fast | at least 0 | ns | 18.81 |  |  |  | routed controller (OpenSTA) | pass |
 | hold_slack_fast | at least 0 | ns | 0.2237 |  |  |  | routed controller (OpenSTA) | pass |
-| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 6.666 to 117 (30) | extracted core, others schematic | printed only |
-| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 6.435 |  |  |  | extracted core, others schematic | printed only |
-| startup_stress | at most 1.98 | V | 1.8 to 1.8 | 1.62 to 1.622 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
-| startup_slow_ramp | at most 6 | mV | 0.008 to 0.0115 | 0.007 to 0.0104 | 0.0021 |  | extracted core, others schematic | pass |
-| startup_high | at most 6 | mV | 0.0142 | 0.013 | 0.0004 |  | extracted core, others schematic | pass |
-| startup_running | at least 540, at most 660 | mV | 598.5 to 598.6 | 599.2 to 599.3 | 596.5 to 596.7 |  | extracted core, others schematic | pass |
-| startup_offset | at least 540, at most 660 | mV | 558.7 to 637.7 | 559.8 to 638.1 | 556.6 to 636.1 |  | extracted core, others schematic | pass |
+| temperature_coefficient_mismatch | at most 100, stretch | ppm/C |  |  |  | 10.29 to 105 (30) | extracted core, others schematic | printed only |
+| untrimmed_sigma | at most 13.33 (sigma), stretch | mV | 5.61 |  |  |  | extracted core, others schematic | printed only |
+| supply_current_typical | at most 2.2 | uA | 1.965 |  |  |  | extracted core, others schematic | pass |
+| supply_current_corners | at most 3.5 | uA |  | 1.425 | 2.767 |  | extracted core, others schematic | pass |
+| psrr_10khz | at least 30 | dB | 35.82 | 32.92 | 38.53 |  | extracted core, others schematic | pass |
+| psrr_100khz | at least 20 | dB | 26.08 | 25.01 | 27.39 |  | extracted core, others schematic | pass |
+| psrr_1mhz | at least 20 | dB | 36.17 | 36.6 | 35.26 |  | extracted core, others schematic | pass |
+| startup_stress | at most 1.98 | V | 1.8 to 1.8 | 1.62 to 1.62 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
+| startup_slow_ramp | at most 6 | mV | 0.4281 to 0.4887 | 0.3965 to 0.4425 | 0.2372 to 0.2856 |  | extracted core, others schematic | pass |
+| startup_high | at most 6 | mV | 0.9731 | 0.8816 | 1.17 |  | extracted core, others schematic | pass |
+| startup_running | at least 540, at most 660 | mV | 599.4 to 599.7 | 600 to 600.2 | 596.9 to 597.3 |  | extracted core, others schematic | pass |
+| startup_offset | at least 540, at most 660 | mV | 559.9 to 638.8 | 560.7 to 639 | 557.1 to 636.6 |  | extracted core, others schematic | pass |
 | startup_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
 | startup_offset_rises | at most 1 |  | 1 | 1 | 1 |  | extracted core, others schematic | pass |
-| startup_settle | at most 150 | us | 26.65 to 401.7 | 0 to 405.6 | 25.35 to 408.1 |  | extracted core, others schematic | fail |
-| startup_offset_settle | at most 150 | us | 85.46 to 86.84 | 122.6 to 125.7 | 67.32 to 67.6 |  | extracted core, others schematic | pass |
-| startup_peak | at most 1 | V | 0.6564 to 0.7529 | 0.7698 to 0.9752 | 0.6413 to 0.6972 |  | extracted core, others schematic | pass |
-| startup_offset_peak | at most 1 | V | 0.7173 to 0.763 | 0.8102 to 0.8481 | 0.6146 to 0.6848 |  | extracted core, others schematic | pass |
+| startup_settle | at most 150 | us | 0 to 107.5 | 0 to 107.5 | 0 to 99.35 |  | extracted core, others schematic | pass |
+| startup_offset_settle | at most 150 | us | 55.26 to 118.8 | 76.32 to 134.6 | 91.77 to 105.9 |  | extracted core, others schematic | pass |
+| startup_peak | at most 1 | V | 0.6414 to 0.6688 | 0.7709 to 0.7977 | 0.6346 to 0.6741 |  | extracted core, others schematic | pass |
+| startup_offset_peak | at most 1 | V | 0.666 to 0.6664 | 0.7948 to 0.7949 | 0.6347 to 0.6701 |  | extracted core, others schematic | pass |
+| vbat_step_recovery | at most 6 | mV | 0.031 to 0.0397 | 0.0535 to 0.0684 | 0.1709 to 0.1975 |  | extracted core, others schematic | pass |
+| vbat_step_light | at most 6 | mV | 0.0235 to 0.0328 | 0.0189 to 0.0333 | 0.1663 to 0.1901 |  | extracted core, others schematic | pass |
+| restart_error | at most 6 | mV | 0.856 | 0.7151 | 1.051 |  | extracted core, others schematic | pass |
+| vdd18_absent_vref | at most 6 | mV | 0.887 | 0.8008 | 1.094 |  | extracted core, others schematic | pass |
+| vdd18_absent_stress | at most 1.98 | V | 1.8 | 1.62 | 1.98 |  | extracted core, others schematic | pass |
+| vdd18_arrival | at most 6 | mV | 0.1412 | 0.1256 | 0.015 |  | extracted core, others schematic | pass |
 | mux_stress | at most 1.98 | V | 1.8 to 1.806 | 1.62 to 1.626 | 1.98 to 1.98 |  | extracted core, others schematic | fail |
-| mux_vref_peak | at most 1000 | mV | 598.6 to 688.9 | 599.2 to 659 | 596.7 to 690 |  | extracted core, others schematic | pass |
-| mux_atest | at most 1 | mV | 0.04797 to 0.4006 | 0.05002 to 0.6804 | 0.03715 to 0.2706 |  | extracted core, others schematic | pass |
-| mux_atest_cold_low | at most 1 | mV | 0.0454 to 0.3819 | 0.05002 to 0.6804 | 0.04143 to 0.2707 |  | extracted core, others schematic | pass |
-| mux_recovery | at most 1 | mV | 0.0002223 to 0.001062 | 0.0001351 to 0.004265 | 8.372e-05 to 0.002804 |  | extracted core, others schematic | pass |
-| serial_load | at most 0.5 | mV | 0.0003 | 0 | 0.0006 |  | extracted core, others schematic | pass |
-| model_vref_reset | at least 580, at most 620 | mV | 598.7 |  |  |  | model, parameters from extracted core, others schematic | pass |
-| trim_record | at least 597, at most 603 | mV | 600.8 | 601.1 | 600.4 |  | model through the controller (Icarus), parameters from extracted core, others schematic | pass |
+| mux_vref_peak | at most 1000 | mV | 600.1 to 693 | 600.5 to 663.7 | 597.8 to 688.2 |  | extracted core, others schematic | pass |
+| mux_atest | at most 1 | mV | 0.04809 to 0.4005 | 0.05017 to 0.6801 | 0.03715 to 0.2705 |  | extracted core, others schematic | pass |
+| mux_atest_cold_low | at most 1 | mV | 0.04551 to 0.3819 | 0.05017 to 0.6801 | 0.0415 to 0.2707 |  | extracted core, others schematic | pass |
+| mux_recovery | at most 1 | mV | 0.06159 to 0.07093 | 0.05951 to 391.6 | 0.001293 to 0.003883 |  | extracted core, others schematic | fail |
+| serial_load | at most 0.5 | mV | 0 | 0 | 0 |  | extracted core, others schematic | pass |
+| model_vref_reset | at least 580, at most 620 | mV | 599.5 |  |  |  | model, parameters from extracted core, others schematic | pass |
+| trim_record | at least 597, at most 603 | mV | 599.5 | 600 | 598.9 |  | model through the controller (Icarus), parameters from extracted core, others schematic | pass |
 
-Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.425 mV, mean -0.183 mV.
+Amplifier input error (vb - vbe at the reset code, input_error_mv of the vref bench) over 30 mismatch samples at tt: sigma 0.437 mV, mean 0.039 mV.
 
 What the run shows beside the table:
 
@@ -178,7 +188,7 @@ What the run shows beside the table:
   slow_cold leaves VREF 392 mV low 2 ms later (mux_recovery, pending): the
   tester's 30 pF pulls vbe to 30 mV and the loop settles slowly after the
   restart.
-- Mismatch: the amplifier's input error sigma is @SIGMAIN@ mV and the
+- Mismatch: the amplifier's input error sigma is 0.437 mV and the
   untrimmed sigma 5.61 mV (stretch goal 13.33 mV, met). The box TC after trim
   is 10.3 to 105.0 ppm/C over the 30 samples, one of them over the 100 ppm/C
   stretch goal.
@@ -192,7 +202,13 @@ What the run shows beside the table:
   and the routed controller has no violation and at least 0.22 ns of hold and
   16.3 ns of setup slack. Loaded through the controller in d_cosim, VREF
   lands on the same code set directly.
-- The planted faults are caught: @FAULTLIST@
+- The planted faults are caught: one R2 unit dropped (vref_centre, 536.0 mV, and the
+  model's model_vref_reset, 536.1 mV), the compensation capacitor drawn at
+  1.5 pF in place of 30 pF (loop_phase_margin, 14.0 to 29.5 deg), a commit
+  taken with sen high (controller_bench, 1928 failures), a partial seed of a
+  few nA left in vg (startup_residual, 1.13 to 1.59%), and a resistor unit
+  drawn into the wrong branch (LVS of the core). Four faulty controllers are
+  tests of the controller's bench (`tests/test_logic.py`).
 
 Noise is in the datasheet, from `signoff sim signoff/lauvref.toml noise` on
 commit 172c97c, since no row uses that bench.
