@@ -688,7 +688,11 @@ Open items
   1.98003 V during power-up and on a mux state change, 30 uV over the
   1.98 V stress limit.
 - The worst of 30 mismatch samples has a temperature coefficient of
-  105.0 ppm/C after trim, against a goal of 100 ppm/C; its slope comes from
-  the core's own mismatch.
+  105.0 ppm/C after trim, against a goal of 100 ppm/C. That sample (10) has
+  an amplifier input error of -0.74 mV and an untrimmed VREF of 583.3 mV.
+- Entering tsel 2 from a pin at 0 V at slow_cold leaves VREF 392 mV low
+  2 ms later: the tester's 30 pF pulls vbe to 30 mV, and after the restart
+  the loop settles slowly with both pnps nearly off. Every other state, and tsel 2
+  at tt and fast_hot, is within 0.08 mV 2 ms after its entry.
 - Only the core is drawn. The mux and the controller's routed block are not
   yet placed beside it, and nothing is simulated with the routed controller.
