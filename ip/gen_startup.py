@@ -29,7 +29,7 @@ def main():
 
     out.append("* sense: half a mirror string, 0.1 uA when running")
     out.append("* 48 MOhm puts s above VBAT's top at the running current, so the copy runs")
-    out.append("* in triode with s a few hundred mV under VBAT and the pull-up switch off")
+    out.append("* in triode with s about 0.1 V under VBAT and the pull-up switch off")
     out.append("XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
                "ad=1.160 as=1.160 pd=8.58 ps=8.58")
     out.append("XMS_b s vg sa vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 "
@@ -45,7 +45,7 @@ def main():
     out.append("* pull-up on n, switched off by s once the core runs")
     out.append("XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 "
                "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low")
-    out += chain("RN", "rt", "n", PULLUP_UNITS, "rn", "5.3 MOhm, 0.1 to 0.4 uA while seeding only")
+    out += chain("RN", "rt", "n", PULLUP_UNITS, "rn", "5.3 MOhm, up to 0.4 uA while seeding only")
     out.append("")
 
     out.append("* seed: n is clamped at two thresholds, so the degenerated seed carries about")
@@ -57,11 +57,11 @@ def main():
     out.append("* over in a few us")
     out += chain("RG", "n", "ng", SEED_LAG_UNITS, "rg", "gate lag")
     out.append("XCS ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
-    out += chain("RSD", "sd", "vss", SEED_UNITS, "rsd", "0.1 to 0.15 uA in the seed")
+    out += chain("RSD", "sd", "vss", SEED_UNITS, "rsd", "one threshold over 3.3 MOhm in the seed")
     out.append("XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     for i in range(SEED_COPIES):
         out.append(f"XMX_{i} x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 "
-                   "ad=0.580 as=0.580 pd=4.58 ps=4.58" + (" $ about 1 uA into x" if i == 0 else ""))
+                   "ad=0.580 as=0.580 pd=4.58 ps=4.58" + (" $ 12 copies of the seed into x" if i == 0 else ""))
     out.append("")
 
     out.append("* replica clamp: while seeding, x sits on a diode of the output stage's own")
@@ -72,7 +72,7 @@ def main():
     for i in range(CLAMP_FINGERS):
         out.append(f"XMR_{i} r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 "
                    "ad=2.320 as=2.320 pd=16.58 ps=16.58"
-                   + (" $ 12 x W8 L20: the seed at about 0.9 of the output stage's density" if i == 0 else ""))
+                   + (" $ 12 x W8 L20 take the seed a little under the output stage's density" if i == 0 else ""))
     out.append("* d joins x while seeding, so that the load's diode side starts at its running")
     out.append("* level too: charged from zero by the tail, it lagged x by 30 us and x rose")
     out.append("XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 "

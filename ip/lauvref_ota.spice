@@ -56,7 +56,7 @@ XM2N_6c m2n6_2 x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320
 XM2N_7a out x m2n7_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XM2N_7b m2n7_1 x m2n7_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XM2N_7c m2n7_2 x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
-XM2D_0a out out m2d0_1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ one mirror device, 1:1 with each branch; 0.4 uA puts vg's pole near 80 kHz
+XM2D_0a out out m2d0_1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ one mirror device, 1:1 with each branch: at 0.1 uA vg's pole left 24 deg of phase margin
 XM2D_0b m2d0_1 out vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XM2D_1a out out m2d1_1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XM2D_1b m2d1_1 out vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58

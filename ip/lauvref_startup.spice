@@ -3,7 +3,7 @@
 
 * sense: half a mirror string, 0.1 uA when running
 * 48 MOhm puts s above VBAT's top at the running current, so the copy runs
-* in triode with s a few hundred mV under VBAT and the pull-up switch off
+* in triode with s about 0.1 V under VBAT and the pull-up switch off
 XMS_a sa vg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XMS_b s vg sa vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XRS_0 s rs1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ VBAT/48 MOhm when running
@@ -85,7 +85,7 @@ XRS_71 rs71 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a fifth of the running copy
 * pull-up on n, switched off by s once the core runs
 XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low
-XRN_0 rt rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 5.3 MOhm, 0.1 to 0.4 uA while seeding only
+XRN_0 rt rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 5.3 MOhm, up to 0.4 uA while seeding only
 XRN_1 rn1 rn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_2 rn2 rn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_3 rn3 rn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
@@ -107,13 +107,13 @@ XRG_2 rg2 rg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRG_3 rg3 rg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRG_4 rg4 ng vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XCS ng vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRSD_0 sd rsd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 0.1 to 0.15 uA in the seed
+XRSD_0 sd rsd1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ one threshold over 3.3 MOhm in the seed
 XRSD_1 rsd1 rsd2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRSD_2 rsd2 rsd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRSD_3 rsd3 rsd4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRSD_4 rsd4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_0 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ about 1 uA into x
+XMX_0 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ 12 copies of the seed into x
 XMX_1 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMX_2 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMX_3 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
@@ -130,7 +130,7 @@ XMX_11 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4
 * L20 devices a little under its running current density, so the seed charges
 * x's 38 pF in tens of us and stops it near the running level, not above it
 XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native like XMJ; the clamp lets go with the seed
-XMR_0 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ 12 x W8 L20: the seed at about 0.9 of the output stage's density
+XMR_0 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ 12 x W8 L20 take the seed a little under the output stage's density
 XMR_1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XMR_2 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XMR_3 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
