@@ -80,8 +80,10 @@ faults 5 of 5 caught) and SIGNOFF PASS for `signoff/lauvref_core.toml`, in
 38 min 54 s on 8 cores with 198 min 18 s of user time (report:
 `build/signoff/lauvref/report.json`, figures:
 `build/signoff/lauvref/spec/values.csv`). The commits after it change the
-README, the datasheet and its curves, the design review, the design notes,
-the pending reasons and a comment of `bench/vref_load.spice` only.
+README, the datasheet and its curves, the design review, the pending
+reasons, comments in the amplifier and start-up netlists and in
+`bench/vref_load.spice`, and the context lines of the partial-seed patch; no
+device, value or check.
 Each cell gives the range of the
 row's figures at that corner over the row's conditions (tsel, ramp, VBAT,
 offset, load); the mismatch column has 30 fixed seeds at tt. The table and
