@@ -569,7 +569,7 @@ The mirror's gate tied to ground above the crossover
 ----------------------------------------------------
 
 The supply rejection at tt was 69.7 dB at 100 Hz, 12.4 dB at 10 kHz and
--1.7 dB at 100 kHz (psrr bench on commit 8fa5eab, light load). The amplifier
+-1.7 dB at 100 kHz (the psrr bench run on the circuits of commit 8fa5eab, light load). The amplifier
 drove vg from an NMOS second stage with a Miller capacitor to the
 ground-referenced first stage, so above the crossover vg stood still against
 ground while VBAT moved, and the mirror's gate-source voltage carried the

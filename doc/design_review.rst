@@ -455,7 +455,7 @@ CI run of commit 172c97c.
      - No bench stepped VBAT while the reference ran.
      - medium
      - Bench ``vbat_step``: 0.3 V in 1 us inward from each end of the VBAT
-       range and back. VREF is back within 0.20 mV 100 us after every step, at both loads; the peak deviation is 14.0 mV at most, at the light load. On the earlier amplifier the same bench missed by 31.9 mV at slow_cold (signoff sim on commit 8fa5eab), where the core collapsed and restarted on each step.
+       range and back. VREF is back within 0.20 mV 100 us after every step, at both loads; the peak deviation is 14.0 mV at most, at the light load. On the earlier amplifier the same bench missed by 31.9 mV at slow_cold (signoff sim of the bench on the circuits of commit 8fa5eab), where the core collapsed and restarted on each step.
      - vbat_step bench (vbat_step_recovery at the heavy load,
        vbat_step_light with the peak printed at the light load).
    * - 4
