@@ -673,7 +673,7 @@ VREF_LOAD = os.path.join("bench", "vref_load.spice")
 def running_nodesets(prefix, supply):
     """.nodeset lines near the running point: the top's inner nets under
     prefix ('xdut.', or '' where a deck wires the leaves itself), with vg
-    and the start-up's lag node following the supply parameter."""
+    and the start-up's nodes near VBAT following the supply parameter."""
     p = prefix
     return [
         ".nodeset v(%svg)={%s-1.25} v(%svbe)=0.64 v(%svb)=0.64 v(%svptat)=0.59 v(vref)=0.6"

@@ -13,13 +13,12 @@ SEED_COPIES = 12      # seed mirror outputs into x
 CLAMP_FINGERS = 12    # replica clamp, W8 L20 each
 
 
-def chain(name, top, bottom, count, prefix, reason, first=0):
-    nodes = [top] + [f"{prefix}{i}" for i in range(first + 1, first + count)] + [bottom]
+def chain(name, top, bottom, count, prefix, reason):
+    nodes = [top] + [f"{prefix}{i}" for i in range(1, count)] + [bottom]
     lines = []
     for i in range(count):
-        line = (f"X{name}_{first + i} {nodes[i]} {nodes[i + 1]} vss "
-                "sky130_fd_pr__res_xhigh_po_0p35 l=90")
-        lines.append(f"{line} $ {reason}" if i == 0 and reason else line)
+        line = f"X{name}_{i} {nodes[i]} {nodes[i + 1]} vss sky130_fd_pr__res_xhigh_po_0p35 l=90"
+        lines.append(f"{line} $ {reason}" if i == 0 else line)
     return lines
 
 
@@ -49,7 +48,7 @@ def main():
     out.append("")
 
     out.append("* seed: n is clamped at two thresholds, so the degenerated seed carries about")
-    out.append("* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 8 times that into x")
+    out.append("* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 12 times that into x")
     out.append("XMC_0 n n c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("XMC_1 c1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")

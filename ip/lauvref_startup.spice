@@ -95,7 +95,7 @@ XRN_6 rn6 rn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_7 rn7 n vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
 * seed: n is clamped at two thresholds, so the degenerated seed carries about
-* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 8 times that into x
+* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 12 times that into x
 XMC_0 n n c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMC_1 c1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
