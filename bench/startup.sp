@@ -1,11 +1,14 @@
 lauvref startup: VBAT ramp from zero node voltages, reset code, mux idle
-* The leaves are wired here as in ip/lauvref.spice, with five bench probes and VREF's heavy load added:
+* The leaves are wired here as in ip/lauvref.spice, with five bench probes and VREF's load added:
 * ammeters on the start-up's vg, x and d pins, an ammeter on the core's VBAT pin and
 * an input offset source ahead of the amplifier's non-inverting input.
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/vref_load.spice
 .param ramp_us=10
 .param offset_mv=0
+* VREF's load end, heavy unless the row's condition says light
+.param load=heavy
+.param heavy=0 light=1
 
 VBAT vbat 0 DC {vdd} PWL(0 0 {ramp_us*1u} {vdd})
 VDD18 vdd18 0 {vdd18}
@@ -23,8 +26,8 @@ Vjoin d d_startup 0
 Xstartup vbat 0 vg_startup x_startup d_startup lauvref_startup
 Xtrim t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 0 lauvref_trim
 Xmux vdd18 0 tsel1 tsel0 vref vbe vptat atest lauvref_mux
-Rload vref 0 {rload_heavy}
-Cload vref 0 {cload_heavy}
+Rload vref 0 {load == light ? rload_light : rload_heavy}
+Cload vref 0 {load == light ? cload_light : cload_heavy}
 .running_nodesets
 * The transient starts from its own op with VBAT at 0 V, VDD18 and the trim
 * inputs already up. With uic every node started at 0 V under VDD18 at its full
