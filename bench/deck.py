@@ -39,9 +39,10 @@ def param_names(text):
 
 
 def expand_ops(control, what, regulation=lm.REGULATION_V):
-    """Each 'checked_op VB VBE' line becomes the shared op ladder, gating vb -
-    vbe at regulation; the lines between a preceding 'op_setup' and it are
-    its setup."""
+    """Each 'checked_op VB VBE [settled]' line becomes the shared op ladder,
+    gating vb - vbe at regulation; with 'settled' its last try is a
+    transient from the deck's own state at time zero into the running point.
+    The lines between a preceding 'op_setup' and it are its setup."""
     out, setup = [], None
     for line in control:
         words = line.split()
@@ -51,9 +52,10 @@ def expand_ops(control, what, regulation=lm.REGULATION_V):
                 raise DeckError("op_setup twice without checked_op")
             setup = []
         elif head == "checked_op":
-            if len(words) != 3:
-                raise DeckError("checked_op takes the vb and vbe nets: %r" % line)
-            out += lm.op_ladder(setup or [], words[1], words[2], what, regulation=regulation)
+            if len(words) not in (3, 4) or (len(words) == 4 and words[3].lower() != "settled"):
+                raise DeckError("checked_op takes the vb and vbe nets and 'settled': %r" % line)
+            out += lm.op_ladder(setup or [], words[1], words[2], what,
+                                transient=len(words) == 4, regulation=regulation, uic=False)
             setup = None
         elif setup is not None:
             setup.append(line)
@@ -67,7 +69,8 @@ def expand_ops(control, what, regulation=lm.REGULATION_V):
 def assemble(deck_text, env, cells, name):
     """The run deck: title, the header, the rewritten cells, the top, then
     the deck's own lines, with '.running_nodesets [PREFIX]' written out as
-    the running point's nodesets under that prefix (vg following {vdd}).  A .param that the header sets (the corner's
+    the running point's nodesets under that prefix (vg following {vdd}, the
+    levels following the corner's temperature).  A .param that the header sets (the corner's
     vdd, vdd18 and the row's conditions) is taken from the header, and
     the deck's own include of the top is dropped."""
     lines = deck_text.splitlines()
@@ -95,7 +98,7 @@ def assemble(deck_text, env, cells, name):
             words = line.split()
             if len(words) > 2:
                 raise DeckError("%s: .running_nodesets takes one prefix at most: %r" % (name, line))
-            body += lm.running_nodesets(words[1] if len(words) == 2 else "", "vdd")
+            body += lm.running_nodesets(words[1] if len(words) == 2 else "", "vdd", env.temp)
             continue
         if word in (".include", ".inc") and os.path.abspath(line.split(None, 1)[1].strip("'\" ")) == env.top:
             continue

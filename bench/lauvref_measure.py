@@ -670,15 +670,34 @@ def run_vvp(image, plusargs=(), log=None):
 VREF_LOAD = os.path.join("bench", "vref_load.spice")
 
 
-def running_nodesets(prefix, supply):
+# running levels at 27 C and their slopes per C, read off the running points
+# of the startup deck at tt, slow_cold and fast_hot
+RUNNING_LEVELS = {
+    "vbe": (0.64, -1.9e-3),
+    "vptat": (0.59, -2.1e-3),
+    "gate": (1.25, -1.35e-3),    # VBAT - vg
+    "x": (0.84, -1.3e-3),
+}
+
+
+def running_level(name, temp):
+    at_27, slope = RUNNING_LEVELS[name]
+    return "%.3g" % (at_27 + slope * (temp - 27.0))
+
+
+def running_nodesets(prefix, supply, temp=27.0):
     """.nodeset lines near the running point: the top's inner nets under
     prefix ('xdut.', or '' where a deck wires the leaves itself), with vg
-    and the start-up's nodes near VBAT following the supply parameter."""
+    and the start-up's nodes near VBAT following the supply parameter and
+    the pnp and amplifier levels following temp (C)."""
     p = prefix
+    vbe, vptat = running_level("vbe", temp), running_level("vptat", temp)
+    x = running_level("x", temp)
+    tail = "%.3g" % (float(vbe) + 0.91)
     return [
-        ".nodeset v(%svg)={%s-1.25} v(%svbe)=0.64 v(%svb)=0.64 v(%svptat)=0.59 v(vref)=0.6"
-        % (p, supply, p, p, p),
-        ".nodeset v(%sx)=0.84 v(%sd)=0.84 v(%sxota.tail)=1.55" % (p, p, p),
+        ".nodeset v(%svg)={%s-%s} v(%svbe)=%s v(%svb)=%s v(%svptat)=%s v(vref)=0.6"
+        % (p, supply, running_level("gate", temp), p, vbe, p, vbe, p, vptat),
+        ".nodeset v(%sx)=%s v(%sd)=%s v(%sxota.tail)=%s" % (p, x, p, x, p, tail),
         "* the start-up at rest, with the sense copy near VBAT and the seed and its",
         "* clamp off: from 0 V on these nodes the op at tt took 20 to 40 s of gmin",
         "* and source stepping, and many codes needed a retry",
@@ -747,7 +766,7 @@ def _point_fields():
 
 
 def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
-              transient=False, keep=(), regulation=REGULATION_V):
+              transient=False, keep=(), regulation=REGULATION_V, uic=True):
     """Control lines that bring the circuit to its running operating point,
     shared by every deck and command bench.
 
@@ -757,7 +776,8 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
     and a second op starts from that point and stays there.  Such an op is
     run again after a reset, which drops both the solution and the alters,
     so setup is replayed, with each of RETRY_OPTIONS in turn.  With
-    transient, a last try runs a transient from the nodesets (uic) into the
+    transient, a last try runs a transient from the nodesets (uic), or
+    without uic from the deck's own state at time zero (a power-up), into the
     running point; its last point then stands for the op, once VREF has
     moved less than SETTLED_V over the last fifth, and the try is
     FALLBACK_TRY, which the command benches reject.  The final gate echoes
@@ -765,9 +785,10 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
     VREF_MAX_V and vb within regulation of vbe; otherwise it echoes the try
     that reached the point.
 
-    After every try the vectors opv_vref, opv_error (vb - vbe) and opv_try,
-    and each (name, net) of keep as a vector of that name, hold the try's
-    values, so that a transient's last point reads like an op."""
+    After every try the vectors opv_vref, opv_error (vb - vbe), opv_try and
+    opv_transient (1 for the transient), and each (name, net) of keep as a
+    vector of that name, hold the try's values, so that a transient's last
+    point reads like an op."""
     values = [("opv_vref", "vref"), ("opv_b", vb), ("opv_be", vbe)] + list(keep)
 
     def take(index, attempt):
@@ -775,7 +796,7 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
         # defaults then stand and fail the gate
         form = "v(%s)[length(v(%s))-1]" if index else "v(%s)"
         lets = ["let opv_vref = -1", "let opv_b = 1", "let opv_be = 0",
-                "let opv_try = %d" % attempt]
+                "let opv_try = %d" % attempt, "let opv_transient = %d" % bool(index)]
         lets += ["let %s = %s" % (name, form % ((net, net) if index else net))
                  for name, net in values]
         return lets + ["let opv_error = opv_b - opv_be"]
@@ -790,7 +811,7 @@ def op_ladder(setup, vb="xdut.vb", vbe="xdut.vbe", what="operating point",
         step, stop, check = SETTLE_TRAN
         lines += ["if %s" % bad, "reset"] + list(setup) + [
             "option %s" % OP_OPTIONS, "destroy all",
-            "tran %s %s uic" % (step, stop),
+            "tran %s %s%s" % (step, stop, " uic" if uic else ""),
             "meas tran opv_check find v(vref) at=%s" % check] + take(True, FALLBACK_TRY) + [
             "if abs(opv_vref - opv_check) > %g" % SETTLED_V,
             "let opv_vref = -1",

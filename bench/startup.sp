@@ -41,19 +41,28 @@ set num_threads=1
 set filetype=binary
 
 * running operating point: the final value and the residual, the start-up's
-* currents into vg, x and d, each taken as a magnitude
-checked_op inp vbe
-let vref_op = v(vref)
+* currents into vg, x and d, each taken as a magnitude. With the amplifier's
+* offset at slow_cold every op try can land on the unstable point where the
+* offset cancels R1b's 3% below pnp turn-on, so the ladder ends in a 1 ms
+* power-up, and its last point stands for the op once settled.
+checked_op inp vbe settled
+let vref_op = opv_vref
 let vref_op_mv = vref_op*1e3
 echo "vref_op_mv = $&vref_op_mv"
-let branch = i(Vcorebat)/3
-let residual_pct = (abs(i(Vsense)) + abs(i(Vseed)) + abs(i(Vjoin)))/branch*100
-echo "residual_pct = $&residual_pct"
+* a transient's capacitive currents would swamp the residual, so it comes
+* from a true op only
+if opv_transient = 0
+  let branch = i(Vcorebat)/3
+  let residual_pct = (abs(i(Vsense)) + abs(i(Vseed)) + abs(i(Vjoin)))/branch*100
+  echo "residual_pct = $&residual_pct"
+else
+  echo "startup: the running point is a transient's last point, residual_pct not taken"
+end
 
 * each analysis starts a new plot, so results are carried on as variables
 set vref_op = "$&vref_op"
-let tstop = (v(ramp_us) + 600)*1u
-let tcheck = (v(ramp_us) + 290)*1u
+let tstop = (vecmax(v(ramp_us)) + 600)*1u
+let tcheck = (vecmax(v(ramp_us)) + 290)*1u
 set tstop = "$&tstop"
 set tcheck = "$&tcheck"
 
@@ -67,6 +76,15 @@ option reltol=1e-4 vntol=1e-7 abstol=1e-13
 * by 1 uV at most, each under 0.5% of its limit.
 tran 0.1u $tstop 0 1u
 write stress.raw
+* VBAT is at 0 V at the first point, so every node must be near 0 V there. After
+* an op retry the transient's own op once landed on a false point of the kit's
+* behavioural resistor (vptat at -1.44 V, slow_cold, -6.5 mV of offset), and the
+* power-up that followed said nothing of the circuit.
+let start_off = abs(v(vref)[0]) + abs(v(vbe)[0]) + abs(v(vptat)[0])
+if start_off > 0.1
+  echo "startup: the power-up starts $&start_off V off 0 V on vref, vbe and vptat"
+  quit 1
+end
 meas tran vref_check find v(vref) at=$tcheck
 let error_300us_mv = abs(vref_check - $vref_op)*1e3
 echo "error_300us_mv = $&error_300us_mv"

@@ -5,9 +5,10 @@ Run 1 (shared with bench/vref.py): the tester's trim procedure at 27 C and
 3.3 V, one op a visited code on atest with tsel 1, then the chosen code with
 tsel 0.  Then, at the chosen code, one ngspice run a temperature with polytc
 fixed for it: VREF at 27 C, 3.3 V again (must agree with run 1 within
-0.05 mV: the same mismatch sample), -40..105 C at 3.3 V, and VBAT from 3.6
-down to 2.2 V in 0.2 V steps at -40 C and at 105 C.  Prints box_ppm (box
-method, mean VREF), line_cold_mv, line_hot_mv and trim_code.  SIGNOFF_TEMP
+0.05 mV: the same mismatch sample), -40..105 C at 3.3 V, and, outside
+mismatch samples, VBAT from 3.6 down to 2.2 V in 0.2 V steps at -40 C and
+at 105 C.  Prints box_ppm (box method, mean VREF), line_cold_mv and
+line_hot_mv (not in a mismatch sample) and trim_code.  SIGNOFF_TEMP
 and SIGNOFF_VDD are not used: the bench sweeps both itself; the corner's
 process, resistors and mismatch apply.
 """
@@ -95,20 +96,27 @@ def main():
                 "VREF at code %d, 27 C, 3.3 V: %.4f mV in run 1, %.4f mV in run 2"
                 % (code, first * 1e3, again * 1e3))
         temp = [(t, temperature_point(env, code, t, "temp")) for t in TEMPS]
-        cold = line_sweep(env, code, TEMPS[0], "cold")
-        hot = line_sweep(env, code, TEMPS[-1], "hot")
         check_smooth(temp, "temperature sweep")
-        check_smooth(cold, "VBAT sweep at -40 C")
-        check_smooth(hot, "VBAT sweep at 105 C")
         box = lm.box_ppm(*zip(*temp))
-        line_cold = lm.line_mv(*zip(*cold))
-        line_hot = lm.line_mv(*zip(*hot))
+        # the line rows are taken at the corners, so a mismatch sample skips
+        # the two VBAT sweeps, a third of the bench's time
+        lines = []
+        if not env.mismatch:
+            cold = line_sweep(env, code, TEMPS[0], "cold")
+            hot = line_sweep(env, code, TEMPS[-1], "hot")
+            check_smooth(cold, "VBAT sweep at -40 C")
+            check_smooth(hot, "VBAT sweep at 105 C")
+            lines = [("line_cold_mv", lm.line_mv(*zip(*cold))),
+                     ("line_hot_mv", lm.line_mv(*zip(*hot)))]
     except lm.MeasureError as e:
         print("tc bench failed: %s" % e, file=sys.stderr)
         return 1
     print("box_ppm = %.3f" % box)
-    print("line_cold_mv = %s" % lm.fmt(line_cold))
-    print("line_hot_mv = %s" % lm.fmt(line_hot))
+    for name, value in lines:
+        print("%s = %s" % (name, lm.fmt(value)))
+    if env.mismatch:
+        print("tc: mismatch sample, line sweeps not run (the line rows are taken at the corners)",
+              file=sys.stderr)
     print("trim_code = %d" % code)
     return 0
 

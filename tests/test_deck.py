@@ -23,7 +23,7 @@ from helpers import raw_bytes  # noqa: E402
 def env(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp -40\n.param vdd=2.2\n.param vdd18=1.62\n.param ramp_us=1000\n")
-    return types.SimpleNamespace(header=str(header), root="/project",
+    return types.SimpleNamespace(header=str(header), root="/project", temp=-40.0,
                                  top="/project/ip/lauvref.spice", regulation=lm.REGULATION_V)
 
 
@@ -68,12 +68,20 @@ def test_assemble_expands_the_checked_op(env):
     assert text.count("alter vtsel1 dc = 1.8") == 1 + len(lm.RETRY_OPTIONS)
     assert "let opv_be = v(vbe)" in text and "let opv_b = v(inp)" in text
     assert "quit 1" in text
+    assert " uic" not in text
+    settled = deck.assemble(DECK.replace("checked_op inp vbe", "checked_op inp vbe settled"), env,
+                            "/run/cells.spice", "case.sp")
+    # the transient starts from the deck's own state at time zero, not the nodesets
+    assert ("\ntran %s %s\n" % lm.SETTLE_TRAN[:2]) in settled and " uic" not in settled
+    assert "let opv_try = %d" % lm.FALLBACK_TRY in settled
+    assert "let opv_transient = 1" in settled and "let opv_transient = 1" not in text
 
 
 @pytest.mark.parametrize("body, why", [
     (".param vdd=3 offset_mv=1", "mixes"),
     (".control\nop_setup\n.endc", "no checked_op"),
     (".control\nchecked_op vb\n.endc", "vb and vbe"),
+    (".control\nchecked_op vb vbe soon\n.endc", "settled"),
     (".control\nop_setup\nop_setup\nchecked_op a b\n.endc", "twice"),
     (".control\necho x", "no .endc"),
 ])
@@ -112,11 +120,17 @@ def test_assemble_writes_out_the_running_nodesets(env):
     out = deck.assemble(text, env, "/run/cells.spice", "case.sp")
     nodesets = [line for line in out.splitlines() if line.startswith(".nodeset")]
     assert len(nodesets) == 4
-    assert nodesets[0].startswith(".nodeset v(xdut.vg)={vdd-1.25} v(xdut.vbe)=0.64")
+    # at the corner's -40 C: vbe and the gate drive above their 27 C values
+    assert nodesets[0].startswith(".nodeset v(xdut.vg)={vdd-1.34} v(xdut.vbe)=0.767")
     assert "v(xdut.xstartup.k)={vdd-0.5}" in nodesets[2] and ".running_nodesets" not in out
+    env.temp = 27.0
     plain = deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets"), env,
                           "/run/cells.spice", "case.sp")
     assert ".nodeset v(vg)={vdd-1.25} v(vbe)=0.64" in plain
+    assert ".nodeset v(x)=0.84 v(d)=0.84 v(xota.tail)=1.55" in plain
+    hot = lm.running_nodesets("", "vdd", 105.0)
+    assert hot[0] == ".nodeset v(vg)={vdd-1.14} v(vbe)=0.492 v(vb)=0.492 v(vptat)=0.426 v(vref)=0.6"
+    assert hot[1] == ".nodeset v(x)=0.739 v(d)=0.739 v(xota.tail)=1.4"
     with pytest.raises(deck.DeckError):
         deck.assemble(DECK.replace("VBAT vbat 0 {vdd}", ".running_nodesets a. b."), env,
                       "/run/cells.spice", "case.sp")
@@ -154,6 +168,7 @@ def test_ladder_reaches_the_true_point_by_transient(tmp_path):
     found = dict(deck.figures(result.stdout))
     assert found["vref_found"] == pytest.approx(0.6, abs=2e-3)
     assert abs(found["error_found"]) < 1e-3
+    assert found["transient_found"] == 1
     assert "case point: reached on try %d" % lm.FALLBACK_TRY in result.stdout
 
 

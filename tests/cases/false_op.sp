@@ -15,5 +15,6 @@ set num_threads=1
 LADDER
 echo "vref_found = $&opv_vref"
 echo "error_found = $&opv_error"
+echo "transient_found = $&opv_transient"
 .endc
 .end
