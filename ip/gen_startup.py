@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Types out ip/lauvref_startup.spice: a copy of the branch current lifts s
 across a poly resistor, the detector pulls n down, and while n is high a seed
-current charges the amplifier's first-stage output x onto a replica clamp."""
+current into a replica clamp charges the amplifier's first-stage output x
+through the clamp's switch."""
 
 import sys
 
@@ -9,7 +10,7 @@ SENSE_UNITS = 72      # res_xhigh_po_0p35 l=90, 0.66 MOhm each: 48 MOhm from s t
 PULLUP_UNITS = 8      # 5.3 MOhm from the pull-up switch to n
 SEED_UNITS = 5        # 3.3 MOhm of seed degeneration
 SEED_LAG_UNITS = 5    # 3.3 MOhm from n to the seed's gate
-SEED_COPIES = 12      # seed mirror outputs into x
+SEED_COPIES = 18      # seed mirror outputs into the replica clamp
 CLAMP_FINGERS = 12    # replica clamp, W8 L20 each
 
 
@@ -36,11 +37,13 @@ def main():
     out += chain("RS", "s", "vss", SENSE_UNITS, "rs", "VBAT/48 MOhm when running")
     out.append("")
 
-    out.append("* detector on s: n falls as the copy lifts s. It turns on at one threshold,")
-    out.append("* before the pull-up's switch turns off at VBAT less one threshold, so n is")
-    out.append("* never left floating between them")
-    out.append("XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 "
-               "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a fifth of the running copy")
+    out.append("* detector on s: n falls once the copy lifts s far enough for this long, narrow")
+    out.append("* device to outpull RN. It conducts from one threshold on, before the pull-up's")
+    out.append("* switch turns off at VBAT less one threshold, so n is never left floating.")
+    out.append("* A W2 L2 detector let go at a fifth of the running copy, and so took a core")
+    out.append("* held low by 30 pF on vbe (tsel 2 from a pin at 0 V) for a running one")
+    out.append("XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 "
+               "ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against RN: lets go near half the running copy")
     out.append("* pull-up on n, switched off by s once the core runs")
     out.append("XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 "
                "ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low")
@@ -48,7 +51,7 @@ def main():
     out.append("")
 
     out.append("* seed: n is clamped at two thresholds, so the degenerated seed carries about")
-    out.append("* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 12 times that into x")
+    out.append("* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 18 times that into r")
     out.append("XMC_0 n n c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("XMC_1 c1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     out.append("XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58")
@@ -59,19 +62,22 @@ def main():
     out += chain("RSD", "sd", "vss", SEED_UNITS, "rsd", "one threshold over 3.3 MOhm in the seed")
     out.append("XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58")
     for i in range(SEED_COPIES):
-        out.append(f"XMX_{i} x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 "
-                   "ad=0.580 as=0.580 pd=4.58 ps=4.58" + (" $ 12 copies of the seed into x" if i == 0 else ""))
+        out.append(f"XMX_{i} r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 "
+                   "ad=0.580 as=0.580 pd=4.58 ps=4.58" + (" $ 18 copies of the seed into the clamp" if i == 0 else ""))
     out.append("")
 
-    out.append("* replica clamp: while seeding, x sits on a diode of the output stage's own")
-    out.append("* L20 devices a little under its running current density, so the seed charges")
-    out.append("* x's 38 pF in tens of us and stops it near the running level, not above it")
+    out.append("* replica clamp: the seed flows into a diode of the output stage's own L20")
+    out.append("* devices, and x follows it through XMQ while seeding. x then sits 30 to 45 mV")
+    out.append("* over its running level, so the mirror carries 1.5 to 2 times its running")
+    out.append("* current and a 10 pF load on vref charges in time. XMQ cuts the seed off x")
+    out.append("* as it opens the clamp: with the seed into x itself, the seed's tail went on")
+    out.append("* charging x after the clamp let go, and VREF rose above 1 V at its light load")
     out.append("XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 "
-               "$ native like XMJ; the clamp lets go with the seed")
+               "$ native like XMJ; the clamp and the seed let go of x together")
     for i in range(CLAMP_FINGERS):
         out.append(f"XMR_{i} r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 "
                    "ad=2.320 as=2.320 pd=16.58 ps=16.58"
-                   + (" $ 12 x W8 L20 take the seed a little under the output stage's density" if i == 0 else ""))
+                   + (" $ 12 x W8 L20 against 18 seed copies" if i == 0 else ""))
     out.append("* d joins x while seeding, so that the load's diode side starts at its running")
     out.append("* level too: charged from zero by the tail, it lagged x by 30 us and x rose")
     out.append("XMJ x ng d vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 "

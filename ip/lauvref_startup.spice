@@ -79,10 +79,12 @@ XRS_69 rs69 rs70 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_70 rs70 rs71 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRS_71 rs71 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
-* detector on s: n falls as the copy lifts s. It turns on at one threshold,
-* before the pull-up's switch turns off at VBAT less one threshold, so n is
-* never left floating between them
-XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lets go near a fifth of the running copy
+* detector on s: n falls once the copy lifts s far enough for this long, narrow
+* device to outpull RN. It conducts from one threshold on, before the pull-up's
+* switch turns off at VBAT less one threshold, so n is never left floating.
+* A W2 L2 detector let go at a fifth of the running copy, and so took a core
+* held low by 30 pF on vbe (tsel 2 from a pin at 0 V) for a running one
+XMD n s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against RN: lets go near half the running copy
 * pull-up on n, switched off by s once the core runs
 XMRS rt s vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ on only while s is low
 XRN_0 rt rn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 5.3 MOhm, up to 0.4 uA while seeding only
@@ -95,7 +97,7 @@ XRN_6 rn6 rn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRN_7 rn7 n vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 
 * seed: n is clamped at two thresholds, so the degenerated seed carries about
-* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 12 times that into x
+* one threshold over 3.3 MOhm at every VBAT; a PMOS mirror feeds 18 times that into r
 XMC_0 n n c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMC_1 c1 c1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMP k ng sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
@@ -113,24 +115,33 @@ XRSD_2 rsd2 rsd3 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRSD_3 rsd3 rsd4 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XRSD_4 rsd4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=90
 XMK k k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_0 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ 12 copies of the seed into x
-XMX_1 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_2 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_3 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_4 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_5 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_6 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_7 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_8 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_9 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_10 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMX_11 x k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_0 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ 18 copies of the seed into the clamp
+XMX_1 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_2 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_3 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_4 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_5 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_6 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_7 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_8 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_9 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_10 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_11 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_12 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_13 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_14 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_15 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_16 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMX_17 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* replica clamp: while seeding, x sits on a diode of the output stage's own
-* L20 devices a little under its running current density, so the seed charges
-* x's 38 pF in tens of us and stops it near the running level, not above it
-XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native like XMJ; the clamp lets go with the seed
-XMR_0 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ 12 x W8 L20 take the seed a little under the output stage's density
+* replica clamp: the seed flows into a diode of the output stage's own L20
+* devices, and x follows it through XMQ while seeding. x then sits 30 to 45 mV
+* over its running level, so the mirror carries 1.5 to 2 times its running
+* current and a 10 pF load on vref charges in time. XMQ cuts the seed off x
+* as it opens the clamp: with the seed into x itself, the seed's tail went on
+* charging x after the clamp let go, and VREF rose above 1 V at its light load
+XMQ x ng r vss sky130_fd_pr__nfet_05v0_nvt w=10 l=8 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ native like XMJ; the clamp and the seed let go of x together
+XMR_0 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ 12 x W8 L20 against 18 seed copies
 XMR_1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XMR_2 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
 XMR_3 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.320 as=2.320 pd=16.58 ps=16.58
