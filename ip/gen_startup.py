@@ -67,7 +67,7 @@ def main():
     out.append("")
 
     out.append("* replica clamp: the seed flows into a diode of the output stage's own L20")
-    out.append("* devices, and x follows it through XMQ while seeding. x then sits 30 to 45 mV")
+    out.append("* devices, and x follows it through XMQ while seeding. x then sits 45 to 60 mV")
     out.append("* over its running level, so the mirror carries 1.5 to 2 times its running")
     out.append("* current and a 10 pF load on vref charges in time. XMQ cuts the seed off x")
     out.append("* as it opens the clamp: with the seed into x itself, the seed's tail went on")

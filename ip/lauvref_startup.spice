@@ -135,7 +135,7 @@ XMX_16 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4
 XMX_17 r k vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * replica clamp: the seed flows into a diode of the output stage's own L20
-* devices, and x follows it through XMQ while seeding. x then sits 30 to 45 mV
+* devices, and x follows it through XMQ while seeding. x then sits 45 to 60 mV
 * over its running level, so the mirror carries 1.5 to 2 times its running
 * current and a 10 pF load on vref charges in time. XMQ cuts the seed off x
 * as it opens the clamp: with the seed into x itself, the seed's tail went on
