@@ -707,8 +707,9 @@ def running_nodesets(prefix, supply, temp=27.0):
     ]
 
 
-def bench_circuit(env, cells, vbat):
-    """Deck head: models, cells, top, and the bench's own sources.  VBAT is
+def bench_circuit(env, cells, vbat, temp=27.0):
+    """Deck head: models, cells, top, and the bench's own sources, with the
+    running nodesets at temp (C).  VBAT is
     {vbat_bench}, set to vbat, so that vg's nodeset follows VBAT;
     each trim bit is a source 'vtrim<k>' behind 1 kOhm; tsel = 0 behind
     1 kOhm; tester 1 GOhm // 30 pF on atest.  Probes: v(tprobe) reads the
@@ -742,7 +743,7 @@ def bench_circuit(env, cells, vbat):
         "Rtprobe tprobe 0 1k",
         "Bpprobe pprobe 0 V={%s}" % POLY_PARAM,
         "Rpprobe pprobe 0 1k",
-    ] + running_nodesets("xdut.", "vbat_bench")
+    ] + running_nodesets("xdut.", "vbat_bench", temp)
     return "\n".join(lines) + "\n"
 
 
@@ -852,7 +853,7 @@ def run_points(env, temp, vbat, body, name, key, expect):
     cells = env.cells(temp)
     ctl = [".control", "set num_threads=1"] + body
     ctl += [".endc", ".end"]
-    out = run_ngspice(bench_circuit(env, cells, vbat) + "\n".join(ctl) + "\n", env, name)
+    out = run_ngspice(bench_circuit(env, cells, vbat, temp) + "\n".join(ctl) + "\n", env, name)
     points = parse_points(out, key, LADDER_FIELDS, expect)
     print("%s: %s" % (name, try_summary(points)), file=sys.stderr)
     return points

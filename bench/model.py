@@ -331,6 +331,8 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
     operating point, vg moved until the mirror holds vbe there, and the
     amplifier's input moved until its output sits at vg, with the start-up
     attached as in the top. vref is forced at each of vrefs in turn."""
+    vg = round(env.vdd - float(lm.running_level("gate", temp)), 4)
+    x = lm.running_level("x", temp)
     lines = [
         "* model bench, loop opened at the amplifier (written by bench/model.py)",
         ".include %s" % env.header,
@@ -347,27 +349,31 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
         "XTRIM t6 t5 t4 t3 t2 t1 vptat trim5 trim4 trim3 trim2 trim1 trim0 vss lauvref_trim",
         "* vg follows vbe's distance from its target (the unit pnp's emitter qe), so",
         "* that the mirror feeds the vbe branch alone",
-        "Vgbase vgbase 0 %r" % (env.vdd - 1.25),
+        "Vgbase vgbase 0 %r" % vg,
         "Evg vg vgbase vbe qe 1e6",
         "* the amplifier's own output carries no current, as in the top, and its",
         "* positive input follows the output's distance from vg",
         "Ein inp vbe out vg -1",
         "XOTA vbat vss inp vbe out x d lauvref_ota",
         "XSTARTUP vbat vss vg x d lauvref_startup",
-        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=0.84 v(d)=0.84 v(xota.tail)=1.55"
-        % (vbe, vbe, env.vdd - 1.25, env.vdd - 1.25),
+        ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=%s v(d)=%s v(xota.tail)=%r"
+        % (vbe, vbe, vg, vg, x, x, round(vbe + 0.91, 3)),
         ".nodeset v(xstartup.k)=%r v(xstartup.s)=%r v(xstartup.n)=0 "
         "v(xstartup.ng)=0 v(xstartup.rt)=0 v(xstartup.r)=0.2" % (env.vdd - 0.5, env.vdd - 0.1),
     ]
     lines += ["Vtrim%d trim%d 0 0" % (k, k) for k in range(lm.TRIM_BITS)]
     lines += ["Btprobe tprobe 0 V={temper}", "Rtprobe tprobe 0 1k",
-              ".control", "set num_threads=1", "option temp=%r" % temp]
-    lines += lm.set_code_lines(code, env.vdd18)
+              ".control", "set num_threads=1"]
     fields = [("iref", "-i(vref)"), ("iqe", "-i(vqe)"), ("target", "v(qe)"), ("miss", "v(vbe)-v(qe)"),
               ("outer", "v(out)-v(vg)"), ("error", "v(inp)-v(vbe)"), ("vg", "v(vg)"),
               ("vbe", "v(vbe)"), ("vref", "v(vref)"), ("tprobe", "v(tprobe)")]
     for k, volts in enumerate(vrefs):
-        lines += ["alter vref dc=%r" % volts, "destroy all", "op"]
+        # the op ladder, since from these nodesets an op now and then lands on
+        # a false point of the kit's behavioural resistor (the output 5e5 V
+        # from vg at fast_hot, 27 C)
+        setup = (["option temp=%r" % temp] + lm.set_code_lines(code, env.vdd18)
+                 + ["alter vref dc=%r" % volts])
+        lines += lm.op_ladder(setup, "inp", "vbe", "loop point %d" % k)
         lines += ["let pv_%s = %s" % (name, expr) for name, expr in fields]
         lines.append('echo "pt loop %d %s"' % (k, " ".join(
             "%s $&pv_%s" % (name, name) for name, _ in fields)))

@@ -347,7 +347,7 @@ def macro_run(env, cells, temp, name, analyses):
     control += lm.op_lines("point", "ladder", setup, env.regulation)
     control += ["alter vbat ac = 1"] + analyses + ["op"] + point_lines("point", "after")
     control += [".endc", ".end"]
-    deck = lm.bench_circuit(env, cells, env.vdd) + "\n".join(control) + "\n"
+    deck = lm.bench_circuit(env, cells, env.vdd, env.temp) + "\n".join(control) + "\n"
     out = lm.run_ngspice(deck, env, name)
     points = lm.parse_points(out, "point", lm.POINT_FIELDS, ["ladder", "after"])
     for k in ("ladder", "after"):
