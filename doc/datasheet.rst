@@ -22,8 +22,9 @@ R2 / R1 sets the zero of the temperature coefficient, and the trim shorts
 segments of R0 to set 600 mV. The amplifier's output stage copies its load and
 feeds a PMOS diode on vg, so vg stays one diode drop under VBAT at every
 frequency and the mirror passes little battery ripple into VREF. A start-up
-circuit senses a copy of the branch current and, until the core runs, charges
-the amplifier's first stage onto a replica of its running level.
+circuit senses a copy of the branch current and, until the copy nears half
+its running value, holds the amplifier's first stage on a replica of its
+output stage, a little over its running level.
 
 Block diagram
 -------------
@@ -176,22 +177,22 @@ Operating conditions
      - MHz
 
 The load range on vref is what the reference is specified with: every row
-that a light load makes worse (supply rejection, noise, VREF's peak on a mux
-state change or a VBAT step) is taken with 50 fF and no leakage, and every
-row that a heavy load makes worse (start-up, settling, recovery after a VBAT
-step or a restart) with 10 pF and 6 GOhm. Each pF on vref adds 1.4 to 1.8 us
+that a light load makes worse (supply rejection, noise, VREF's peak at
+power-up, on a mux state change or on a VBAT step) is taken with 50 fF and no
+leakage, and every row that a heavy load makes worse (start-up time,
+settling, recovery after a VBAT step or a restart) with 10 pF and 6 GOhm. Each pF on vref adds 1.4 to 1.8 us
 to the start-up, and 100 pA of leakage lowers VREF by about 0.14 mV. The core
 holds 1 pF of its own on vref. A filter at the consumer must sit behind its
 own resistor, so that vref itself sees no more than 10 pF.
 
 VREF is specified while both rails are up, because VDD18 holds the trim code.
 With VDD18 absent (held at 0 V), the trim and tsel inputs read low: the
-reference starts on its own, VREF settles at its code 0 value (514.4 mV at fast_hot, 533.9 mV at tt, 549.4 mV at slow_cold) within
+reference starts on its own, VREF settles at its code 0 value (514.2 mV at fast_hot, 533.8 mV at tt, 549.3 mV at slow_cold) within
 300 us of a 10 us VBAT ramp, no 1.8 V device sees more than 1.98 V over the run, VDD18's arrival
 included (1.97982 V at fast_hot, where VDD18 arrives at 1.98 V), and
 the VDD18 pin sources under 2.1 pA. When VDD18 then arrives and the trim
 inputs go to the reset code, VREF reaches its running value within 300 us
-(0.015 to 0.14 mV away by then).
+(0.0002 to 0.042 mV away by then).
 
 Serial interface
 ----------------
@@ -278,7 +279,9 @@ tie); the last comparison of both bracketing codes keeps the error within half
 a step, where a plain binary search could stop a whole step away. Each visited
 code is one frame and one commit, and the tester waits for atest to settle
 (about 0.3 ms after the first entry into tsel 1, less after a code step)
-before it reads.
+before it reads. A read of vbe (tsel 2) settles within 2 ms at 27 C and
+3.3 V, but can take several milliseconds at lower temperature or VBAT
+(Open items).
 
 The tester's input draws about 0.6 nA while it reads. That current leaves
 VREF through its source resistance, R2 beside the mirror's output resistance,
@@ -295,7 +298,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run, ``.ci/run`` on a clean clone of commit
-172c97c (2026-12-26), except the noise, which comes from ``signoff sim
+f124dcc (2026-12-27), except the noise, which comes from ``signoff sim
 signoff/lauvref.toml noise`` on the same commit (the noise bench has no row,
 so ``signoff run`` leaves it out). Min and max are taken over the
 sign-off corners tt (27 C, 3.3 V), slow_cold (ss, -40 C, 2.2 V, high
@@ -332,16 +335,16 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted
    * - VREF after trim
      - 27 C, 3.3 V, corners and 30 samples, trimmed on atest as the tester does
-     - 598.6
-     - 599.5
-     - 601.0
+     - 599.1
+     - 599.3
+     - 601.1
      - mV
      - extracted
    * - VREF at the reset code (38)
      - 27 C, 3.3 V, 30 samples
-     - 583.3
-     - 599.5
-     - 608.9
+     - 589.4
+     - 599.3
+     - 611.0
      - mV
      - extracted
    * - Untrimmed spread
@@ -374,51 +377,58 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted
    * - Temperature coefficient
      - box method, -40 to 105 C, 3.3 V, trimmed
-     - 18.5
-     - 20.1
-     - 21.6
+     - 13.8
+     - 19.8
+     - 19.8
      - ppm/C
      - extracted
    * - Temperature coefficient, 30 samples
      - as above, each sample trimmed
-     - 10.3
+     - 7.0
      -
-     - 105.0
+     - 111.9
      - ppm/C
      - extracted
    * - Line regulation
      - VBAT 2.2 to 3.6 V, at -40 C and 105 C
-     - 0.10
-     - 0.22
-     - 0.23
+     - 0.01
+     - 0.14
+     - 0.15
      - mV
      - extracted
    * - Start-up time
      - from VBAT at 2.2 V to within 6 mV, 10 us and 1 ms ramps to 2.2 and 3.6 V, 10 pF on vref
      - 0
-     - 106
-     - 107.5
+     - 88
+     - 129.8
      - us
      - extracted
    * - Start-up time with amplifier offset
      - 10 us ramp to 2.2 V, -6.5 to 6.5 mV at the input
-     - 55
+     - 48
      -
-     - 135
+     - 136.7
      - us
      - extracted
    * - VREF peak during power-up
-     - every ramp, VBAT end and offset
-     - 0.63
+     - every ramp, VBAT end and offset, 10 pF on vref
+     - 0.56
      - 0.67
      - 0.80
+     - V
+     - extracted
+   * - VREF peak during power-up
+     - 10 us and 1 ms ramps to 2.2 and 3.6 V, 50 fF on vref
+     - 0.61
+     - 0.88
+     - 0.90
      - V
      - extracted
    * - Start-up current left running
      - share of one branch current
      -
-     - 0.007
-     - 0.017
+     - 0.0006
+     - 0.031
      - %
      - extracted
    * - Loop phase margin
@@ -458,58 +468,58 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted, linear resistors
    * - Supply rejection
      - 100 Hz, 50 fF on vref
-     - 69.2
-     - 70.5
-     - 72.3
+     - 72.5
+     - 77.3
+     - 77.3
      - dB
      - extracted
    * - Supply rejection
      - 10 kHz, 50 fF on vref
-     - 32.9
-     - 35.8
-     - 38.5
+     - 33.9
+     - 36.8
+     - 39.4
      - dB
      - extracted
    * - Supply rejection
      - 100 kHz, 50 fF on vref
-     - 25.0
-     - 26.1
-     - 27.4
+     - 24.9
+     - 25.9
+     - 27.2
      - dB
      - extracted
    * - Supply rejection
      - 1 MHz, 50 fF on vref
-     - 35.3
-     - 36.2
-     - 36.6
+     - 35.1
+     - 36.0
+     - 36.4
      - dB
      - extracted
    * - VREF peak deviation on a VBAT step
      - 0.3 V in 1 us inward from 2.2 and 3.6 V and back, 50 fF on vref
      -
      - 12.7
-     - 14.0
+     - 13.9
      - mV
      - extracted
    * - VREF 100 us after a VBAT step
      - as above, 50 fF and 10 pF on vref
      -
      -
-     - 0.20
+     - 0.054
      - mV
      - extracted
    * - VREF 300 us after a restart
      - vg held at VBAT for 20 us with VBAT steady, 10 pF on vref
      -
-     - 0.86
-     - 1.05
+     - 0.0001
+     - 0.34
      - mV
      - extracted
    * - VREF with VDD18 absent
      - code 0 with the inputs low, 300 us after a 10 us VBAT ramp
-     - 514.4
-     - 533.9
-     - 549.4
+     - 514.2
+     - 533.8
+     - 549.3
      - mV
      - extracted
    * - Worst 1.8 V device, VDD18 absent then arriving
@@ -535,9 +545,9 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted
    * - VREF peak on entering a state
      - pin at 0 V, each tsel, 50 fF on vref
-     - 598
+     - 597
      -
-     - 693
+     - 692
      - mV
      - extracted
    * - VREF after a serial load
@@ -549,9 +559,9 @@ real-number model (model), or the controller's RTL and routed netlist.
      - extracted, RTL in d_cosim
    * - Model against transistors
      - 64 codes, 27 C, 3.3 V
-     - 0.22
-     - 0.23
-     - 0.28
+     - 0.20
+     - 0.21
+     - 0.26
      - mV
      - model
    * - Controller setup and hold slack
@@ -590,6 +600,11 @@ load (startup bench):
 
 .. image:: datasheet_powerup.png
 
+Power-up on a 10 us ramp to 3.6 V, VREF at its light load, where the seed's
+release shows most on VREF (startup bench):
+
+.. image:: datasheet_powerup_light.png
+
 Loop gain and phase with the loop broken at the amplifier's output, mux idle
 (loop bench):
 
@@ -611,15 +626,15 @@ source), so the noise bench replaces every poly resistor with a linear one of
 the same value at the corner, checks that the operating point does not move,
 and prints that ratio in every run. Noise is not simulated in transient.
 
-The supply rejection is 69 to 72 dB at 100 Hz, 33 to 39 dB at 10 kHz, 25 to 27 dB at 100 kHz and 35 to 37 dB at 1 MHz over the corners, with 50 fF on vref (psrr bench). The amplifier's output stage feeds a PMOS
+The supply rejection is 72 to 77 dB at 100 Hz, 34 to 39 dB at 10 kHz, 25 to 27 dB at 100 kHz and 35 to 36 dB at 1 MHz over the corners, with 50 fF on vref (psrr bench). The amplifier's output stage feeds a PMOS
 diode on vg, so the mirror's gates follow VBAT at every frequency, and below
 the loop's crossover (10 to 12 kHz) the loop gain adds to that. Near 100 kHz,
 where the loop has let go and the 1 pF on vref has not yet taken over, the
-rejection is least (24.6 to 27.0 dB).
+rejection is least (24.5 to 26.8 dB).
 
 VBAT steps of 0.3 V in 1 us, inward from each end of the VBAT range and back,
-move VREF by at most 14.0 mV at the light load, and VREF is back within
-0.20 mV of its running value 100 us after each step at every corner and
+move VREF by at most 13.9 mV at the light load, and VREF is back within
+0.054 mV of its running value 100 us after each step at every corner and
 load.
 
 Trim record on the model
@@ -633,7 +648,7 @@ the chosen code with tsel 0; its row trim_record holds the model's VREF in use
 to 597 to 603 mV at every corner. ``make trim-record`` runs it at the three
 corners and gathers the records in ``build/trim_record.txt``. The model picks
 the same code as the transistor procedure of the vref bench at every corner
-(the CI run of commit 172c97c, trim and vref benches):
+(the CI run of commit f124dcc, trim and vref benches):
 
 .. list-table::
    :header-rows: 1
@@ -646,15 +661,15 @@ the same code as the transistor procedure of the vref bench at every corner
    * - tt
      - 0, 63, 31, 47, 39, 35, 37, 38
      - 38
-     - 599.52 mV (599.46)
+     - 599.33 mV (599.27)
    * - slow_cold
      - 0, 63, 31, 47, 39, 35, 37, 38
      - 38
-     - 600.00 mV (600.03)
+     - 599.79 mV (599.82)
    * - fast_hot
      - 0, 63, 31, 47, 39, 35, 37, 38
-     - 38
-     - 598.92 mV (598.79)
+     - 39
+     - 600.95 mV (600.81)
 
 The model (``ip/lauvref_model.sv``) solves the core's own equations at each
 code: the amplifier holds vb at vbe, the mirror gives the three branches one
@@ -666,7 +681,7 @@ simulations at the same corner, not from a fit to the sweep it is compared
 with. With tsel 1 to 3 the model draws the tester's current from the selected
 node and reads the node through the path, so its pin reads what the tester
 reads. It agrees with the transistors within
-0.28 mV over the 64 codes at 27 C and 3.3 V, and within 0.44 mV at the reset
+0.27 mV over the 64 codes at 27 C and 3.3 V, and within 0.45 mV at the reset
 code at -40 and 105 C.
 
 Layout
@@ -687,12 +702,21 @@ Open items
 - At fast_hot, where VDD18 is itself 1.98 V, the worst 1.8 V device sees
   1.98003 V during power-up and on a mux state change, 30 uV over the
   1.98 V stress limit.
-- The worst of 30 mismatch samples has a temperature coefficient of
-  105.0 ppm/C after trim, against a goal of 100 ppm/C. That sample (10) has
-  an amplifier input error of -0.74 mV and an untrimmed VREF of 583.3 mV.
-- Entering tsel 2 from a pin at 0 V at slow_cold leaves VREF 392 mV low
-  2 ms later: the tester's 30 pF pulls vbe to 30 mV, and after the restart
-  the loop settles slowly with both pnps nearly off. Every other state, and tsel 2
-  at tt and fast_hot, is within 0.08 mV 2 ms after its entry.
+- Two of 30 mismatch samples have a temperature coefficient over the goal of
+  100 ppm/C after trim: sample 10 (111.9 ppm/C, amplifier input error
+  -0.77 mV, untrimmed VREF 589.4 mV, trimmed to code 43) and sample 9
+  (111.2 ppm/C, 0.52 mV, 611.0 mV, code 33).
+- Entering tsel 2 from a pin at 0 V can leave VREF far low for several
+  milliseconds at low temperature or low VBAT. This happens at slow_cold
+  (405 mV low 2 ms later), and off the sign-off corners at 0 C with VBAT at
+  2.2 V, at -20 C and -40 C with VBAT at 3.3 V (typical transistors), and at
+  27 C with VBAT at 2.2 V with slow transistors and high passives (9 mV
+  low). The tester's
+  30 pF pulls vbe to 30 mV, and after the restart the loop settles slowly
+  with both pnps nearly off. With tsel 2 held VREF is still rising slowly
+  2 ms after the entry. At the sign-off corners tt and fast_hot every state
+  is within 0.013 mV 2 ms after its entry, and so is tsel 2 at 27 C, at 2.2
+  and 3.3 V, with typical transistors or with fast transistors and low
+  passives.
 - Only the core is drawn. The mux and the controller's routed block are not
   yet placed beside it, and nothing is simulated with the routed controller.

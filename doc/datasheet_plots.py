@@ -75,18 +75,18 @@ def vref_against_code(spec, out):
     finish(fig, axis, "trim code", "VREF (mV) at 27 C, 3.3 V", out, "datasheet_vref_code.png")
 
 
-def power_up(spec, out):
+def power_up(spec, out, condition="_vdd_2.2", name="datasheet_powerup.png", until=300):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        run = folder(spec, "startup", corner + "_vdd_2.2")
+        run = folder(spec, "startup", corner + condition)
         waves, times = stress.read_raw(os.path.join(run, "stress.raw"))
         for node, style in (("vref", "-"), ("vbat", ":")):
             if node not in waves:
                 raise PlotError("startup at %s: no %s in stress.raw" % (corner, node))
             axis.plot([t * 1e6 for t in times], waves[node], style, color=COLOURS[corner],
                       label="%s %s" % (node.upper(), corner))
-    axis.set_xlim(0, 300)
-    finish(fig, axis, "time (us)", "V", out, "datasheet_powerup.png", fontsize=7, ncol=2)
+    axis.set_xlim(0, until)
+    finish(fig, axis, "time (us)", "V", out, name, fontsize=7, ncol=2)
 
 
 def loop_gain(spec, out):
@@ -158,6 +158,7 @@ def main(argv):
         vref_against_temperature(spec, out)
         vref_against_code(spec, out)
         power_up(spec, out)
+        power_up(spec, out, "_load_light_ramp_us_10_vdd_3.6", "datasheet_powerup_light.png", 150)
         supply_rejection(spec, out)
         loop_gain(spec, out)
     except (PlotError, lm.MeasureError, stress.StressError, OSError) as err:

@@ -667,3 +667,71 @@ itself and turns on at one NMOS threshold, always before the switch turns
 off, so n is never left floating. That did not mend the mux entry (390 mV
 in a hand run of the entry deck at slow_cold, tsel 2), nor did a tap at half
 of s (323 mV) or a 10 us seed lag (345 mV); the row is pending.
+
+VREF above 1 V at power-up with its light load
+----------------------------------------------
+
+The startup deck carried VREF's heavy load in every run, so its peak row never
+saw the light end. Taken as a condition, the light load (50 fF, no leakage)
+gave a power-up peak of 1.18 V at slow_cold, 1.09 V at tt and 1.05 V at
+fast_hot on the 10 us ramp to 3.6 V (signoff sim of the startup bench on
+commit a3f90a2). The replica clamp held x 30 to 60 mV over its running level,
+and the seed fed x directly. The clamp's native switch lets go when its gate
+falls under x, but the seed's NMOS conducts until its gate is one 5 V
+threshold lower, so for 3 to 5 us the seed kept charging x with nothing to
+hold it. vg fell 80 to 120 mV under its running level, the mirror gave nearly
+twice its running current for about 10 us, and with only the core's 1 pF on vref
+VREF followed that current through R2.
+
+The seed now flows into the replica diode and reaches x only through the
+clamp's switch, so seed and clamp let go of x in the same instant. What is
+left is the clamp level itself, and some of it is wanted, because the surplus
+is what charges 10 pF through R2 in time. 48 clamp fingers in place of 12
+(seed into x) removed the peak but let the heavy load settle in 198 us at
+slow_cold, and 12 seed copies into the clamp, which held x 10 mV over its
+running level there, in 163 us (hand runs). 18 seed copies into 12 fingers hold x 45 to 60 mV
+over its running level and charge it 1.5 times as fast as before.
+
+That change alone broke mux_recovery at tt (318 mV at tsel 2, 0.07 mV before).
+Entering tsel 2 leaves the core in the slow state of the mux entry note
+below, from which the old circuit escaped at 2.3 ms only because the seed's
+tail overdrove x after the restart; the row is read at 2.4 ms. Feeding part of
+the seed into x again traded one row for the other (3 of 18 copies: peak
+0.93 V, tsel 2 at tt 198 mV; 6 of 18: 1.14 V and 4.8 mV), and a longer seed
+lag made both worse. The detector is now a weak device (W 0.42, L 20) that
+must outpull RN, so n falls only once s is 1.8 to 2.1 V on a 3.6 V power-up,
+where the W2 L2 device pulled n down from one threshold on. The slow state
+(s about 1.5 V at tt) then counts as not running and the seed brings the
+core back. The power-up peak at the light load is then at most 0.90 V, the
+heavy load settles within 137 us, and tsel 2 at tt is back within 0.3 uV
+(signoff sim of the startup and mux entry benches at the three corners on
+commit 57e0484). At
+slow_cold the tsel 2 entry still misses, at 405 mV.
+
+The first trial circuits showed two faults of the benches. With -6.5 mV of
+amplifier offset at slow_cold, every op of the startup deck's ladder can land
+on an unstable point where the offset cancels R1b's 3% below pnp turn-on (vb
+and vbe near 0.21 V, VREF 0.10 V), and the running nodesets, fixed at their
+27 C levels, left other ops at zero current. The nodesets now follow the
+corner's temperature, and the startup deck's ladder ends in a 1 ms power-up
+whose settled last point stands for the op. And after an op retry, the power-up
+transient's own op at VBAT = 0 once landed on a false point (vptat at -1.44 V),
+and the power-up then rose five times with 4.1 V across a 1.8 V device. The
+deck now stops when its power-up starts more than 0.1 V off 0 V, which that
+case did.
+
+The first CI run of the new start-up (commit 7d4e97c) failed two command
+benches on their operating points. The tc bench found no op at -40 C and
+2.4 V, and the model bench's opened loop landed on a false point at fast_hot
+and 27 C (the amplifier's output 5e5 V from vg). The command benches' nodesets
+were still their 27 C levels at every temperature, and the opened loop ran a
+bare op. Every ngspice run of a command bench now takes the nodesets of its
+own temperature, and the opened loop reaches each point through the op
+ladder. In the CI run of commit f124dcc every op of the decks and all 1669 of
+the command benches converged on their first try, and the whole run took 44
+CPU-minutes against 198 before, most of the difference being retries and
+gmin stepping at -40 and 105 C that no longer happen, and the tc bench's VBAT
+sweeps, which mismatch samples no longer run. The same run moved the worst
+mismatch sample's temperature coefficient from 105.0 to 111.9 ppm/C (stretch
+row), with sample 10's untrimmed VREF at 589.4 mV where it was 583.3 mV; we
+did not trace which devices' draws moved.

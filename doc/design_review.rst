@@ -516,3 +516,28 @@ CI run of commit 172c97c.
        floating between it and the pull-up's switch; that and two other
        start-up changes (design notes) left the figure at 323 to 390 mV.
      - mux_entry bench (mux_recovery), pending.
+
+Cases found after the fifth review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power-up with 50 fF on vref: VREF reached 1.18 V (slow_cold, 3.6 V),
+       the seed charging x after the clamp let go.
+     - low
+     - Seed through the clamp's switch; weak detector.
+     - startup_peak_light, every corner, both ramps and VBAT ends.
+   * - 2
+     - Documents placed the tsel 2 collapse at slow_cold alone; it also
+       follows at 0 C and below, and at 27 C, 2.2 V, slow.
+     - low
+     - Datasheet, README and pending reason name those conditions.
+     - mux_entry bench (mux_recovery, pending).
