@@ -678,6 +678,8 @@ RUNNING_LEVELS = {
     "gate": (1.25, -1.35e-3),    # VBAT - vg
     "x": (0.84, -1.3e-3),
 }
+# the amplifier's tail sits one 1.8 V PMOS gate drive over vbe
+TAIL_OVER_VBE = 0.91
 
 
 def running_level(name, temp):
@@ -693,7 +695,7 @@ def running_nodesets(prefix, supply, temp=27.0):
     p = prefix
     vbe, vptat = running_level("vbe", temp), running_level("vptat", temp)
     x = running_level("x", temp)
-    tail = "%.3g" % (float(vbe) + 0.91)
+    tail = "%.3g" % (float(vbe) + TAIL_OVER_VBE)
     return [
         ".nodeset v(%svg)={%s-%s} v(%svbe)=%s v(%svb)=%s v(%svptat)=%s v(vref)=0.6"
         % (p, supply, running_level("gate", temp), p, vbe, p, vbe, p, vptat),

@@ -357,7 +357,7 @@ def loop_deck(env, cells, temp, code, vbe, vptat, vrefs):
         "XOTA vbat vss inp vbe out x d lauvref_ota",
         "XSTARTUP vbat vss vg x d lauvref_startup",
         ".nodeset v(vbe)=%r v(inp)=%r v(vg)=%r v(out)=%r v(x)=%s v(d)=%s v(xota.tail)=%r"
-        % (vbe, vbe, vg, vg, x, x, round(vbe + 0.91, 3)),
+        % (vbe, vbe, vg, vg, x, x, round(vbe + lm.TAIL_OVER_VBE, 3)),
         ".nodeset v(xstartup.k)=%r v(xstartup.s)=%r v(xstartup.n)=0 "
         "v(xstartup.ng)=0 v(xstartup.rt)=0 v(xstartup.r)=0.2" % (env.vdd - 0.5, env.vdd - 0.1),
     ]

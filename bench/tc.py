@@ -108,15 +108,15 @@ def main():
             check_smooth(hot, "VBAT sweep at 105 C")
             lines = [("line_cold_mv", lm.line_mv(*zip(*cold))),
                      ("line_hot_mv", lm.line_mv(*zip(*hot)))]
+        else:
+            print("tc: mismatch sample, line sweeps not run (the line rows are taken at the corners)",
+                  file=sys.stderr)
     except lm.MeasureError as e:
         print("tc bench failed: %s" % e, file=sys.stderr)
         return 1
     print("box_ppm = %.3f" % box)
     for name, value in lines:
         print("%s = %s" % (name, lm.fmt(value)))
-    if env.mismatch:
-        print("tc: mismatch sample, line sweeps not run (the line rows are taken at the corners)",
-              file=sys.stderr)
     print("trim_code = %d" % code)
     return 0
 
